@@ -6,8 +6,10 @@ Ledsam boot_loop: phase margin of the bootstrap's op-amp and replica loop, track
 * amp's output ga and the node gb that drives the replica and the transfer gates (the cell keeps
 * them as two ports for this); Middlebrook's double injection (a series voltage, then a shunt
 * current) gives the loop gain exactly. Track (Ms's gate on gb) and hold (Md's gate on gb), each
-* at vin 0.3, 0.6 and 0.9 V; post/boot_loop.py prints pm_deg, the worst of the six, and each one.
+* at vin 0.3, 0.6 and 0.9 V; post/boot_loop.py prints pm_deg, the worst of the six over every 0 dB
+* crossing (a loop whose gain rises back above 0 dB fails), gm_db, the least gain margin, and each one.
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 .param cs_side=36.5u

@@ -16,6 +16,7 @@ Ledsam noise: differential output noise, sampled kT/C included (an estimate from
 * output common mode off vcm by more than 10 mV, beta outside 0.5 to 1, or an OTA device out of
 * saturation (at tt and every corner the OTA devices listed below are read).
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 * rshunt: 1 Tohm from every node to ground, the leakage that lets the operating point converge

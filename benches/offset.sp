@@ -4,6 +4,7 @@ Ledsam offset: output offset of the held differential output, before trim
 * voutp - voutn, 22 ns after clk's falling edges found in the waveform, once the output common mode
 * has settled within 1 mV; vos_mv = mean of (voutp - voutn) - (vinp - vinn) (post/offset.py).
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 .options method=gear reltol=1e-4

@@ -13,6 +13,7 @@ Ledsam ota_loop: differential loop gain of the OTA in its hold-phase loop
 * differential DC feedback from the outputs; the CMFB gets its DC equivalent (cmg = vbn + output
 * common mode - vcm) through one at its gate node cmg (why inductors of 1 TH: benches/noise.sp).
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 * rshunt: 1 Tohm from every node to ground, the leakage that lets the operating point converge

@@ -4,6 +4,7 @@ Ledsam power: supply power in sampling mode, test path off
 * and vddh over 10 clocks after 10 clocks of settling. The bench's iref, vcm and input sources are
 * not the S/H's supplies and are not counted. Printed: p_mw and its two parts.
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 .options method=gear reltol=1e-4

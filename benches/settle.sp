@@ -8,14 +8,21 @@ Ledsam settle: hold settling of a 0.9 V differential step to 0.05 %
 * and the overshoot, and fails when the held step is not 0.9 V within 2 %.
 * (The test-mode hold input is not used to stretch the hold: with it the clock keeps running and
 * the CMFB's refresh kicks the held output at every clock, which is R8's long-hold row.)
+* The load is the ADC's first stage with its memory (R13): before the first step its plates start
+* the hold from the residue of a -0.45 V sample, before the second from that of a +0.45 V sample;
+* post/settle.py prints the held error 22 ns after clk's fall beside each starting level.
+* Input common mode vcmin: 0.6 V, and 0.55 and 0.65 V in the project's rows (R11).
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
+.include benches/lib/drive.spice
+.include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4
 
 .param per=50n nwait=20
 .param ts1={nwait*per}
-.param vlo={0.6-0.225} vhi={0.6+0.225}
+.param vcmin=0.6 vlo={vcmin-0.225} vhi={vcmin+0.225}
 
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
 * operating point (uic): the S/H holds nodes that only capacitors define (the CMFB gate, the top
@@ -25,16 +32,25 @@ Vvdd vdd 0 pwl(0 0 20n {vdd})
 Vvddh vddh 0 pwl(0 0 20n {vddh})
 Vvcm vcm 0 0.6
 Iiref 0 iref 10u
-* clk = the free-running clock (falls at every multiple of 50 ns) gated off for 500 ns after its
-* falls at ts1 and ts1 + 550 ns; the gate's edges fall where the free clock is low
+* the chip's clock = the free-running clock (falls at every multiple of 50 ns) gated off for 500 ns
+* after its falls at ts1 and ts1 + 550 ns; the gate's edges fall where the free clock is low. It
+* reaches the pin clk through the clock driver (R15), as hold, ten and tsel reach theirs.
 Vckf ckf 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
 Vgate gate 0 pwl(0 1 {ts1+10n} 1 {ts1+10.1n} 0 {ts1+510n} 0 {ts1+510.1n} 1
 + {ts1+560n} 1 {ts1+560.1n} 0)
-Bclk clk 0 V=V(ckf)*V(gate)
-Vhold hold 0 0
-Vten ten 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
+Bck ck 0 V=V(ckf)*V(gate)
+Xdck ck clk vdd 0 drv_clk
+Vctl zero 0 0
+Xdho zero hold vdd 0 drv_ctl
+Xdte zero ten vdd 0 drv_ctl
+Xdt1 zero tsel1 vdd 0 drv_ctl
+Xdt0 zero tsel0 vdd 0 drv_ctl
+* the ADC stage's phases, gated like the clock: it samples from 0.5 ns after clk falls to 0.5 ns
+* before clk rises (ps), and holds its plates at the residue in between (pr)
+Vcka cka 0 pulse(0 1 {per/2-0.5n} 50p 50p {per/2+0.9n} {per})
+Vckb ckb 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
+Bps ps 0 V=1-V(cka)*V(gate)
+Bpr pr 0 V=V(ckb)*V(gate)
 * the input: -0.45 V differential, +0.45 V for the sample taken at ts1, -0.45 V again from ts1 + 400 ns
 Vsp sp 0 pwl(0 {vlo} {ts1-40n} {vlo} {ts1-39n} {vhi} {ts1+400n} {vhi} {ts1+401n} {vlo})
 Vsn sn 0 pwl(0 {vhi} {ts1-40n} {vhi} {ts1-39n} {vlo} {ts1+400n} {vlo} {ts1+401n} {vhi})
@@ -43,8 +59,7 @@ Rsn sn vinn 50
 
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
-Clp voutp 0 1p
-Cln voutn 0 1p
+Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
@@ -52,10 +67,10 @@ Rtp tpin 0 100meg
 * the top plates near vcmi
 .ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
 
-.save v(voutp) v(voutn) v(clk) v(xdut.p2)
+.save v(voutp) v(voutn) v(clk) v(xdut.p2) v(xadc.cp) v(xadc.cn)
 .tran 50p {ts1+1060n} uic
 .control
 run
-write settle.raw v(voutp) v(voutn) v(clk) v(xdut.p2)
+write settle.raw v(voutp) v(voutn) v(clk) v(xdut.p2) v(xadc.cp) v(xadc.cn)
 .endc
 .end

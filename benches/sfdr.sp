@@ -6,7 +6,10 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 * settled within 1 mV; 64 of them, coherent, no window (post/sfdr.py). Fails when the fundamental
 * is more than 5 % off 0.9 Vpp.
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
+.include benches/lib/drive.spice
+.include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4
 
@@ -23,11 +26,14 @@ Vvdd vdd 0 pwl(0 0 20n {vdd})
 Vvddh vddh 0 pwl(0 0 20n {vddh})
 Vvcm vcm 0 0.6
 Iiref 0 iref 10u
-Vclk clk 0 pulse(0 {vdd} {0.5/fs} 100p 100p {0.5/fs-100p} {1/fs})
-Vhold hold 0 0
-Vten ten 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
+* the chip's clock and test controls, each through its driver to the pin (R15: benches/lib/drive.spice)
+Vck ck 0 pulse(0 {vdd} {0.5/fs} 100p 100p {0.5/fs-100p} {1/fs})
+Xdck ck clk vdd 0 drv_clk
+Vctl zero 0 0
+Xdho zero hold vdd 0 drv_ctl
+Xdte zero ten vdd 0 drv_ctl
+Xdt1 zero tsel1 vdd 0 drv_ctl
+Xdt0 zero tsel0 vdd 0 drv_ctl
 * the input: 50 ohm a side
 Vsp sp 0 sin({vcmin} {amp} {fin} 0 0 0)
 Vsn sn 0 sin({vcmin} {amp} {fin} 0 0 180)
@@ -36,9 +42,12 @@ Rsn sn vinn 50
 
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
-* loads: the ADC's first stage; the tester pin, 20 pF with a 100 Mohm input (high impedance, not infinite)
-Clp voutp 0 1p
-Cln voutn 0 1p
+* loads: the ADC's first stage with its memory (R13: benches/lib/adc_load.spice), its phases from
+* the chip's clock: it samples from 0.5 ns after clk falls to 0.5 ns before clk rises; the tester
+* pin, 20 pF with a 100 Mohm input (high impedance, not infinite)
+Vps ps 0 pulse(0 1 0.5n 50p 50p {0.5/fs-1.1n} {1/fs})
+Vpr pr 0 pulse(0 1 {0.5/fs+0.5n} 50p 50p {0.5/fs-1.1n} {1/fs})
+Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 

@@ -10,6 +10,7 @@ Ledsam testpath: tester pin against the held output, through the mux and followe
 * bench runs in minutes; a long hold with the clock running, the CMFB refreshing (R8), is a
 * project row of the corners issue.
 
+.include cells/bootstrap.spice
 .include cells/ledsam.spice
 
 .options method=gear reltol=1e-4

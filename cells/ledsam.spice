@@ -26,4 +26,34 @@ Xs cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn vcm vcmi p1 p1e p2 vss sample
 Xota cs_top_n cs_top_p voutp voutn vcm c1 c2 ib_ota1 ib_ota2 vdd vss ota
 * test path: mux (voutp, voutn, vcm, vss) and follower to the tester pin
 Xtp voutp voutn vcm ten tsel0 tsel1 tpin ib_tp vdd vddh vss testpath
+* wire loads of the nets between blocks (R14): estimates from the floorplan (the cap array in the
+* middle, a bootstrap on each side of it, the OTA above it, the clock generator and bias generator
+* below), at about 0.1 fF/um for Metal2-Metal4 over substrate (area and fringe); a net that a drawn
+* cell carries inside itself keeps only its length outside that cell here
+* bottom plates: Ms's vsw to the array's bottom-plate bus, about 120 um of Metal3 2 um wide (0.13 fF/um)
+Cw_botp cs_bot_p vss 16f
+Cw_botn cs_bot_n vss 16f
+* top plates: the array's top-plate bus to the OTA's input pair, about 120 um of Metal4, shielded
+* on both sides by vss lines (0.12 fF/um)
+Cw_topp cs_top_p vss 15f
+Cw_topn cs_top_n vss 15f
+* OTA outputs: to Sf and Sr in the array, the test mux and the output pins to the ADC, about 300 um
+* of Metal3
+Cw_outp voutp vss 30f
+Cw_outn voutn vss 30f
+* sampling-network phases across the array, about 200 um of Metal2 each
+Cw_p1 p1 vss 20f
+Cw_p1e p1e vss 20f
+Cw_p2 p2 vss 20f
+* the bootstraps' phases, to both sides of the array, about 400 um of Metal2 each
+Cw_ton ton vss 40f
+Cw_tonb tonb vss 40f
+Cw_tdum tdum vss 40f
+Cw_tdumb tdumb vss 40f
+* the CMFB's phases, about 150 um to the OTA
+Cw_c1 c1 vss 15f
+Cw_c2 c2 vss 15f
+* the op amps' outputs to the replica and Ms's transfer gate: inside each bootstrap (cells/bootstrap.spice)
+* bias lines from the bias generator, about 300 um of Metal1 (DC, decoupled or slow)
+Cw_vcmi vcmi vss 30f
 .ends ledsam

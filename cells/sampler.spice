@@ -51,4 +51,12 @@ XCd1 vcm vss cap_cmim w=25.8u l=25.8u
 XCd2 vcm vss cap_cmim w=25.8u l=25.8u
 XCd3 vcm vss cap_cmim w=25.8u l=25.8u
 XCd4 vcm vss cap_cmim w=25.8u l=25.8u
+* --- wire loads inside the array (R14; estimates): each side's eight top plates joined by TopMetal1
+*     straps over the 4x4 array, about 180 um at 0.06 fF/um (thick, high above the substrate), with
+*     the strap coupling to the other side's plates in it; each side's bottom plates (Metal5) joined by
+*     Metal4 jumpers and a bus to Sf and Ms, about 120 um at 0.1 fF/um
+Cw_tpp topp vss 11f
+Cw_tpn topn vss 11f
+Cw_btp botp vss 12f
+Cw_btn botn vss 12f
 .ends sampler

@@ -1,7 +1,8 @@
 """The benches' methods on ideal elements (benches/ideal/ledsam_ideal.spice in place of the top):
-- the sfdr bench's settings on an ideal S/H read at least 95 dB (its numeric floor);
+- the sfdr bench's settings on an ideal S/H read at least 95 dB (its numeric floor), with the
+  bench's own ADC load and ideal pin drivers (benches/ideal/drive_ideal.spice);
 - the noise bench's sampled term reads 2kT/(beta Cs) within 5 % (R4).
-Each runs the bench's own deck, with only the .include of the top replaced and the transistor-level
+Each runs the bench's own deck, with only the .includes of the top and the drivers replaced and the transistor-level
 operating-point checks (between the deck's '--- op checks' markers) left out."""
 import os
 import re
@@ -13,6 +14,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IDEAL = os.path.join(ROOT, "benches", "ideal", "ledsam_ideal.spice")
+IDEAL_DRIVE = os.path.join(ROOT, "benches", "ideal", "drive_ideal.spice")
 K_B = 1.380649e-23
 
 
@@ -21,6 +23,9 @@ def run_deck(bench, tmp_path, vdd=1.2, vddh=3.3):
         pytest.fail("ngspice is not installed: the bench methods cannot be checked")
     text = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
     text = text.replace(".include cells/ledsam.spice", f".include {IDEAL}")
+    text = text.replace(".include cells/bootstrap.spice\n", "")
+    text = text.replace(".include benches/lib/drive.spice", f".include {IDEAL_DRIVE}")
+    text = text.replace(".include benches/lib/", f".include {ROOT}/benches/lib/")
     text = re.sub(r"\* --- op checks.*?\* --- end op checks ---\n", "", text, flags=re.S)
     title, rest = text.split("\n", 1)
     deck = f"{title}\n.temp 27\n.param vdd={vdd} vddh={vddh}\n{rest}"

@@ -38,3 +38,29 @@ def test_double_injection_is_exact_on_a_known_loop():
     tv = zdrv * (gm * beta + 1 / zld)
     ti = zld * (gm * beta + 1 / zdrv)
     assert np.allclose(double_injection(tv, ti), t_true, rtol=1e-9)
+
+
+def test_a_resonance_that_crosses_0_db_again_fails():
+    """R18: a 70 dB two-pole loop crossing at about 200 MHz with a Q = 12 resonance at 1 GHz. |T|
+    crosses 0 dB downward near 200 MHz with a good margin, rises back above 1 near the resonance and
+    falls again past -180 degrees (unstable); a reading of the first crossing alone passes it."""
+    f = np.logspace(3, 11, 1601)
+    s = 2j * np.pi * f
+    a0, p1, p2 = 10 ** (70 / 20), 2 * np.pi * 70e3, 2 * np.pi * 1e9
+    wn, q = 2 * np.pi * 1e9, 12
+    t = a0 / ((1 + s / p1) * (1 + s / p2)) * wn ** 2 / (s ** 2 + s * wn / q + wn ** 2)
+    mag = np.abs(t)
+    first = np.nonzero(mag <= 1)[0][0]
+    assert 150e6 < f[first] < 260e6 and np.any(mag[first:] > 1)  # the case is what it claims
+    with pytest.raises(MeasurementError, match="rises back above 1"):
+        margins(f, t)
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    """Three equal poles: the phase reaches -180 deg at w = sqrt(3) p, where |T| = a0 / 8."""
+    f = np.logspace(3, 11, 3201)
+    s = 2j * np.pi * f
+    a0, p = 4.0, 2 * np.pi * 100e6
+    r = margins(f, a0 / (1 + s / p) ** 3)
+    assert r["gm_db"] == pytest.approx(20 * np.log10(8 / a0), abs=0.05)
+    assert r["crossings"] == 1

@@ -28,7 +28,7 @@ def measure():
     if not 0.95 <= hold_gain <= 1.0:
         raise MeasurementError(f"hold gain {hold_gain:.4f} outside 0.95 to 1.0")
     return {"pm_deg": m["pm_deg"], "ugf_mhz": m["ugf_hz"] / 1e6, "gain_db": m["gain_db"],
-            "loop_sign": m["sign"], "hold_gain": hold_gain}
+            "gm_db": m["gm_db"], "crossings": m["crossings"], "loop_sign": m["sign"], "hold_gain": hold_gain}
 
 
 run(measure, {"pm_deg": 0.0, "loop_sign": -1})

@@ -7,9 +7,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from ledsam import MeasurementError  # noqa: E402
 from ledsam.post import load, run  # noqa: E402
-from ledsam.waveform import check_step, crossings, settle_time  # noqa: E402
+from ledsam.waveform import check_step, crossings, sample_at, settle_time  # noqa: E402
 
-BAND, WINDOW, STEP = 450e-6, 500e-9, 0.9
+BAND, WINDOW, STEP, DELAY = 450e-6, 500e-9, 0.9, 22e-9
 
 
 def parts(t, v, t0, final, tp2):
@@ -38,6 +38,7 @@ def measure():
     p = load("settle.raw", "tran")
     t, clk, p2 = p.vec("time"), p.vec("v(clk)"), p.vec("v(xdut.p2)")
     vd = p.vec("v(voutp)") - p.vec("v(voutn)")
+    vload = p.vec("v(xadc.cp)") - p.vec("v(xadc.cn)")
     vdd = float(os.environ.get("SIGNOFF_VDD", clk.max()))
     vddh = float(os.environ.get("SIGNOFF_VDDH", p2.max()))
     falls = crossings(t, clk, vdd / 2, "fall")
@@ -61,6 +62,9 @@ def measure():
             raise MeasurementError("p2 did not rise once within 10 ns of the clk edge")
         tau, slew, sr, over = parts(t, vd, t0, final, tp2[0])
         figs[f"t_settle{k + 1}_ns"] = ts * 1e9
+        # R13: the held error at the sampling instant against the level the load's plates start from
+        figs[f"err22_{k + 1}_uv"] = (float(sample_at(t, vd, [t0 + DELAY])[0]) - final) * 1e6
+        figs[f"load_start{k + 1}_mv"] = float(sample_at(t, vload, [t0])[0]) * 1e3
         figs[f"clk_delay{k + 1}_ns"] = (tp2[0] - t0) * 1e9
         figs[f"tau{k + 1}_ns"] = tau * 1e9
         figs[f"slew{k + 1}_ns"] = slew * 1e9

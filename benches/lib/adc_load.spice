@@ -1,0 +1,29 @@
+* adc_load: the pipeline ADC's first stage as the S/H's load, for the benches (R13). Not part of the IP.
+*   Each side is a 1 pF sampling capacitor whose plate is joined to the S/H's output through the
+*   stage's sampling switch (100 ohm) while ps is high (the S/H's hold phase), and sits at the
+*   stage's residue while pr is high (the S/H's track phase, when the stage amplifies the sample it
+*   took at the end of the last hold). So the plate starts each hold from the level the previous
+*   conversion left on it, as the real stage's does. The stage is a 1.5-bit MDAC: d = +1, 0, -1
+*   from two comparators at +-Vref/4 on the differential sample x, residue r = 2 x - d Vref with
+*   Vref = 0.45 V differential: r within +-0.45 V differential, the plate within +-0.225 V of vcm.
+*   The bench makes ps and pr (0/1 V) from its ideal clock, non-overlapping: the stage samples
+*   from about 0.5 ns after clk falls to 0.5 ns before it rises, i.e. before the S/H's reset.
+* Ports: outp outn vcm ps pr
+.subckt adc_load outp outn vcm ps pr
+* the sampling switches and the residue switches (100 ohm: the stage's switch, its amplifier's output)
+Ssp outp cp ps 0 swadc
+Ssn outn cn ps 0 swadc
+Srp cp rp pr 0 swadc
+Srn cn rn pr 0 swadc
+.model swadc sw vt=0.5 vh=0.001 ron=100 roff=1e12
+Cadp cp 0 1p
+Cadn cn 0 1p
+* the stage's memory: the differential sample it takes, held through the S/H's track phase
+Bx xin 0 V=V(cp) - V(cn)
+Smem xin xm ps 0 swadc
+Cmem xm 0 1p
+* the residue of that sample, half of it a side around vcm
+Bd d 0 V=u(V(xm) - 0.1125) - u(-0.1125 - V(xm))
+Brp rp 0 V=V(vcm) + 0.5*(2*V(xm) - 0.45*V(d))
+Brn rn 0 V=V(vcm) - 0.5*(2*V(xm) - 0.45*V(d))
+.ends adc_load
