@@ -10,7 +10,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/ledsam.toml
-BENCHES := sfdr settle noise offset ota_loop boot_loop testpath power overrange
+BENCHES := sfdr settle noise offset ota_loop boot_loop testpath power overrange clock_order tpin_off long_hold ota_gain cmfb_loop booster_loop
 JOBS ?= $(shell nproc)
 
 .PHONY: venv tables test sim signoff check pending clean crossed
@@ -30,16 +30,13 @@ tables: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-# one signoff sim a bench, side by side; nominal (no mismatch samples) at tt
+# every bench side by side (one signoff sim, a run a core), nominal (no mismatch samples) at tt,
+# then its one table of figures against their limits
 sim: venv extracted
-	@mkdir -p build/sim
-	@$(MAKE) --no-print-directory -k -j$(JOBS) $(BENCHES:%=build/sim/%.log) || true
-	@$(PY) benches/sim_table.py $(BENCHES)
-
-build/sim/%.log: FORCE
-	@signoff sim $(CONFIG) $* --corner tt --samples 0 > $@ 2>&1; status=$$?; tail -n 3 $@; exit $$status
-
-FORCE:
+	@mkdir -p build; status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim \
+	  > build/sim.log 2>&1 || status=$$?; grep -v '^row ' build/sim.log; \
+	echo "== make sim: every bench at tt (build/signoff/sim/spec/table.md) =="; \
+	cat build/signoff/sim/spec/table.md; exit $$status
 
 signoff: venv extracted
 	signoff run $(CONFIG)
@@ -53,6 +50,13 @@ check: test extracted
 	@status=0; signoff run signoff/bootstrap.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status
+
+# the crossed corners (issue 5), outside CI: each block's shortest bench at the six crossings of
+# benches/crossed.toml; the table is build/signoff/crossed/spec/table.md (kept in docs/crossed-corners.md)
+crossed: venv extracted
+	@mkdir -p build; status=0; signoff sim benches/crossed.toml boot_loop ota_loop ota_gain cmfb_loop noise \
+	  clock_order tpin_off settle -j $(JOBS) --out build/signoff/crossed > build/crossed.log 2>&1 || status=$$?; \
+	grep -v '^row ' build/crossed.log; cat build/signoff/crossed/spec/table.md; exit $$status
 
 clean:
 	rm -rf build $(VENV)

@@ -6,10 +6,15 @@ Ledsam offset: output offset of the held differential output, before trim
 
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
+.include benches/lib/drive.spice
+.include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4
 
 .param per=50n nclk=20
+* time step: at most 500 ps; the held offset is a settled value, and two mismatch samples at tt read
+* within 0.4 uV of their 50 ps runs (docs/design-notes.md)
+.param tmax=500p
 
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
 * operating point (uic): the S/H holds nodes that only capacitors define (the CMFB gate, the top
@@ -19,11 +24,14 @@ Vvdd vdd 0 pwl(0 0 20n {vdd})
 Vvddh vddh 0 pwl(0 0 20n {vddh})
 Vvcm vcm 0 0.6
 Iiref 0 iref 10u
-Vclk clk 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
-Vhold hold 0 0
-Vten ten 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
+* the chip's clock and test controls, each through its driver to the pin (R15: benches/lib/drive.spice)
+Vck ck 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
+Xdck ck clk vdd 0 drv_clk
+Vctl zero 0 0
+Xdho zero hold vdd 0 drv_ctl
+Xdte zero ten vdd 0 drv_ctl
+Xdt1 zero tsel1 vdd 0 drv_ctl
+Xdt0 zero tsel0 vdd 0 drv_ctl
 Vsp sp 0 0.6
 Vsn sn 0 0.6
 Rsp sp vinp 50
@@ -31,8 +39,10 @@ Rsn sn vinn 50
 
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
-Clp voutp 0 1p
-Cln voutn 0 1p
+* the ADC's first stage with its memory (R13), its phases from the chip's clock
+Vps ps 0 pulse(0 1 0.5n 50p 50p {per/2-1.1n} {per})
+Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
+Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
@@ -41,7 +51,7 @@ Rtp tpin 0 100meg
 .ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
 
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk)
-.tran 50p {nclk*per} uic
+.tran {tmax} {nclk*per} uic
 .control
 run
 write offset.raw v(voutp) v(voutn) v(vinp) v(vinn) v(clk)

@@ -1,5 +1,5 @@
 Ledsam overrange: recovery from a 1.5x full-scale input within one sample
-* Row: the project's overrange_recovery (R11): <= 450 uV, every corner.
+* Row: the project's overrange_recovery (R11): <= 450 uV, at tt, ss_cold and ff_hot.
 * The input is a held level for each sample (set 30 ns before clk falls, while the S/H tracks):
 * zero for twelve clocks while the output common mode settles, then four samples at 1.5x full scale
 * (+0.675 V differential, 0.2625 and 0.9375 V a side, past the bootstrap's 0.3-0.9 V), then the
@@ -56,11 +56,13 @@ Rtp tpin 0 100meg
 
 .save v(voutp) v(voutn) v(clk)
 .control
-tran 50p {18*per+25n} uic
+* 18 clocks and the last hold's 22 ns, twice; time step at most 200 ps (the settle bench reads
+* within 0.01 ns of its 50 ps run with it)
+tran 200p 925n uic
 write overrange.raw v(voutp) v(voutn) v(clk)
 set appendwrite
 alter @vovr[dc] = 1.0
-tran 50p {18*per+25n} uic
+tran 200p 925n uic
 write overrange.raw v(voutp) v(voutn) v(clk)
 .endc
 .end

@@ -2,10 +2,13 @@ Ledsam power: supply power in sampling mode, test path off
 * Row: power (<= 11 mW, tt).
 * A 0.9 Vpp differential sine at 9.6875 MHz, 20 MS/s, ten = 0. The average power drawn from vdd
 * and vddh over 10 clocks after 10 clocks of settling. The bench's iref, vcm and input sources are
-* not the S/H's supplies and are not counted. Printed: p_mw and its two parts.
+* not the S/H's supplies and are not counted, nor are the bench's pin drivers (on their own vdd
+* source) or the ADC stage's. Printed: p_mw and its two parts.
 
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
+.include benches/lib/drive.spice
+.include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4
 
@@ -19,11 +22,15 @@ Vvdd vdd 0 pwl(0 0 20n {vdd})
 Vvddh vddh 0 pwl(0 0 20n {vddh})
 Vvcm vcm 0 0.6
 Iiref 0 iref 10u
-Vclk clk 0 pulse(0 {vdd} {0.5/fs} 100p 100p {0.5/fs-100p} {1/fs})
-Vhold hold 0 0
-Vten ten 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
+* the chip's clock and test controls, each through its driver to the pin (R15: benches/lib/drive.spice)
+Vck ck 0 pulse(0 {vdd} {0.5/fs} 100p 100p {0.5/fs-100p} {1/fs})
+Vvdrv vdrv 0 pwl(0 0 20n {vdd})
+Xdck ck clk vdrv 0 drv_clk
+Vctl zero 0 0
+Xdho zero hold vdrv 0 drv_ctl
+Xdte zero ten vdrv 0 drv_ctl
+Xdt1 zero tsel1 vdrv 0 drv_ctl
+Xdt0 zero tsel0 vdrv 0 drv_ctl
 Vsp sp 0 sin(0.6 {amp} {fin} 0 0 0)
 Vsn sn 0 sin(0.6 {amp} {fin} 0 0 180)
 Rsp sp vinp 50
@@ -31,8 +38,10 @@ Rsn sn vinn 50
 
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
-Clp voutp 0 1p
-Cln voutn 0 1p
+* the ADC's first stage with its memory (R13), its phases from the chip's clock
+Vps ps 0 pulse(0 1 0.5n 50p 50p {0.5/fs-1.1n} {1/fs})
+Vpr pr 0 pulse(0 1 {0.5/fs+0.5n} 50p 50p {0.5/fs-1.1n} {1/fs})
+Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 

@@ -20,7 +20,7 @@ Ledsam settle: hold settling of a 0.9 V differential step to 0.05 %
 
 .options method=gear reltol=1e-4
 
-.param per=50n nwait=20
+.param per=50n nwait=20 tmax=200p
 .param ts1={nwait*per}
 .param vcmin=0.6 vlo={vcmin-0.225} vhi={vcmin+0.225}
 
@@ -51,9 +51,11 @@ Vcka cka 0 pulse(0 1 {per/2-0.5n} 50p 50p {per/2+0.9n} {per})
 Vckb ckb 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
 Bps ps 0 V=1-V(cka)*V(gate)
 Bpr pr 0 V=V(ckb)*V(gate)
-* the input: -0.45 V differential, +0.45 V for the sample taken at ts1, -0.45 V again from ts1 + 400 ns
-Vsp sp 0 pwl(0 {vlo} {ts1-40n} {vlo} {ts1-39n} {vhi} {ts1+400n} {vhi} {ts1+401n} {vlo})
-Vsn sn 0 pwl(0 {vhi} {ts1-40n} {vhi} {ts1-39n} {vlo} {ts1+400n} {vlo} {ts1+401n} {vhi})
+* the input: -0.45 V differential, +0.45 V for the sample taken at ts1, -0.45 V again from ts1 + 503 ns,
+* after the first stretched hold's 500 ns window and before the next track phase; the held output's
+* kick from that 0.9 V input step through the off switch (hold-mode feedthrough) is printed
+Vsp sp 0 pwl(0 {vlo} {ts1-40n} {vlo} {ts1-39n} {vhi} {ts1+503n} {vhi} {ts1+504n} {vlo})
+Vsn sn 0 pwl(0 {vhi} {ts1-40n} {vhi} {ts1-39n} {vlo} {ts1+503n} {vlo} {ts1+504n} {vhi})
 Rsp sp vinp 50
 Rsn sn vinn 50
 
@@ -68,7 +70,7 @@ Rtp tpin 0 100meg
 .ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
 
 .save v(voutp) v(voutn) v(clk) v(xdut.p2) v(xadc.cp) v(xadc.cn)
-.tran 50p {ts1+1060n} uic
+.tran {tmax} {ts1+1060n} uic
 .control
 run
 write settle.raw v(voutp) v(voutn) v(clk) v(xdut.p2) v(xadc.cp) v(xadc.cn)

@@ -12,6 +12,7 @@ Ledsam testpath: tester pin against the held output, through the mux and followe
 
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
+.include benches/lib/drive.spice
 
 .options method=gear reltol=1e-4
 
@@ -30,12 +31,17 @@ Iiref 0 iref 10u
 Vckf ckf 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
 Vg0 g0 0 pwl(0 1 {t0+1n} 1 {t0+1.1n} 0)
 Vg1 g1 0 pwl(0 0 5n 0 5.1n 1 210n 1 210.1n 0 {tl} 0) r=0 td={t0}
-Bclk clk 0 V=V(ckf)*max(V(g0),V(g1))
-Vhold hold 0 0
-Vten ten 0 {vdd}
-Vts1 tsel1 0 0
+Bck ck 0 V=V(ckf)*max(V(g0),V(g1))
+* the chip's clock and test controls reach the pins through their drivers (R15: benches/lib/drive.spice)
+Xdck ck clk vdd 0 drv_clk
+Vctl zero 0 0
+Vtenc tenc 0 {vdd}
+Xdho zero hold vdd 0 drv_ctl
+Xdte tenc ten vdd 0 drv_ctl
+Xdt1 zero tsel1 vdd 0 drv_ctl
 * voutp from the start of each period, voutn from 1.71 us to 3.19 us into it
-Vts0 tsel0 0 pwl(0 0 1710n 0 1710.1n {vdd} 3190n {vdd} 3190.1n 0 {tl} 0) r=0 td={t0}
+Xdt0 ts0c tsel0 vdd 0 drv_ctl
+Vts0 ts0c 0 pwl(0 0 1710n 0 1710.1n {vdd} 3190n {vdd} 3190.1n 0 {tl} 0) r=0 td={t0}
 * nine input levels, each set 2 ns into its period, while the clock is low
 Vsp sp 0 pwl(0 0.37500 {t0+1*tl+2n} 0.37500 {t0+1*tl+2.1n} 0.43125
 + {t0+2*tl+2n} 0.43125 {t0+2*tl+2.1n} 0.48750 {t0+3*tl+2n} 0.48750 {t0+3*tl+2.1n} 0.54375

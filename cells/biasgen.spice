@@ -95,7 +95,11 @@ xptoc ib_tp pc_t yto yto sg13_hv_pmos w=8u l=0.5u
 *** vcmi: replica of one OTA input device at its current density, diode-connected (gate =
 *** drain = vcmi), source at vdd - Vtail through rtail. vcmi = vdd - Vtail - Vsg(replica).
 *** The diode itself is the low-impedance driver: 1/gm ~ 0.5 k at 100 uA (gm/ID ~ 20).
-* rtail: rppd 2u wide, 260 ohm/sq: l = 17u -> 8.5 sq ~ 2.2 k -> Vtail ~0.2 V at 90 uA
+* rtail: rppd 2u wide, 260 ohm/sq: l = 17u -> 8.5 sq ~ 2.2 k -> Vtail ~0.2 V at 90 uA.
+* R16 (benches/long_hold.sp, ff_hot, input common mode 0.55 V): l = 19.5u (vcmi 33 mV lower) raised the
+* tail's margin at the end of 5 us from 42 to 69 mV, but the top plates' drift rose from 13 to 22 mV/ms
+* (the net gate leakage into the plates grows as vcmi falls), so the margin carried
+* linearly to 65535 clocks went from -0.5 to -1.9 mV: vcmi does not bound the drift; kept at 17u
 xrtail vdd vsrep vss rppd w=2u l=17u
 * replica: 8 fingers of the OTA input device's 6u/0.2u finger (the pair has 16 a side) at 90 uA, the
 * pair's 1.9 uA/um (about 180 uA a side); body at vdd like the pair, so their body effect matches
@@ -104,4 +108,17 @@ xrep vcmi vcmi vsrep vdd sg13_lv_pmos w=48u l=0.2u ng=8
 * <= 50f*0.3/4.1p ~ 4 mV, recovering with 0.5 k * 4.1 pF ~ 2 ns
 xcd1 vcmi vss cap_cmim w=37u l=37u
 xcd2 vcmi vss cap_cmim w=37u l=37u
+
+*** wire loads inside the block (R14): the block is about 120 x 60 um; estimates at 0.1 fF/um of
+*** Metal1-Metal2 over substrate (all DC or slow nodes: they only add to the decoupling)
+* nb and iref: the nMOS mirror's and cascodes' gate lines along the row of sinks, about 100 um each
+Cw_nb nb vss 10f
+Cw_iref iref vss 10f
+* the pMOS branches' gate pairs to their output copies, about 50 um each
+Cw_pb_l pb_l vss 5f
+Cw_pc_l pc_l vss 5f
+Cw_pb_h pb_h vss 5f
+Cw_pc_h pc_h vss 5f
+Cw_pb_t pb_t vss 3f
+Cw_pc_t pc_t vss 3f
 .ends biasgen

@@ -5,86 +5,140 @@
 *        It is vbn: sink reference, booster tails and the SC CMFB reference.
 *   ib2: 10 uA DC into the cell, onto the nMOS diode Mb2; pin 0.51-0.63 V (ss_cold 0.63 V < vdd-0.35 V).
 *        It is the gate of the bias-replica cascodes.
-*   vcm: output common-mode target (0.6 V); inputs sit at vcmi (~0.3 V, made by biasgen).
+*   vcm: output common-mode target (0.6 V); inputs sit at vcmi (0.29-0.69 V over corners, made by biasgen).
 *   c1, c2: CMFB phases, 0..vddh, non-overlapping, free running (c1 high while clk high); hv nMOS switches.
 * Budget (architecture): GBW >= 120 MHz loaded at ss_hot (160 MHz tt), DC gain >= 70 dB mid-swing and
-*   >= 64 dB at +-0.225 V a side (ss_cold, vdd 1.08 V), PM >= 65 deg, slew >= 150 V/us, <= 2.0 mW incl. CMFB.
-* Block figures of the first cut (its own design benches, not kept; the whole circuit's are the project's
-*   benches): loop UGF 198 MHz / PM 76 deg tt, 173 MHz / 76 deg ss_hot; open-loop gain 72.6 / 70.1 dB (mid /
-*   +-0.225 V) ss_cold; 1.16 mW tt. Failures met on the way: docs/design-notes.md.
-* Hierarchy: ota = ota_core (amplifier, bias, boosters) + ota_cmfb (SC network); split so a bench can
-*   break the CMFB loop at the sink-gate node cmg.
+*   >= 64 dB at +-0.225 V a side (every corner, ss_cold worst, R6), PM >= 65 deg, CMFB loop PM >= 45 deg,
+*   slew >= 150 V/us, <= 2.0 mW incl. CMFB.
+* Headroom (R17): at vdd 1.08 V and +0.225 V a side the top source and the pMOS cascode share 0.255 V. The
+*   kit's PSP gives a Vdsat floor of about 0.10 V at 0 C and 0.125-0.13 V at 85 C in weak inversion, so
+*   both run at about 0.2-0.3 uA/um (Vdsat 0.105-0.11 V at ss_cold) and the top sources get their own
+*   replica bias (vbp2) whose Vds sets them at the middle of that room; the tail keeps vbp.
+* Figures (signoff sim, schematic, tt / worst corner): DC gain 73.9 / 71.2 dB (ss_hot) mid-swing, 73.3 / 67.9
+*   dB (ss_hot) at +-0.225 V a side; least saturation margin at +-0.225 V 17.2 mV at ss_cold, 12.0 mV over
+*   8 mismatch samples there (M7-M10; at 85 C and vdd 1.08 V M7/M8 sit 41 mV past the kit's Vdsat at
+*   +0.225 V, which the gain figure carries); hold-loop PM 76.7 / 75.5 deg (ff_cold), UGF 113 / 95 MHz
+*   (ss_hot); CMFB loop PM 99.4 / 97.5 deg, UGF 29 MHz; booster loops PM 68 / 64 deg (nMOS), 60 / 58 deg
+*   (pMOS, ff_cold). Failures met on the way: docs/design-notes.md.
+* Hierarchy: ota = ota_core (bias, main amplifier, Cn) + four boosters (ota_gbn, ota_gbp) + ota_cmfb
+*   (SC network); split so that a bench can break the CMFB loop at the sink-gate node cmg and each
+*   booster's loop at its output.
+* Wire loads (R14): a plain C per net longer than a few micrometres, named Cw_<net>, with the assumed
+*   length at about 0.1 fF/um (Metal1-Metal3 over substrate, area and fringe), from a floorplan of the
+*   OTA as two mirrored halves (pair and tail in the middle, sinks below, top sources above, boosters
+*   beside the cascodes they drive, the CMFB between the outputs).
 * Tables cited: tables/lv_nmos_gmid.txt, tables/lv_pmos_gmid.txt (tt, 27 C, Vds 0.6 V), tables/hv_nmos_ron.txt.
 
 .subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vss
-xcore inp inn outp outn cmg ib1 ib2 vdd vss ota_core
-xcm   outp outn cmg ib1 vcm c1 c2 vss ota_cmfb
-* Cn: 1.0 pF a side (25.8u square cap_cmim, bottom plate to vss) on the outputs. The hold-phase noise
-*   is set by the output capacitance (kT/C times the OTA's noise factor): with the ADC's 1 pF alone the
-*   noise row read 202 uV at tt; with 0.5 pF here, 180 uV at tt but 205 uV at ff_hot, over its 200 uV
-*   (docs/design-notes.md). Settling (14.1 ns worst, ss_hot, with 0.5 pF) pays for it.
-XCnp outp vss cap_cmim w=25.8u l=25.8u
-XCnn outn vss cap_cmim w=25.8u l=25.8u
+xcore inp inn outp outn cmg xn xp yn yp gn gp gpn gpp vrefn vrefp vbp ib1 ib2 vdd vss ota_core
+* gain boosters: one single-ended symmetrical OTA per cascode (nMOS gm*ro is only ~20-27 in this kit,
+*   so the unboosted folded cascode reaches ~45 dB; boosting on both sides gives the 70 dB)
+xbn1 xn vrefn gn vbp ib1 vdd vss ota_gbn
+xbn2 xp vrefn gp vbp ib1 vdd vss ota_gbn
+xbp1 yn vrefp gpn vbp ib1 vdd vss ota_gbp
+xbp2 yp vrefp gpp vbp ib1 vdd vss ota_gbp
+xcm  outp outn cmg ib1 vcm c1 c2 vss ota_cmfb
+* wires between the sub-blocks: fold nodes (M1, M3, M5 and the booster input), about 100 um each
+Cw_xn xn vss 10f
+Cw_xp xp vss 10f
+* top-source drains to the pMOS cascodes and the pMOS booster inputs, about 80 um
+Cw_yn yn vss 8f
+Cw_yp yp vss 8f
+* booster outputs to the cascode gates: nMOS cascodes (96u wide) about 60 um, pMOS (448u) about 90 um
+Cw_gn gn vss 6f
+Cw_gp gp vss 6f
+Cw_gpn gpn vss 9f
+Cw_gpp gpp vss 9f
+* cmg: the CMFB between the outputs to both sink arrays, about 150 um
+Cw_cmg cmg vss 15f
+* booster references and bias, each to four boosters, about 200 um
+Cw_vrefn vrefn vss 20f
+Cw_vrefp vrefp vss 20f
+Cw_vbp vbp vss 20f
 .ends ota
 
 * ---------------------------------------------------------------------------------------------
-.subckt ota_core inp inn outp outn cmg ib1 ib2 vdd vss
+.subckt ota_core inp inn outp outn cmg xn xp yn yp gn gp gpn gpp vrefn vrefp vbp ib1 ib2 vdd vss
 * --- bias: wide-swing replicas; each reference device sits at the Vds of the device it copies ---
-* Mb1: one 8u/0.8u finger of the fold sink (15 fingers) at ib1 = 20 uA. Its gate is the ib1 pin (tied to
-*   the drain of its cascode Mb1c), its drain vrefn (~0.21 V tt) is the reference the nMOS boosters hold
-*   the fold nodes at, so the sinks copy ib1 x15 at equal Vgs and Vds.
+* Mb1: one 8u/0.8u finger of the fold sink (16 fingers) at ib1 = 20 uA. Its gate is the ib1 pin (tied to
+*   the drain of its cascode Mb1c), its drain vrefn (~0.2 V tt) is the reference the nMOS boosters hold
+*   the fold nodes at, so the sinks copy ib1 x16 at equal Vgs and Vds.
 XMb1  vrefn ib1 vss vss sg13_lv_nmos w=8u l=0.8u ng=1
 XMb1c ib1 ib2 vrefn vss sg13_lv_nmos w=8.5u l=0.6u ng=1
-* Mb2: narrow diode at ib2 = 10 uA, gm/ID ~7 (lv_nmos_gmid L=0.50 row gm/ID 6-8): Vgs ~0.57 V tt, so
-*   vrefn = Vgs(Mb2) - Vgs(Mb1c) ~0.21 V tt, 0.22 V ss_cold, 0.24 V ss_hot (sink Vds, leaves 0.13 V+ for M5)
-XMb2  ib2 ib2 vss vss sg13_lv_nmos w=0.42u l=0.5u ng=1
-* pMOS reference branch: nMOS copy of Mb1 (20 uA, cascoded to the same Vds) draws from the pMOS replica
+* Mb2: narrow diode at ib2 = 10 uA, gm/ID ~7 (lv_nmos_gmid L=0.50 row gm/ID 6-8): Vgs ~0.56 V tt, so
+*   vrefn = Vgs(Mb2) - Vgs(Mb1c) ~0.20 V tt, 0.22 V ss_hot: the sinks keep >= 40 mV over Vdsat and the
+*   nMOS cascodes >= 15 mV at -0.225 V a side (0.5u, not 0.42u: 0.246 V at ss_hot left M5 none)
+XMb2  ib2 ib2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* pMOS reference for the tail and the boosters' tails (vbp): nMOS copy of Mb1 (20 uA, cascoded to the
+*   same Vds) draws from a 1/16 replica of the tail
 XMnp  np1 ib1 vss vss sg13_lv_nmos w=8u l=0.8u ng=1
 XMnpc vbp ib2 np1 vss sg13_lv_nmos w=8.5u l=0.6u ng=1
-* Mpb: 5 fingers of the 8u/0.3u top-source finger (M9 has 35) at 20 uA; drain vrefp is the pMOS boosters'
-*   reference, so M9/M10 copy it x7 at the same Vds (0.146 V tt, 0.124 V ss_cold)
-XMpb  vrefp vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=5
-* Mpbc: 1/7 replica of the pMOS cascode M7 (4 of its 28 fingers), gate vcpb, drain = vbp (wide-swing diode)
-XMpbc vbp vcpb vrefp vdd sg13_lv_pmos w=21.4u l=0.2u ng=4
-* vcpb: pMOS diode at 20 uA, gm/ID ~8 (lv_pmos_gmid L=0.50 row gm/ID 8): Vsg ~0.59 V, ~0.14 V above the
-*   cascode's, which is the Vds left for the top sources (must stay >= Vdsat 0.12 V at ss_cold)
+* Mpb: 5 fingers of the 8u/0.3u tail finger (M0 has 80) at 20 uA (0.5 uA/um); Mpbc its cascode, gate
+*   vcpb, drain vbp (wide-swing diode); vrp0 goes nowhere else
+XMpb  vrp0 vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=5
+XMpbc vbp vcpb vrp0 vdd sg13_lv_pmos w=21.4u l=0.2u ng=4
+* top sources' reference (vbp2, R17): a second nMOS copy of Mb1 draws 20 uA from 12 fingers of M9's
+*   8u/0.3u finger (0.21 uA/um, weak inversion: Vdsat 0.106 V at ss_cold against 0.116 V at 0.5 uA/um);
+*   Mpbc2 is a 1/7 replica of the pMOS cascode M7 (8 of its 56 fingers). Its drain vrefp is the pMOS
+*   boosters' reference, so M9/M10 copy Mpb2 x7 at its Vds = Vsg(Mpd2) - Vsg(Mpbc2)
+XMnp3 np3 ib1 vss vss sg13_lv_nmos w=8u l=0.8u ng=1
+XMnp3c vbp2 ib2 np3 vss sg13_lv_nmos w=8.5u l=0.6u ng=1
+XMpb2 vrefp vbp2 vdd vdd sg13_lv_pmos w=96u l=0.3u ng=12
+XMpbc2 vbp2 vcpb vrefp vdd sg13_lv_pmos w=64u l=0.2u ng=8
+* vcpb: pMOS diode at 20 uA, gm/ID ~12: Vsg sets Vds(M9) = Vsg(Mpd2) - Vsg(Mpbc2), 0.124 V at ss_cold
+*   (Vdsat 0.106 V), so that M9 and M7 get equal margins (16-18 mV) at +0.225 V a side, vdd 1.08 V
+*   (7.25u; 4.5u gave M9 0.157 V and left M7 in triode there, 7u and 7.5u split the room 13/20 and 18/15)
 XMnp2 np2 ib1 vss vss sg13_lv_nmos w=8u l=0.8u ng=1
 XMnp2c vcpb ib2 np2 vss sg13_lv_nmos w=8.5u l=0.6u ng=1
-XMpd2 vcpb vcpb vdd vdd sg13_lv_pmos w=4.5u l=0.5u ng=1
+XMpd2 vcpb vcpb vdd vdd sg13_lv_pmos w=7.25u l=0.5u ng=1
 
 * --- main amplifier ---
-* tail: 80 fingers of the 8u/0.3u top-source finger at vbp: 320 uA nominal; 362 uA tt in circuit, since
-*   its Vds (0.375 V tt) exceeds the replica's (0.14 V). Vds 0.22 V at ss_cold with vcmi = 0.3 V.
+* tail: 80 fingers of the 8u/0.3u finger at vbp: 320 uA nominal; 362 uA tt in circuit, since its Vds
+*   (0.23 V) exceeds the replica's. Vds 0.22-0.24 V at every corner (vcmi tracks the pair's Vgs).
 XM0  tail vbp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=80
 * input pair: 181 uA each tt, gm/ID 15.4 (lv_pmos_gmid L=0.13 row gm/ID 16: 2.8 uA/um; L=0.2u for a
 *   little more ro) -> gm 2.8 mS; cgg 80 fF, the bulk of the 163 fF top-plate parasitic (beta 0.925).
 *   M1 (inp) folds into the outn side, M2 (inn) into the outp side.
 XM1  xn inp tail vdd sg13_lv_pmos w=96u l=0.2u ng=16
 XM2  xp inn tail vdd sg13_lv_pmos w=96u l=0.2u ng=16
-* fold sinks: 15 fingers of Mb1 (300 uA nominal), gate = CMFB node cmg (DC ~vbn). L=0.8u: gm/gds 20 at
-*   Vds 0.22 V (lv_nmos_gmid L=1.00 row gm/ID 14: gm*ro 33 at 0.6 V); at L=0.5u and Vds 0.13 V the sink
-*   sat at the triode edge and the gain was 67 dB (docs/design-notes.md).
-XM3  xn cmg vss vss sg13_lv_nmos w=120u l=0.8u ng=15
-XM4  xp cmg vss vss sg13_lv_nmos w=120u l=0.8u ng=15
-* nMOS cascodes: 143 uA, gm/ID 16 (lv_nmos_gmid L=0.50 row gm/ID 16: 2.8 uA/um), Vdsat 0.13 V, so the
-*   0.375 V low swing leaves Vds ~0.15 V over vrefn; L=0.6u for gm*ro, boosted by ota_gbn
-XM5  outn gn xn vss sg13_lv_nmos w=64u l=0.6u ng=8
-XM6  outp gp xp vss sg13_lv_nmos w=64u l=0.6u ng=8
-* pMOS cascodes: 143 uA, gm/ID 19 weak inversion (lv_pmos_gmid L=0.13 row gm/ID 20: 1.3 uA/um; L=0.2u),
-*   Vdsat 0.12 V at ss_cold: with M9 it shares the 0.255 V left at +0.225 V swing, vdd 1.08 V
-XM7  outn gpn yn vdd sg13_lv_pmos w=150u l=0.2u ng=28
-XM8  outp gpp yp vdd sg13_lv_pmos w=150u l=0.2u ng=28
-* top sources: 143 uA, 35 fingers of 8u/0.3u (7 x Mpb), gm/ID 19-20 (lv_pmos_gmid L=0.30 row gm/ID 20:
-*   0.57 uA/um) so Vdsat is only 0.12 V; Vds held at vdd - vrefp by the pMOS boosters
-XM9  yn vbp vdd vdd sg13_lv_pmos w=280u l=0.3u ng=35
-XM10 yp vbp vdd vdd sg13_lv_pmos w=280u l=0.3u ng=35
-
-* --- gain boosters: one single-ended symmetrical OTA per cascode (nMOS gm*ro is only ~20-27 in this kit,
-*     so the unboosted folded cascode reaches ~45 dB; boosting on both sides gives the 70 dB) ---
-xbn1 xn vrefn gn vbp ib1 vdd vss ota_gbn
-xbn2 xp vrefn gp vbp ib1 vdd vss ota_gbn
-xbp1 yn vrefp gpn vbp ib1 vdd vss ota_gbp
-xbp2 yp vrefp gpp vbp ib1 vdd vss ota_gbp
+* fold sinks: 16 fingers of Mb1 (320 uA nominal against the 322 uA of M1 + M9, so the CMFB's cmg sits at
+*   vbn and the output common mode within 1-2 mV of vcm; with 15 fingers 5.5-6 mV), gate = CMFB node cmg.
+*   L=0.8u: gm/gds 20 at Vds 0.2 V (lv_nmos_gmid L=1.00 row gm/ID 14: gm*ro 33 at 0.6 V); at L=0.5u and
+*   Vds 0.13 V the sink sat at the triode edge and the gain was 67 dB (docs/design-notes.md).
+XM3  xn cmg vss vss sg13_lv_nmos w=128u l=0.8u ng=16
+XM4  xp cmg vss vss sg13_lv_nmos w=128u l=0.8u ng=16
+* nMOS cascodes: 141 uA, gm/ID 18 (lv_nmos_gmid L=0.50 row gm/ID 18: 1.5 uA/um), Vdsat 0.12 V ss_cold,
+*   0.15 V at the hot corners; 96u (not 64u) so that at -0.225 V a side (0.375 V out) M5 keeps its
+*   margin over vrefn at ff_hot; L=0.6u for gm*ro, boosted by ota_gbn
+XM5  outn gn xn vss sg13_lv_nmos w=96u l=0.6u ng=12
+XM6  outp gp xp vss sg13_lv_nmos w=96u l=0.6u ng=12
+* pMOS cascodes: 141 uA on 448u (0.31 uA/um), gm/ID 25 weak inversion (lv_pmos_gmid L=0.2u), Vdsat
+*   0.110 V at ss_cold (0.125 V at 150u); with M9 it shares the 0.255 V left at +0.225 V, vdd 1.08 V
+XM7  outn gpn yn vdd sg13_lv_pmos w=448u l=0.2u ng=56
+XM8  outp gpp yp vdd sg13_lv_pmos w=448u l=0.2u ng=56
+* top sources: 141 uA, 84 fingers of 8u/0.3u (7 x Mpb2) at vbp2, 0.21 uA/um, gm/ID 25: Vdsat 0.106 V at
+*   ss_cold (0.116 V with 35 fingers at vbp, which left 8 mV, R17). The current stays at 141 uA: at
+*   100 uA (60 fingers) the hold settling rose from 13.1 to 15.9 ns at tt (docs/design-notes.md).
+*   Vds held at vdd - vrefp by the pMOS boosters.
+XM9  yn vbp2 vdd vdd sg13_lv_pmos w=672u l=0.3u ng=84
+XM10 yp vbp2 vdd vdd sg13_lv_pmos w=672u l=0.3u ng=84
+* Cn: 1.0 pF a side (25.8u square cap_cmim, bottom plate to vss) on the outputs. The hold-phase noise
+*   is set by the output capacitance (kT/C times the OTA's noise factor): with the ADC's 1 pF alone the
+*   noise row read 202 uV at tt; with 0.5 pF here, 180 uV at tt but 205 uV at ff_hot, over its 200 uV
+*   (docs/design-notes.md). Settling pays for it.
+XCnp outp vss cap_cmim w=25.8u l=25.8u
+XCnn outn vss cap_cmim w=25.8u l=25.8u
+* wires inside the core (R14)
+* tail: the pair's common source over both halves of the pair and the tail array, about 80 um
+Cw_tail tail vss 8f
+* outputs inside the OTA: M7 and M5 drains, Cn and the CMFB's plates, about 100 um a side
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+* bias lines from the replicas to the arrays they bias, about 200 um each (DC)
+Cw_vbp2 vbp2 vss 20f
+Cw_vcpb vcpb vss 10f
+Cw_ib1 ib1 vss 20f
+Cw_ib2 ib2 vss 15f
 .ends ota_core
 
 * ---------------------------------------------------------------------------------------------
@@ -107,16 +161,24 @@ XPo  out pm vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 * compensation: 200 fF (cap_cmim 11.55u x 11.55u) at the output; without it the booster loop peaks near
 *   200 MHz and the main loop PM falls to 52 deg at tt (docs/design-notes.md); with it PM is 76 deg.
 XCb  out vss cap_cmim w=11.55u l=11.55u
+* wires inside the cell (R14): the tail and the mirror nodes, about 20 um each
+Cw_t t vss 2f
+Cw_da da vss 2f
+Cw_db db vss 2f
+Cw_pm pm vss 2f
 .ends ota_gbn
 
-* booster for a pMOS cascode: out = A (ref - in) (inverting); nMOS pair (inputs ~vdd-0.13 V),
+* booster for a pMOS cascode: out = A (ref - in) (inverting); nMOS pair (inputs ~vdd-0.12 V),
 *   output swings ~0.2..vdd-0.3 V, enough for the 0.45-0.65 V cascode gate.
 .subckt ota_gbp in ref out vbp vbn vdd vss
 * tail: 2 sink fingers at vbn -> ~46 uA
 XMt  t vbn vss vss sg13_lv_nmos w=16u l=0.8u ng=2
-* pair: ~23 uA each, gm/ID ~16; narrow (6u) so its Vgs is high enough to leave it Vds 0.13-0.16 V
-XMa  da in t vss sg13_lv_nmos w=6u l=0.3u ng=2
-XMb  db ref t vss sg13_lv_nmos w=6u l=0.3u ng=2
+* pair: ~23 uA each, gm/ID ~19. Its Vds is Vgs(pair) + Vds(M9) - Vsg(Pa): L=0.2u, whose threshold is
+*   about 25 mV above L=0.3u's in this kit (reverse short-channel effect, lv_nmos_gmid), keeps it 35 mV
+*   over Vdsat at ss_cold; 8u (4 fingers of 2u) for 1.6 um^2 a device (6u/0.3u left it at the triode
+*   edge, R17)
+XMa  da in t vss sg13_lv_nmos w=8u l=0.2u ng=4
+XMb  db ref t vss sg13_lv_nmos w=8u l=0.2u ng=4
 * pMOS diodes, wide (24u, gm/ID ~15) for a low Vsg that lifts the pair's drains; Db mirrored straight to
 *   the output (push-up), Da via an nMOS mirror (pull-down)
 XPa  da da vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
@@ -125,17 +187,23 @@ XPo  out db vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XPm  nm da vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XNd  nm nm vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XNo  out nm vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* wires inside the cell (R14): the tail and the mirror nodes, about 20 um each
+Cw_t t vss 2f
+Cw_da da vss 2f
+Cw_db db vss 2f
+Cw_nm nm vss 2f
 .ends ota_gbp
 
 * ---------------------------------------------------------------------------------------------
 * SC CMFB: Cc senses the output CM onto cmg; Cs is charged to (vcm - vbref) in c1 and laid across
 *   (out - cmg) in c2, so in steady state cmg - vbref = out_cm - vcm. vbref = vbn (ib1 pin).
 .subckt ota_cmfb outp outn cmg vbref vcm c1 c2 vss
-* Cc: 150 fF a side (10u x 10u cmim); against the cmg gate load (2 x 120u x 0.8u) it gives the CM loop
-*   80 MHz UGF, 99 deg PM at tt (CMFB loop bench of the first cut)
+* Cc: 150 fF a side (10u x 10u cmim); against the cmg gate load (2 x 128u x 0.8u) it sets the CM loop:
+*   UGF about 30 MHz, PM about 100 deg at every corner (bench cmfb_loop)
 XCcp outp cmg cap_cmim w=10u l=10u
 XCcn outn cmg cap_cmim w=10u l=10u
-* Cs: 75 fF a side (7u x 7u): refreshes 1/3 of the error per 50 ns cycle
+* Cs: 75 fF a side (7u x 7u): refreshes 1/3 of the error per 50 ns cycle; 1/(20 MHz x 75 fF) = 667 kohm
+*   is its continuous-time equivalent in the cmfb_loop bench
 XCsp ap bp cap_cmim w=7u l=7u
 XCsn an bn cap_cmim w=7u l=7u
 * switches: minimum hv nMOS; they pass 0.3..0.8 V with a 3 V gate, R_on ~3 kohm (hv_nmos_ron ss_cold
@@ -148,4 +216,7 @@ XS1n an c1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS2n bn c1 vbref vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS3n an c2 outn vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS4n bn c2 cmg vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* wires inside the cell (R14): the switch-to-capacitor nodes are short (a few um); the vcm feed to
+*   both sides, about 60 um (vbn: Cw_ib1 in ota_core)
+Cw_vcm vcm vss 6f
 .ends ota_cmfb

@@ -8,6 +8,8 @@
 *   at every corner; settles to 1 mV in <= 2 us into 20 pF; zero current and tpin high-Z at ten = 0.
 * Block figures of the first cut (its own design bench, not kept): deviation 0.013-0.028 mV, settling 1.03-1.16 us (tt, ss_cold,
 *   ss_hot, ff_hot); ten = 0: vdd 25 nA max (ff_hot leakage), vddh <= 53 pA, tpin <= 30 pA.
+*   In the whole S/H (benches/tpin_off.sp, tpin held at 1.2 V, ten = 0) the pin took 21.3 nA at ff_hot
+*   through the mirror's leak (R19) until xcut below grounded the mirror input.
 .subckt testpath voutp voutn vcm ten tsel0 tsel1 tpin ib vdd vddh vss
 
 *** decode (lv, vdd): s0..s3 = ten & tsel code, with complements for the transmission gates
@@ -49,12 +51,47 @@ xsw fd ten vss vss sg13_hv_nmos w=10u l=0.45u
 *** Mirror Vsd = I*R = 10 uA * 41 k = 0.4 V; output compliance vddh - 0.4 - ~0.3 = 2.3 V at
 *** vddh 3.0 V, above the 1.9 V top of tpin. The cascode output keeps I constant over tpin.
 xnd ib ib vss vss sg13_hv_nmos w=4u l=2u
+* R19: with ten = 0 the mirror input is cut: tenb pulls the diode's gate (ib) to vss, so xns and the
+* 1:4 copy carry no current whatever biasgen leaks into ib (up to 4.4 nA at ff_hot, 18 nA into tpin
+* before); hv 1u/0.45u at gate vdd sinks far more than that leak (27 uA/um at Vgs 1.08 V, ss_hot), and
+* off with ten = 1 it leaks pA from the 10 uA diode. hv, since ib sits at the diode's ~1 V.
+xcut ib tenb vss vss sg13_hv_nmos w=1u l=0.45u
 xns pc ib vss vss sg13_hv_nmos w=4u l=2u
 xpd y pb vddh vddh sg13_hv_pmos w=8u l=2u
 xpdc pb pc y y sg13_hv_pmos w=8u l=0.5u
 xr pb pc vss rhigh w=1u l=29u
+* R19: with ten = 0 the pMOS mirror is switched off too: its diode branch still carried 52 pA at
+* ff_hot (junction leak of the nodes under it at ~vddh), which the 1:4 copy put on tpin (0.12 nA);
+* xpu ties pb to vddh (Vsg = 0) from a small hv level shifter of ten (no static current); its
+* nMOS 4u (~110 uA at Vgs 1.08 V, ss_hot) overpower the 0.5u/2u cross-coupled pMOS (~25 uA)
+xlsn1 tenhb ten vss vss sg13_hv_nmos w=4u l=0.45u
+xlsn2 tenh tenb vss vss sg13_hv_nmos w=4u l=0.45u
+xlsp1 tenhb tenh vddh vddh sg13_hv_pmos w=0.5u l=2u
+xlsp2 tenh tenhb vddh vddh sg13_hv_pmos w=0.5u l=2u
+* pull-up, 1u/0.4u: on only with ten = 0 (gate tenh at 0), when the branch carries only leakage
+xpu pb tenh vddh vddh sg13_hv_pmos w=1u l=0.4u
 xpo yo pb vddh vddh sg13_hv_pmos w=32u l=2u ng=4
 xpoc tpin pc yo yo sg13_hv_pmos w=32u l=0.5u ng=4
+
+*** wire loads inside the block (R14): the mux sits beside the OTA's outputs, the follower and its
+*** mirror by the tester pad; estimates at 0.1 fF/um of Metal1-Metal2 over substrate
+* vmx: the mux output to the follower's gate, about 100 um of Metal2
+Cw_vmx vmx vss 10f
+* decode lines to the transmission gates, about 30 um of Metal1 each
+Cw_s0 s0 vss 3f
+Cw_s0b s0b vss 3f
+Cw_s1 s1 vss 3f
+Cw_s1b s1b vss 3f
+Cw_s2 s2 vss 3f
+Cw_s2b s2b vss 3f
+Cw_s3 s3 vss 3f
+* tenb: to xgoff at the mux and xcut, xlsn2 at the mirror, about 100 um of Metal2
+Cw_tenb tenb vss 10f
+* the mirror gates pb, pc to the 1:4 copy, about 30 um of Metal1 each
+Cw_pb pb vss 3f
+Cw_pc pc vss 3f
+* the follower's source to the pad, about 50 um of Metal3 (the pin's own 20 pF is the bench's)
+Cw_tpin tpin vss 5f
 .ends testpath
 
 .subckt testpath_inv y a vdd vss

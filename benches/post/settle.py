@@ -9,7 +9,7 @@ from ledsam import MeasurementError  # noqa: E402
 from ledsam.post import load, run  # noqa: E402
 from ledsam.waveform import check_step, crossings, sample_at, settle_time  # noqa: E402
 
-BAND, WINDOW, STEP, DELAY = 450e-6, 500e-9, 0.9, 22e-9
+BAND, WINDOW, STEP, DELAY, FEED_AT = 450e-6, 500e-9, 0.9, 22e-9, 503e-9
 
 
 def parts(t, v, t0, final, tp2):
@@ -73,6 +73,13 @@ def measure():
         worst = max(worst, ts)
     step = finals[0] - finals[1]
     check_step(step, STEP)
+    # hold-mode feedthrough: the first held value's largest excursion in the 6 ns after the input's
+    # 0.9 V step at the first stretched hold's t0 + 503 ns (the deck's Vsp), while the switch is off
+    tf = starts[0] + FEED_AT
+    sel = (t >= tf) & (t <= tf + 6e-9)
+    if sel.sum() < 2:
+        raise MeasurementError("the input's step in the stretched hold is not in the waveform")
+    figs["feedthrough_mv"] = float(np.max(np.abs(vd[sel] - finals[0]))) * 1e3
     return {"t_settle_ns": worst * 1e9, "step_v": step, **figs}
 
 

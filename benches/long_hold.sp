@@ -1,0 +1,69 @@
+Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
+* Rows: long_hold_cm_mv (<= 5 mV) and long_hold_tail_margin_mv (>= 0), at ss_hot and ff_hot.
+* The S/H samples a static input of common mode 0.55 V and +0.2 V differential for 20 clocks, then
+* hold goes high 5 ns after clk's fall (the controller changes it only while clk is low) and stays
+* high for 101 clocks (5.05 us) while clk keeps running: p1, p1e and p2 stay frozen, the CMFB's c1
+* and c2 keep refreshing (R8), and the top plates float, taking the gate leakage of the OTA's
+* input pair (R16). post/long_hold.py prints:
+*   cm_dev_mv              the output common mode's largest deviation from vcm over the hold
+*   top_cm_drift_mv_per_ms the top plates' common-mode drift (a line through one sample a clock)
+*   droop_mv_per_ms        the held differential output's drift (the same way)
+*   cmfb_kick_mv           the CMFB refresh's largest kick on the held differential output
+*   tail_margin_end_mv     the OTA tail's saturation margin at the end of the run: |Vds| less the
+*                          larger of 0.15 V (R2) and its |Vdsat|
+*   tail_margin_max_hold_mv the same at the end of the longest hold the controller allows (65535
+*                          clocks, 3.277 ms): the top plates' drift carried on linearly to that
+*                          time moves the pair's common source with it, so it is subtracted
+* and fails when the held value is not +0.2 V within 5 % or the output common mode had not
+* settled within 1 mV before the hold.
+
+.include benches/lib/drive.spice
+.include cells/bootstrap.spice
+.include cells/ledsam.spice
+
+.options method=gear reltol=1e-4
+
+.param per=50n th={20*per+5n} tend={121*per}
+
+* power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
+* operating point (uic), as in every whole-circuit bench (docs/design-notes.md)
+Vvdd vdd 0 pwl(0 0 20n {vdd})
+Vvddh vddh 0 pwl(0 0 20n {vddh})
+Vvcm vcm 0 0.6
+Iiref 0 iref 10u
+* the chip's clock (falls at every multiple of 50 ns) and the controller's hold, through drivers
+Vckin ckin 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
+Xdclk ckin clk vdd 0 drv_clk
+Vhin hin 0 pwl(0 0 {th} 0 {th+0.1n} {vdd})
+Xdhold hin hold vdd 0 drv_ctl
+Vtin tin 0 0
+Xdten tin ten vdd 0 drv_ctl
+Xdts1 tin tsel1 vdd 0 drv_ctl
+Xdts0 tin tsel0 vdd 0 drv_ctl
+* input: common mode 0.55 V (R16's case), +0.2 V differential
+Vsp sp 0 0.65
+Vsn sn 0 0.45
+Rsp sp vinp 50
+Rsn sn vinn 50
+
+XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
+
+Clp voutp 0 1p
+Cln voutn 0 1p
+Ctp tpin 0 20p
+Rtp tpin 0 100meg
+
+* start in hold (clk low) from the state the CMFB settles to: outputs at vcm, its gate node near vbn,
+* the top plates near vcmi
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
+
+.save v(clk) v(hold) v(voutp) v(voutn) v(xdut.cs_top_p) v(xdut.cs_top_n) v(xdut.vcmi)
++ @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vds] @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vdss]
+.tran 0.2n {tend} uic
+.control
+run
+let tail_vds = @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vds]
+let tail_vdsat = @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vdss]
+write long_hold.raw v(clk) v(hold) v(voutp) v(voutn) v(xdut.cs_top_p) v(xdut.cs_top_n) v(xdut.vcmi) tail_vds tail_vdsat
+.endc
+.end
