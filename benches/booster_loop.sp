@@ -53,6 +53,8 @@ XBP vinp cs_bot_p gp gp ton tonb tdum tdumb ibp_boot vddh 0 bootstrap
 XBN vinn cs_bot_n gn gn ton tonb tdum tdumb ibn_boot vddh 0 bootstrap
 XS cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn vcm vcmi p1 p1e p2 0 sampler
 XTP voutp voutn vcm ten tsel0 tsel1 tpin ib_tp vdd vddh 0 testpath
+* the wire loads of the nets between blocks, as in the top (R14)
+XW cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn p1 p1e p2 ton tonb tdum tdumb c1 c2 vcmi 0 ledsam_wires
 * the OTA from its parts, joined as in cells/ota.spice (subckt ota) but for the breaks at the outputs
 * of xbn1 (bgn, driving the cascode gate ogn) and xbp1 (bgpn, driving ogpn)
 XCORE cs_top_n cs_top_p voutp voutn cmg oxn oxp oyn oyp ogn ogp ogpn ogpp vrefn vrefp vbp ib_ota1 ib_ota2 vdd 0 ota_core

@@ -26,6 +26,12 @@ Xs cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn vcm vcmi p1 p1e p2 vss sample
 Xota cs_top_n cs_top_p voutp voutn vcm c1 c2 ib_ota1 ib_ota2 vdd vss ota
 * test path: mux (voutp, voutn, vcm, vss) and follower to the tester pin
 Xtp voutp voutn vcm ten tsel0 tsel1 tpin ib_tp vdd vddh vss testpath
+* wire loads of the nets between blocks (R14): ledsam_wires below, which the decks that build the
+* S/H from its blocks (ota_loop, noise, ota_gain, cmfb_loop, booster_loop) instantiate too
+Xw cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn p1 p1e p2 ton tonb tdum tdumb c1 c2 vcmi vss ledsam_wires
+.ends ledsam
+
+.subckt ledsam_wires cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn p1 p1e p2 ton tonb tdum tdumb c1 c2 vcmi vss
 * wire loads of the nets between blocks (R14): estimates from the floorplan (the cap array in the
 * middle, a bootstrap on each side of it, the OTA above it, the clock generator and bias generator
 * below), at about 0.1 fF/um for Metal2-Metal4 over substrate (area and fringe); a net that a drawn
@@ -56,4 +62,4 @@ Cw_c2 c2 vss 15f
 * the op amps' outputs to the replica and Ms's transfer gate: inside each bootstrap (cells/bootstrap.spice)
 * bias lines from the bias generator, about 300 um of Metal1 (DC, decoupled or slow)
 Cw_vcmi vcmi vss 30f
-.ends ledsam
+.ends ledsam_wires

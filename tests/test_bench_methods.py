@@ -23,7 +23,7 @@ def run_deck(bench, tmp_path, vdd=1.2, vddh=3.3):
         pytest.fail("ngspice is not installed: the bench methods cannot be checked")
     text = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
     text = text.replace(".include cells/ledsam.spice", f".include {IDEAL}")
-    text = text.replace(".include cells/bootstrap.spice\n", "")
+    text = text.replace(".include cells/bootstrap.spice\n", "")  # the ideal file has an ideal bootstrap
     text = text.replace(".include benches/lib/drive.spice", f".include {IDEAL_DRIVE}")
     text = text.replace(".include benches/lib/", f".include {ROOT}/benches/lib/")
     text = re.sub(r"\* --- op checks.*?\* --- end op checks ---\n", "", text, flags=re.S)

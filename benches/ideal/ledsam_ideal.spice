@@ -42,3 +42,42 @@ Rcmg cmg vss 1e15 noisy=0
 R1 a m 20
 B1 m b I=V(m,b)*(1e-13 + 1e3/(1+exp(-(V(c,d)-{vdd/2})/0.01)))
 .ends swi
+
+* ---- the same ideal S/H as blocks, with the blocks' ports, for the decks that join the blocks
+* themselves with their phases held by sources (benches/noise.sp): Cs = 2.0 pF, Cp = 0.5 pF
+* (beta = 0.8), ideal switches on the phases, the same ideal OTA. Not a design; never signed off.
+.subckt biasgen iref ten ibp_boot ibn_boot ib_ota1 ib_ota2 ib_tp vcmi vdd vddh vss
+Vvcmi vcmi vss 0.3
+* the OTA bias net that the noise bench's DC-equivalent CMFB reads
+Vib ib_ota1 vss 0.5
+Riref iref vss 50k
+.ends biasgen
+.subckt bootstrap vin vsw ga gb ton tonb tdum tdumb ib vddh vss
+xSs vin vsw ton vss swi
+Rg ga vss 1e9
+.ends bootstrap
+.subckt sampler botp botn topp topn outp outn vcm vcmi p1 p1e p2 vss
+Csp botp topp 2p
+Csn botn topn 2p
+Cpp topp vss 0.5p
+Cpn topn vss 0.5p
+xSxp topp vcmi p1e vss swi
+xSxn topn vcmi p1e vss swi
+xSfp botp outp p2 vss swi
+xSfn botn outn p2 vss swi
+xSrp outp vcm p1 vss swi
+xSrn outn vcm p1 vss swi
+.ends sampler
+.subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vss
+Ep oap vss value={V(vcm) - (V(cmg)-0.5) + 5e3*(V(inp)-V(inn))}
+En oan vss value={V(vcm) - (V(cmg)-0.5) - 5e3*(V(inp)-V(inn))}
+Rcmg cmg vss 1e15 noisy=0
+Rop oap outp 50
+Ron oan outn 50
+.ends ota
+.subckt testpath voutp voutn vcm ten tsel0 tsel1 tpin ib vdd vddh vss
+Rtp tpin vss 1e9
+.ends testpath
+.subckt ledsam_wires cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn p1 p1e p2 ton tonb tdum tdumb c1 c2 vcmi vss
+Rw vcmi vss 1e15 noisy=0
+.ends ledsam_wires

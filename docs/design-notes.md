@@ -94,3 +94,90 @@ Fix: the planted fault removes the CMFB's DC equivalent instead (tests/faults/no
 Failed: beta read 3e-5 on the ideal S/H in the noise bench.    Run: pytest tests/test_bench_methods.py
 Cause: ngspice 45 takes its own sw switch model as off in .ac and .noise, whatever the control voltage.
 Fix: the ideal stand-in's switches are a 20 ohm resistor in series with a B-source conductance; beta 0.800, sampled noise 71.2 uV against 2kT/(beta Cs) = 72.0 uV.
+
+## 2026-12-20 Layout of the bootstrap: first DRC of boot_switch
+Failed: TGO.a (1), V2.b1 (3110), Pin.e (6) and off-grid vias.    Run: signoff run signoff/bootstrap.toml
+Cause: the guard ring's 1.0 um margin left the thick-oxide marker too close to XTND's Activ; Via2 arrays larger than 3 x 3 need 0.29 um spacing; 0.3 um pin boxes on 0.26 um gate bars; contacts and vias spread evenly, not snapped to the 5 nm grid.
+Fix: ring margin 1.5 um with the marker inset 0.4 um, 0.29 um via-array spacing, 0.2 um pins, every coordinate snapped to 5 nm (layout/bootstrap.py): 0 errors.
+
+## 2026-12-20 Layout of the bootstrap: Magic lumps a shorted device's net into its junction
+Failed: about 0.2 pF more on vin in hold (0.74 pF against 0.54 pF), read in the extracted switch core.    Run: signoff extract signoff/bootstrap.toml boot_switch, with an AC deck on the netlist
+Cause: for a device whose source and drain are one net (Md, the dummy fingers), Magic puts all that net's Metal1 area and perimeter on the device as junction; vin's strips and buses were on Metal1.
+Fix: vin leaves Metal1 at once (Via1 over the Activ, Metal2 risers, the vin bus over Md's row): lumped area 49 um2 instead of 203 um2, vin 0.555 pF in hold.
+
+## 2026-12-20 Layout of the bootstrap: boot_bias and boot_opamp DRC and LVS
+Failed: boot_bias V2.c1 (a Via2 with no Metal2 under it) and M1.b (a 0.12 um notch); boot_bias LVS 42 devices and 28 nets against 8 and 10; boot_opamp LVS (Cc's top plate not on out); boot_opamp LU.a (p+ more than 20 um from an n-tie).    Run: signoff run signoff/bootstrap.toml
+Cause: a stray via; misaligned drain strips; each unit's middle node (mr, ms, mo) a net of its own; the via stack from Cc's TopVia1 pad stopped at Metal4; a 41.7 um pMOS row tied only at its ends.
+Fix: via removed, strips aligned; three Metal2 lines join the middle nodes; the stack goes down to Metal3, the out line; an ntap strip along the row: DRC 0 and LVS match for all three cells.
+
+## 2026-12-20 Block benches of the drawn core
+Failed: (1) the switch core's on-resistance bench read gb at 174 kV and R_on 10 Mohm; (2) the extracted switch core read 0.65 % spread against 0.23 % on the schematic, one step (vin 0.4 V) 0.5 % high; (3) the op amp's 0 dB crossing read 795 MHz.    Run: signoff sim signoff/bootstrap.toml BENCH --corner tt
+Cause: (1) a linear E source of gain 1e5 as the bench's ideal op amp threw gb far outside the model's range in the first Newton steps; (2) Md's gate floats in track by design, so the operating point fell back to a transient one; (3) the zero of Rz and Cc near 130 MHz flattens the open-loop gain, so its crossing is no gain-bandwidth.
+Fix: (1) a B source with a tanh output between vss and vddh; (2) rshunt = 1e12 in the deck; (3) the gain-bandwidth read as |A| f at 10 MHz, which is gm1/(2 pi Cc): 193 MHz at tt.
+
+## 2026-12-20 Whole circuit on the extracted core: Magic's finger-by-finger netlist
+Failed: not a row, a cost: with Magic's netlist (262 single-finger devices in the switch core) the boot_loop bench took 62 s at tt instead of 7 s, which the transient benches would repeat at every time point.    Run: signoff sim signoff/ledsam.toml boot_loop --corner tt, with the layout keys
+Cause: Magic writes every finger as a device of its own; the kit's model takes a multi-finger device (ng) as one evaluation.
+Fix: layout/merge_fingers.py joins each device's fingers back into the schematic's multi-finger device, summing their junction areas and perimeters, and keeps all of Magic's wiring capacitance (`make extracted`; the configuration's extracted key): 11 s, LVS still matches. The two netlists differ at tt in the bootstrap loop: 61.1 deg and 157 MHz (joined) against 66.6 deg and 174 MHz (finger by finger), against 71.6 deg on the schematic; the joined one, the lower margin, is signed off.
+
+## 2026-12-20 boot_bias: a budget with no derivation
+Failed: boot_bias_sink_drift 0.648 % at ss_hot against 0.6 %.    Run: signoff run signoff/bootstrap.toml
+Cause: the 0.6 % in the cell's first header was the first cut's measured spread (0.5-0.64 %), written as a budget; the architecture budgets only the on-resistance spread (1 %).
+Fix: the block's budget derived from the architecture's: Ms copies the replica's overdrive, which goes as the square root of its current, so R_on moves about half as much as the sink; 1 % of sink drift is 0.5 % of R_on, half the budget. The row is 1 %; the figure is unchanged (0.52 % tt, 0.65 % ss_hot, 0.48 % ff_cold).
+
+## 2026-12-20 R13: what carries the next stage's memory into the sample
+Failed: with the ADC's first stage as the load (benches/lib/adc_load.spice: 1 pF a side through 100 ohm, its plate starting each hold from a 1.5-bit stage's residue of the previous sample, up to 0.225 V from vcm a side), SFDR at tt fell from 109.0 to 102.1 dB (hd3 -102.1 dBc) on the first cut.    Run: signoff sim signoff/ledsam.toml sfdr --corner tt (the new deck on the first cut's cells)
+Cause, read from a deck with a DC input and the load's start alternating +-0.2 V a side each clock (its internal nodes saved): the load's charge makes the OTA slew at the start of hold (top plates 0.35 V apart, against 0.11 V with the load's start of the other sign); the input pair steers its whole tail into one fold node (xp rises 0.25 V), the nMOS gain boosters (9 uA, 200 fF, loaded unity gain near 44 MHz, below the hold loop's 124 MHz crossover) swing their cascode gates by 75 mV and recover over about 12 ns, and the output follows them with an overshoot of 6.8 mV at 8 ns: a slow doublet whose amplitude follows the step, hence the load's start. The residue 22 ns after clk's fall moved by 8.6 uV between the two starts (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates (their differential voltage returns to the same -0.06 mV).
+Fix, first try: the nMOS boosters at four times the current and half the compensation (36 uA, 100 fF): worse, the booster then rings with the cascode and the residue alternates +-0.2 mV from 18 to 24 ns.
+
+## 2026-12-20 CI time: where it goes, and what a longer time step costs
+Failed: the first cut's sign-off took 30 minutes on 8 cores and about 4 CPU-hours; the corners issue adds eight sfdr runs (R11, mismatch) and the new rows' benches, against a budget of 25 minutes and 2.5 CPU-hours.    Run: /usr/bin/time on signoff sim signoff/ledsam.toml BENCH --corner tt, each bench, 8 cores shared
+Cause: every transient bench costs about 9 to 14 CPU-seconds a clock (about 650 time points a clock at a 500 ps step limit, 1300 at 50 ps; 3.4 Newton iterations a point; 87 % of the time is the kit's PSP model evaluation): settle 311 s, power 405 s (20 clocks), testpath 583 s, offset about 180 s a sample (30 samples), sfdr about 1100 s (84.5 clocks) at tt. Most time points fall within 2 ns of the clock's edges (217 a clock after the hold edge, about 300 after the track edge); the quiet stretches take few.
+Tries on the sfdr deck at tt with the next stage's load (50 ps step limit, reltol 1e-4: 102.1 dB):
+1. step limit 500 ps: 96.2 dB, about 35 % less CPU; 200 ps: 99.3 dB, 100 ps: 99.7 dB, each about 15 % less CPU than 50 ps. The held sample's last nanoseconds of settling (the boosters' slow tail) are integrated less accurately, a numeric floor near 96 dB.
+2. reltol 3e-4 and 1e-3 at 500 ps: 96.0 and 96.5 dB, 28 % and 45 % less CPU than 1e-4 at 500 ps; with reltol 1e-3 at 200 ps and 500 ps (with a breakpoint at each sampling instant) the output common mode wandered by more than 1 mV, so the bench found too few settled samples.
+3. breakpoints every 50 ps around the sampling edge with a 500 ps or 1 ns step limit: 96.2 and 91.5 dB at 43 % more CPU than 500 ps alone.
+Fix: the sfdr deck keeps its 50 ps step (the rule: a shorter run only where the figure at tt stays within 0.5 dB); offset takes 500 ps (two mismatch samples at tt within 0.4 uV of 50 ps), settle 200 ps (t_settle within 0.003 ns of 50 ps at tt), the over-range deck 200 ps. The budget is not met: the CI figures and the pending row name what is left.
+
+## 2026-12-20 Settle bench: the input's step inside the measured hold
+Failed: t_settle 403.5 ns at tt for the first step (the second 14.7 ns), 403.9 ns at ss_hot, with the drawn core.    Run: signoff sim signoff/ledsam.toml settle --corner tt
+Cause: the deck stepped the input back by 0.9 V 400 ns into the first stretched hold, inside its 500 ns window; through the extracted switch core (43 fF between its vin and vsw buses, running side by side) the held output took an 8.3 mV kick that decayed in about 10 ns, and the last exit from the band fell there. The first cut's kick stayed inside the band.
+Fix: the input steps at 503 ns, after the window and before the next track phase; the kick is printed as feedthrough_mv (hold-mode feedthrough of a 0.9 V step), no longer read as settling.
+
+## 2026-12-20 OTA: swing gain 63.1 dB at ss_hot, and no margin for mismatch at ss_cold (R6, R17)
+Failed: the first cut's OTA read 63.1 dB at +-0.225 V a side at ss_hot (row 64 dB); M8 58.6 mV and M5 33 mV past Vdsat; at ss_cold the pMOS booster's pair sat 0.04-0.5 mV past Vdsat, M9/M10 8.0 mV inside.    Run: signoff sim signoff/ledsam.toml ota_gain --corner C
+Cause: M9 and M7 need Vdsat 0.145 + 0.156 V in the 0.255 V left at vdd 1.08 V and +0.225 V; vrefn 0.246 V left M5 0.13 V; the pMOS booster pair's Vds is about Vgs(pair) + Vds(M9) - Vsg(Pa), about Vdsat. The kit's PSP model has a floor on Vdsat in weak inversion (about 0.10 V at 0 C, 0.125-0.135 V at 85 C), so at ss_hot M9 and M7 cannot both be saturated at the swing's ends whatever their sizes.
+Fix: M9/M10 672u (0.21 uA/um, Vdsat 0.106 V at ss_cold) on their own replica bias vbp2; M7/M8 448u (Vdsat 0.110 V); Mpd2 7.25u, splitting the room evenly; booster pair 8u/0.2u (margin +33 mV at ss_cold); M5/M6 96u; Mb2 0.5u (lower vrefn); M3/M4 16 fingers. Gain 73.9/73.3 dB tt, 71.2/67.9 dB ss_hot, 74.0/73.0 dB ss_cold (mid/swing); the least margin 17.2 mV at ss_cold, 12.0-16.9 mV over 8 mismatch samples there. At ss_hot the ends run M7/M8 41 mV into triode (the model's floor) and the gain row carries it.
+Tries on the way: the top branch cut to 100 uA: tt settling 13.1 -> 15.9 ns, overshoot 9.2 -> 17.9 mV (the fold cascodes cut off harder while slewing), reverted; M7 at 336u: ss_cold margin 7.6 mV, kept 448u; Mpd2 4.5u: M7 12.5 mV in triode at ss_cold; 15 sink fingers: output common mode 5.5-6 mV off, hence 16.
+
+## 2026-12-20 OTA gain bench: the level loop read the offset
+Failed: with a unity-gain bench loop setting the output level, the level error equalled the OTA's offset (1.3 mV with mismatch), a false failure; with gain 100 the -0.45 V operating point converged to a wrong state in one mismatch sample.    Run: signoff sim signoff/ledsam.toml ota_gain --corner ss_cold --samples 4
+Cause: the loop's own gain sets how far the level sits off its target; too much gain makes a second solution reachable.
+Fix: loop gain 10; the gain is the ratio of the output to the OTA's own input in .ac at 10 Hz, which does not depend on the loop.
+
+## 2026-12-20 CMFB and booster loop benches: unknown subcircuit
+Failed: "unknown subckt ota_core" in the cmfb_loop bench.    Run: signoff sim signoff/ledsam.toml cmfb_loop --corner tt
+Cause: signoff supplies a deck with the cells it instantiates by name; the bench instantiates the OTA's inner parts.
+Fix: the two loop decks .include cells/ota.spice themselves (schematic; the OTA is not drawn).
+
+## 2026-12-20 Clock order: p2 on before Ms's gate was off (R5, R20)
+Failed: clock_order_ps -204 ps at tt on the first run: p2 started to conduct 190 ps (tt) to 300 ps (ss_hot) before Ms's gate was off; ton's transfer gate still on as p2 rose (-58 ps); p2 off -> p1e on 86 ps; ton off -> tdum on 45 ps.    Run: signoff sim signoff/ledsam.toml clock_order --corner tt
+Cause: p2 waited for p1 and ton, while Ms's pull-down runs off tonb, one stage later, and is slow; p1e's gate saw p2 off at its own threshold while Sf still conducted with a terminal at 0.3 V; the tdum delay had three stages.
+Fix: msr, a replica of Ms's gate (precharged, pulled down by 1 um on tonb), in p2's interlock; a 24 um tonb driver; p1e waits for p2 after two inverters; two more tdum stages; a faster hold-edge path (xck1, xp1x, xton_i, xtonb_i, a 64 um p2 stack). 255.5 ps at tt.
+Tries on the way: msr's pull-down 3 um lost to the 40 um pMOS stack (5 ps at ff_cold); 16 um lowered its threshold too far (clk fall to p2 1.73 ns at ss_hot); 10 um kept. An 8 fF cap on msr: 1.51 ns at ss_hot, removed. A 48 um level-shifter pull-down: no gain (its own drain capacitance). The gap scales about 1.8x from ff to ss, so the ff gap and the 1.5 ns ss_hot budget together set the hold-edge path's speed.
+
+## 2026-12-20 Tester pin: current with ten = 0 (R19)
+Failed: 21.3 nA into tpin at ff_hot with ten = 0.    Run: signoff sim signoff/ledsam.toml tpin_off --corner ff_hot
+Cause: the bias generator's leakage into ib_tp, mirrored x4; then, with ib grounded (0.123 nA), the pMOS diode branch's 52 pA junction leakage, copied x4.
+Fix: ib grounded with ten = 0, and pb tied to vddh through a small level shifter of ten: 0.055 nA at ff_hot, 0.007-0.015 nA elsewhere. A source switch under xns (0.119 nA) was tried and removed.
+
+## 2026-12-20 Long hold: a lower vcmi does not bound the top plates' drift (R16)
+Failed: the OTA tail's margin projected to a 65535-clock hold: -0.49 mV at ff_hot (13.1 mV/ms of top-plate drift, input common mode 0.55 V).    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_hot
+Cause: the top plates float in hold and drift with the leakage into them; a lower vcmi gives the tail room at the start, but the drift grows with it.
+Try 1: vcmi 33 mV lower (biasgen rtail 17 -> 19.5 um): margin at the end of the 5 us run 42 -> 69 mV, drift 13.1 -> 21.6 mV/ms, projection -1.9 mV: reverted. Open (signoff/pending): the top plates' common mode refreshed during the hold.
+
+## 2026-12-20 Noise deck: the track operating point with the clock generator's new replica
+Failed: vn_uv 1e6 (the deck's own failing figure) at tt, ss_cold and ff_cold on the extracted core, and at ff_cold and ff_hot on the schematic: track_cm_err 61 mV.    Run: signoff sim signoff/ledsam.toml noise (and --schematic)
+Cause: with the clock held high, Newton does not converge (dynamic and true gmin stepping, then source stepping, fail); ngspice falls back to a transient operating point, in which the deck's 1 TH DC paths stay open, so the CMFB's gate sits at -0.30 V. The hold state converges at every corner; ota_loop, boot_loop, cmfb_loop, booster_loop and ota_gain, which hold the phases by sources, converge at every corner.
+Tries: a first guess (.nodeset) for Md's floating gate; the track op before the hold part, or between two hold parts; the noise analysis's own op with no separate track op; more iterations and gmin or source steps. Each mended some corners and broke others: a solve that converges by chance.
+Fix: the deck joins the S/H's blocks itself, as ota_loop does, with the nine phases held by sources (hold, then track), so no latch of the clock generator is in the operating point; the top's wire loads come from ledsam_wires, now a subcircuit of cells/ledsam.spice that the block-built decks (noise, ota_loop, cmfb_loop, booster_loop) instantiate too. Every corner converges on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim signoff/ledsam.toml noise, build/noise_blk). The R9 fault, its patch rewritten for the new deck, fails all five (output common mode 480-720 mV off vcm). The ideal stand-in for the R4 test gained the same blocks (benches/ideal/ledsam_ideal.spice): beta 0.800, the test passes.

@@ -1,29 +1,45 @@
 # Ledsam review table
 
-Each finding of the design review of the plan (R1-R12) and of the second review of the plan, with
-the run that shows it and its result now. "Sign-off run" is `signoff run signoff/ledsam.toml`
-(figures in README.md's results table); "tt" runs are `signoff sim signoff/ledsam.toml BENCH
---corner tt`. Rows of the corners issue are open here and in signoff/pending.
+Each finding of the design review of the plan (R1-R12), of the second review of the plan, and of the
+review of the first cut (R13-R21), with the run that shows it and its result now. "Sign-off run" is
+`signoff run signoff/ledsam.toml` inside `bash .ci/run` on a clean clone (figures in README.md's
+results table); "tt" or a named corner is `signoff sim signoff/ledsam.toml BENCH --corner C`. Every
+whole-circuit figure is on the drawn bootstrap's extraction (both sides) unless it says schematic.
+What is open stands in signoff/pending too.
 
 ## Design review of the plan
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
 | R1 | sg13_lv switches at 0.6 V have almost no gate drive | `make tables`: tables/hv_nmos_ron.txt, ss_cold, on-resistance times width over 0.3-0.9 V; settle at ss_cold in the sign-off run | every switch of the sampling network and the CMFB is sg13_hv on a vddh phase. At ss_cold, hv nMOS with gate at vddh: 1.57-2.18 kohm um over 0.3-0.9 V (Sf, 20 um: 78-109 ohm); lv nMOS with gate at vdd: 2.0 kohm um at 0.3 V, 219 kohm um at 0.6 V, 14.5 Gohm um at 0.9 V. Settle at ss_cold: 12.8 ns (sign-off run), met |
-| R2 | nMOS input pair leaves its tail in triode | noise and ota_loop benches print ota_tail_vds_v and ota_sat_margin_mv (and fail on a tail under 0.15 V or a device out of saturation), every corner of the sign-off run | pMOS input pair at vcmi from biasgen's replica. Sign-off run, noise bench: tail 0.223-0.237 V, least saturation margin 8.0 mV (ss_cold) to 29.5 mV (ff_hot), every corner. Input common mode 0.55 and 0.65 V: open, rows of the corners issue |
+| R2 | nMOS input pair leaves its tail in triode | noise and ota_loop benches print ota_tail_vds_v and ota_sat_margin_mv (and fail on a tail under 0.15 V or a device out of saturation), every corner | pMOS input pair at vcmi from biasgen's replica. ota_loop, every corner (signoff sim ... ota_loop): tail 0.220-0.234 V, least saturation margin 17.5 mV (ss_cold) to 35.1 mV (ff_cold). Input common mode 0.55 and 0.65 V: the R11 rows; the tail at the end of a long hold with 0.55 V: R16 |
 | R3 | the hold loop was positive feedback | ota_loop prints loop_sign (+1: negative feedback); sfdr fails when the fundamental is more than 5 % off | Cs_p closes the loop to the OTA's inverting input (cells/ledsam.spice; convention in cells/ota.spice). sign-off run, tt: loop_sign 1, hold_gain 0.9997, loop gain 71.6 dB; every corner passed the sfdr bench's 5 % check (fund_dbfs -0.006 dB at tt) |
 | R4 | the noise bench missed the sampled term's 1/beta | `pytest tests/test_bench_methods.py::test_noise_method_reads_2kt_over_beta_cs` (the noise deck on ideal switches) | Cs = 2.0 pF; the deck refers [(Cs+Cp) v(top) - Cs v(bot)]/Cs to the output with beta measured in hold. Ideal S/H: 71.2 uV against 2kT/(beta Cs) = 72.0 uV (beta 0.800), within 5 %. Sign-off run: beta 0.918-0.935 over the corners |
-| R5 | the phase order across the supply boundary rested on level-shifter delay | a project row: clock order margins >= 150 ps at every corner, vddh 3.0 and 3.6 V | built: clk and hold shifted once, every phase made at vddh with interlocks (cells/clockgen.spice). The row is open (corners issue; listed in signoff/pending). First-cut block bench only: least non-overlap 169 ps (ff_cold), not a sign-off figure |
-| R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | sfdr prints hd2_db and hd3_db at every corner of the sign-off run; the OTA's DC gain against output level at ss_cold, printed by a bench | pMOS input pair, gain-boosted cascodes. Sign-off run: SFDR 91.7 dB (ss_hot) to 109.0 dB (tt), set by hd3 at every corner; hd2 -117.9 dBc or lower. The gain-against-output bench is not built yet (listed in signoff/pending); first-cut block bench only: 72.6 dB mid-swing, 70.1 dB at +-0.225 V, ss_cold |
+| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 198.1 ff_cold, 228.0 ff_hot (the corners issue's runs, signoff sim ... clock_order --corner C); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e) is the sign-off run's faults check |
+| R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17): gain mid/swing 73.9/73.3 dB tt, 71.2/67.9 ss_hot, 74.0/73.0 ss_cold, 75.4/75.1 ff_cold, 72.1/71.1 ff_hot; 8 mismatch samples at ss_cold 73.5-74.2 / 72.4-73.1 dB (signoff sim ... ota_gain --corner C, and --samples 4 twice). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
 | R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 11.8 ns (clock delay 0.72 ns, tau 0.56 ns, overshoot 7.0 mV); ss_hot 15.8 ns (clock delay 1.03 ns, slew rate 421 V/us, tau 0.74 ns, overshoot 6.0 mV), met at every corner |
-| R8 | a long test-mode hold froze the SC CMFB | a project row at the hot corners: common-mode drift and droop over a hold of >= 20 us | built: c1, c2 come from clk and never from hold (cells/clockgen.spice). The row is open (corners issue; signoff/pending). Seen while building the settle bench: with hold = 1 and the clock running, each CMFB refresh kicks the held differential output by about 8.6 mV for about 10 ns (tt); to be measured by that row |
-| R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise and ota_loop give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim, noise, each corner): vn_uv 1e6 at all five (output common mode 480-720 mV off vcm); the deck's hold noise would have read a false 71-83 uV without its checks. The sign-off run's faults check (bash .ci/run, clean clone): PASS, the fault fails the noise row |
+| R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
+| R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
-| R11 | the ends of the input common-mode range and over-range were not benched | sfdr and settle at 0.55 and 0.65 V at ss_cold and ff_hot; 1.5x over-range recovery | the bootstrap is built for 0.3-0.9 V. The rows are open (corners issue; signoff/pending) |
-| R12 | the CMFB loop's stability was never measured | a project row: the CMFB loop's PM at every corner | open (corners issue; signoff/pending). First-cut block bench only: 98-99 deg at tt, ss_hot, ss_cold, ff_cold, not a sign-off figure |
+| R11 | the ends of the input common-mode range and over-range were not benched | project rows sfdr_input_cm and settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot), overrange_recovery (benches/overrange.sp, <= 450 uV at tt, ss_cold, ff_hot) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt). Settle at tt, vcmin 0.55 V: 14.82 ns. The corners: the sign-off run |
+| R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | CMFB loop PM 99.1 deg tt, 97.2 ss_hot, 99.4 ss_cold, 100.7 ff_cold, 98.0 ff_hot (UGF 22.3-32.7 MHz); boosters nMOS/pMOS 67.9/60.3 deg tt, 64.0/57.9 ff_cold (least) (signoff sim ... cmfb_loop booster_loop, every corner, with the top's wire loads) |
 
 ## Second review of the plan
 
 | case | finding | where it stands |
 |---|---|---|
 | 1 | a signed model gap passes the agreement row however pessimistic the model is | not built yet: the model and its bench come with the model issue. Rule for that bench, kept in signoff/pending under `model`: sfdr_gap_db is the absolute value of the model's SFDR minus the transistors' SFDR, both over 64 points at the same corner, and its test takes the model both above and below the transistors |
+
+## Review of the first cut
+
+| id | finding | the run that shows it | result now |
+|---|---|---|---|
+| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells). Settle at tt on the current cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load: the sign-off run |
+| R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim ... noise, every corner), against 189.5 uV at ff_hot before (the OTA's hold noise fell with R17's resizing). The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
+| R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
+| R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot; margin at 65535 clocks +27.3 mV ss_hot, -0.49 mV ff_hot: open. A 33 mV lower vcmi made the projection worse (-1.9 mV): the drift grows with it. The bound needs the top plates' common mode refreshed in hold (signoff/pending) |
+| R17 | the OTA's pMOS top sources and cascodes had no margin for mismatch at ss_cold or at full swing | ota_gain prints sat_margin_mv, the least over M0-M10 and the boosters at mid-swing and +-0.225 V; the gain rows with 4 mismatch samples at ss_cold | least margin 17.2 mV at ss_cold nominal, 12.0-16.9 mV over 8 mismatch samples there (always on M7-M10); at ss_hot the swing's ends put M7/M8 41 mV into triode, below the kit model's Vdsat floor (about 0.13 V at 85 C) for the 0.255 V left, and the gain row (67.9 dB >= 64) carries it |
+| R18 | the phase margin read only the first 0 dB crossing | ledsam/loop.py: the worst margin over every crossing, a loop whose gain rises back above 0 dB fails, gm_db printed; tests/test_loop.py (the review's 70 dB loop with a Q = 12 resonance at 1 GHz, and a three-pole gain margin) | both tests pass (pytest, in make check); ota_loop, boot_loop, cmfb_loop and booster_loop print crossings and gm_db: one crossing each at every corner; gain margins 27.5-28.4 dB (ota_loop), 9.4-11.5 dB (boot_loop), 36.9-38.2 dB (cmfb_loop) (signoff sim ..., every corner) |
+| R19 | the tester pin carried current with ten = 0 | benches/tpin_off.sp: an operating point with ten = 0 and the pin held at 1.2 V; row tpin_off_na <= 0.1 nA, every corner | the test path's mirror input grounded and its pMOS diode's gate tied to vddh with ten = 0: 0.011 nA tt, 0.014 ss_hot, 0.011 ss_cold, 0.007 ff_cold, 0.055 ff_hot (signoff sim ... tpin_off, every corner), against 21.3 nA before at ff_hot |
+| R20 | Ms's gate was not in the interlock | clock_order_ps includes p1e off -> Ms off and Ms off -> p2 on (Ms's gate against the lower of its terminals) | a replica of Ms's gate (msr) in p2's interlock; the tightest pair at tt, ss_hot and ff_hot is Ms off -> p2 on (255.5, 283.7, 228.0 ps); R5's row |
+| R21 | CI did not fit a 2-core machine | .ci/run prints make check's wall and user time | not met: see README (the sign-off run's time) and signoff/pending (ci-budget); the time-step study is in docs/design-notes.md |
