@@ -6,9 +6,12 @@ pipeline ADC: a fully differential, bottom-plate, flip-around S/H on 2.0 pF samp
 with a replica-biased bootstrap on each input (after Pan's 3.3-V 12-b 50-MS/s ADC, Section V-B), a
 gain-boosted folded-cascode OTA with a switched-capacitor CMFB on 1.2 V, a clock generator that
 makes every phase at 3.3 V with interlocks, a bias generator fed by a 10 uA reference, and a test
-path (mux and source follower) to a tester pin. This is the first cut of the whole circuit, every
-block in transistors, hand-written SPICE on the kit's models; corners, mismatch and the drawn core
-come next.
+path (mux and source follower) to a tester pin. Every block is in transistors, hand-written SPICE
+on the kit's models; one side's bootstrap (its switch core, op amp and bias block) is drawn with a
+gdstk script, clean in DRC and LVS, and both sides run on its C-only extraction in every
+whole-circuit row. The benches load the S/H as it is used: the ADC's first stage with its memory
+as the load, estimated wire loads on every schematic net between blocks, and the logic pins
+driven through the chip's own inverters.
 
 ## Block diagram
 
@@ -18,7 +21,7 @@ come next.
  vinn -50R-+-[bootstrap N]---------------------Ms-----+ cs_bot_n ||Cs_n|| cs_top_n --> OTA in+
                                                       +--Sf(p2)--> voutn
  Sx (p1e): cs_top_p to cs_top_n, and both to vcmi      Sr (p1): voutp, voutn to vcm
- folded-cascode OTA (vdd, gain-boosted) with SC CMFB (c1, c2) --> voutp/voutn --> ADC (1 pF a side)
+ folded-cascode OTA (vdd, gain-boosted) with SC CMFB (c1, c2) --> voutp/voutn --> ADC stage (1 pF a side, from its last residue)
  test mux (sg13_lv, tsel) --> pMOS source follower (sg13_hv, vddh) --> tpin (20 pF)
  biasgen: iref (10 uA) --> every block's bias current and vcmi;  clockgen: clk, hold --> all phases at vddh
 ```
@@ -58,35 +61,44 @@ and ff_hot (1.32 V, 3.6 V, 0 C and 85 C).
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, make,
-and `signoff`, the project's sign-off tool. Only the last line `SIGNOFF PASS` of a
-`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list, signoff/pending.
+KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (for the drawn core's extraction),
+and `signoff`, the project's sign-off tool. Only the last line `SIGNOFF PASS` of a `signoff run` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
-The main job, every bench at tt with its figures printed (sets up the Python environment first):
+The main job, every bench at tt side by side, then one table of figures against their limits (it
+sets up the Python environment and builds and extracts the drawn core first):
 
     make sim
 
-The tests: the measurement package's tests, then the whole sign-off, then the pending list (what
-CI runs, by `.ci/run`):
+The tests: the measurement package's tests, then the drawn core's sign-off (signoff/bootstrap.toml)
+and the whole sign-off (signoff/ledsam.toml), then the pending list (what CI runs, by `.ci/run`,
+which also prints make check's wall and CPU time):
 
     make check
 
-`make tables` simulates the sizing tables again (tables/gen_tables.py, which writes tables/*.txt).
-One bench at one corner while designing: `signoff sim signoff/ledsam.toml sfdr --corner tt`.
+Other jobs: `make gds` draws the core into build/gds/ (layout/bootstrap.py, gdstk and the kit's
+PCells); `make extracted` extracts it (Magic, C only) and joins each device's fingers
+(layout/merge_fingers.py) into the netlists the whole circuit simulates; `make layout-png` redraws
+docs/layout_*.png; `make crossed` runs each block's shortest bench at the crossed corners, outside
+CI (benches/crossed.toml, docs/crossed-corners.md); `make tables` simulates the sizing tables again
+(tables/gen_tables.py). One bench at one corner while designing:
+`signoff sim signoff/ledsam.toml sfdr --corner tt`.
 
 ## Views
 
 | view | where |
 |---|---|
-| cells, one block a file (hand-written SPICE) | cells/: bootstrap, boot_opamp, sampler, ota, biasgen, clockgen, testpath; the top, cells/ledsam.spice |
-| benches, one plain ngspice deck a row | benches/*.sp, with post scripts in benches/post/ |
-| measurement code and its tests | ledsam/ (raw reader, spectrum, waveform, line fit, loop gain), tests/ |
+| cells, one block a file (hand-written SPICE) | cells/: boot_switch, boot_opamp, boot_bias (under the level cells/bootstrap.spice), sampler, ota, biasgen, clockgen, testpath; the top, cells/ledsam.spice (with the wire loads between blocks, ledsam_wires) |
+| drawn core | layout/bootstrap.py (gdstk), layout/layout.mk, layout/merge_fingers.py; pictures docs/layout_*.png (layout/plot.py); signed off by signoff/bootstrap.toml |
+| benches, one plain ngspice deck a row | benches/*.sp, with post scripts in benches/post/; the chip-side pin drivers and the ADC's first stage in benches/lib/; the crossed corners in benches/crossed.toml |
+| measurement code and its tests | ledsam/ (raw reader, spectrum, waveform, line fit, loop gain and margins), tests/ |
 | sizing tables (generated) | tables/*.txt, by tables/gen_tables.py |
-| sign-off configuration | signoff/ledsam.toml (includes the locked signoff/ledsam.limits.toml) |
-| review table, design notes | docs/review.md, docs/design-notes.md |
+| sign-off configuration | signoff/ledsam.toml (includes the locked signoff/ledsam.limits.toml), signoff/bootstrap.toml |
+| review table, design notes, crossed corners | docs/review.md, docs/design-notes.md, docs/crossed-corners.md |
 
 ## Pending
 
 signoff/pending lists every figure not met yet and every part of the specification not built yet:
-the error and noise model, the drawn and extracted core, the test-mode controller and its flow,
-the datasheet, and the project rows of the corners issue (R5, R6's gain bench, R8, R11, R12).
+the error and noise model, the test-mode controller with its bench and flow (the logic's locked
+rows), the datasheet; the long-hold rows (R8's common-mode bump, R16's tail margin at ff_hot); the
+fix of R13's slow booster recovery; and CI's time budget.

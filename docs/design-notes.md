@@ -181,3 +181,8 @@ Failed: vn_uv 1e6 (the deck's own failing figure) at tt, ss_cold and ff_cold on 
 Cause: with the clock held high, Newton does not converge (dynamic and true gmin stepping, then source stepping, fail); ngspice falls back to a transient operating point, in which the deck's 1 TH DC paths stay open, so the CMFB's gate sits at -0.30 V. The hold state converges at every corner; ota_loop, boot_loop, cmfb_loop, booster_loop and ota_gain, which hold the phases by sources, converge at every corner.
 Tries: a first guess (.nodeset) for Md's floating gate; the track op before the hold part, or between two hold parts; the noise analysis's own op with no separate track op; more iterations and gmin or source steps. Each mended some corners and broke others: a solve that converges by chance.
 Fix: the deck joins the S/H's blocks itself, as ota_loop does, with the nine phases held by sources (hold, then track), so no latch of the clock generator is in the operating point; the top's wire loads come from ledsam_wires, now a subcircuit of cells/ledsam.spice that the block-built decks (noise, ota_loop, cmfb_loop, booster_loop) instantiate too. Every corner converges on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim signoff/ledsam.toml noise, build/noise_blk). The R9 fault, its patch rewritten for the new deck, fails all five (output common mode 480-720 mV off vcm). The ideal stand-in for the R4 test gained the same blocks (benches/ideal/ledsam_ideal.spice): beta 0.800, the test passes.
+
+## 2026-12-20 CI: the sfdr runs outlived their time-out, and the rows outlive CI's time
+Failed: in `bash .ci/run` on a clean clone (8 cores), every sfdr run was stopped by its 30-minute time-out, so the sfdr rows had no value.    Run: bash .ci/run (the corners issue's tree)
+Cause: with every core busy the sfdr deck (84.5 clocks at its 50 ps step) now takes about 35 minutes: the whole circuit grew (the OTA's second replica and larger devices, the drawn core's extraction, wire loads, pin drivers, the next stage's switches), against 30 minutes a run for the first cut. Counted over the whole sign-off, the 13 sfdr runs (5 corners, R11's 4, mismatch's 4) and the rest come to about 110 minutes on 8 cores, at CI's 120.
+Fix: the sfdr bench's time-out is 75 minutes; the eight extra sfdr runs (sfdr_input_cm, sfdr_mismatch) are rows of benches/sfdr_extra.toml, run outside CI by `make sfdr-extra` and recorded with their run (README, docs/review.md); CI keeps the five corners of the locked rows. The budget is still missed (signoff/pending, ci-budget).
