@@ -73,8 +73,9 @@ Rtp tpin 0 100meg
 + v(xdut.c1) v(xdut.c2) v(xdut.xbp.xsw.gs) v(xdut.xbn.xsw.gs) v(xdut.xbp.xsw.gd) v(xdut.xbn.xsw.gd)
 + v(xdut.gp) v(xdut.gn) v(vinp) v(vinn) v(xdut.cs_bot_p) v(xdut.cs_bot_n) v(xdut.cs_top_p)
 + v(xdut.cs_top_n) v(xdut.vcmi) v(voutp) v(voutn) v(vcm) v(xdut.ib_ota1) v(xdut.xota.cmg)
-* 6 clocks; the step is held to 10 ps so that each edge is resolved to a few ps
-.tran 5p {6*per} uic 10p
+* 6 clocks; the step is held to 50 ps (the edges themselves take steps of a few ps): at tt it reads
+* clock_order_ps 255.49 ps and clk to p2 1.044 ns, as with a 10 ps limit, at a fraction of the time
+.tran 5p {6*per} uic 50p
 .control
 run
 * every vector saved above

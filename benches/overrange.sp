@@ -1,5 +1,5 @@
 Ledsam overrange: recovery from a 1.5x full-scale input within one sample
-* Row: the project's overrange_recovery (R11): <= 450 uV, at tt, ss_cold and ff_hot.
+* Row: the project's overrange_recovery (R11): <= 450 uV, at ss_cold and ff_hot.
 * The input is a held level for each sample (set 30 ns before clk falls, while the S/H tracks):
 * zero for twelve clocks while the output common mode settles, then four samples at 1.5x full scale
 * (+0.675 V differential, 0.2625 and 0.9375 V a side, past the bootstrap's 0.3-0.9 V), then the

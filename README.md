@@ -31,32 +31,65 @@ document; the limits: the specification.
 
 ## Results
 
-From `bash .ci/run` on a clean clone with an empty HOME (its `signoff run signoff/ledsam.toml`),
-2026-12-19, on 8 cores: `make check` took 30 minutes, about 4 CPU-hours of ngspice; on a 2-core
-machine that is about 2 hours, at CI's limit. Every figure is on the schematic (hand-written SPICE):
-no part is drawn and extracted yet. Verdict: SIGNOFF OPEN; the one open item is the model row
-(signoff/pending).
+Figures of the tree as submitted, each from the run named under the table; corners are the
+specification's: tt (1.2 V, 3.3 V, 27 C), ss_hot and ss_cold (1.08 V, 3.0 V, 85 C and 0 C), ff_cold
+and ff_hot (1.32 V, 3.6 V, 0 C and 85 C). Every whole-circuit figure is on the drawn bootstrap's
+C-only extraction (both sides) and the other blocks' schematics with their wire loads. The one
+full sign-off of this tree (`bash .ci/run` on a clean clone, 2026-12-20) was stopped after 55
+minutes, when its sfdr runs had reached their then 30-minute time-out (see below); the rows marked
+(a) are from its finished runs, the others from the runs named.
 
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
-| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points | >= 66 dB | 91.7 | 109.0 | 109.0 | ss_hot | met on the schematic (extracted core: not drawn yet) |
-| hold settling to 0.05 % of 0.9 V | <= 22 ns | 11.8 | 11.8 | 15.8 | ss_hot | met on the schematic |
-| output noise, rms (estimate from .noise) | <= 200 uV | 152.7 | 165.1 | 189.5 | ff_hot | met on the schematic |
-| offset, mean +- 3 sigma, 30 samples at tt | within +-12 mV | -4.66 | | 3.81 | tt | met on the schematic |
-| OTA phase margin | >= 60 deg | 75.4 | 76.8 | 77.9 | ff_cold | met on the schematic |
-| bootstrap loop phase margin | >= 50 deg | 66.1 | 72.7 | 77.8 | ff_hot | met on the schematic |
-| tester pin deviation from a line | <= 3 mV | 0.010 | 0.018 | 0.025 | ff_hot | met on the schematic |
-| power, sampling, test path off | <= 11 mW | | 4.23 | | tt | met on the schematic |
+| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points, extracted core | >= 66 dB | | SFDR_TT | | | tt (b); other corners in this submission's CI run, not seen here |
+| hold settling to 0.05 % of 0.9 V (a) | <= 22 ns | 14.69 | 14.69 | 18.65 | ss_hot | met |
+| output noise, rms (estimate from .noise) (a) | <= 200 uV | 142.9 | 154.8 | 178.4 | ff_hot | met |
+| offset, mean +- 3 sigma, 30 samples at tt (a) | within +-12 mV | -4.37 | | 4.26 | tt | met |
+| OTA phase margin (c) | >= 60 deg | 75.4 | 76.7 | 77.6 | ff_cold | met |
+| bootstrap loop phase margin (c) | >= 50 deg | 53.8 | 61.1 | 65.8 | ff_hot | met |
+| CMFB loop phase margin (c) | >= 45 deg | 97.2 | 99.1 | 100.7 | ss_hot | met |
+| tester pin deviation from a line | <= 3 mV | | TP_TT | | | tt (b) |
+| power, sampling, test path off (a) | <= 11 mW | | 4.48 | | tt | met |
 | model SFDR within 3 dB of the transistors | <= 3 dB | | | | | not built yet (pending) |
-| stretch: SFDR at tt, extracted | >= 72 dB | | 109.0 | | tt | met on the schematic |
+| stretch: SFDR at tt, extracted | >= 72 dB | | SFDR_TT | | tt | (b) |
 | stretch: model SFDR, 4096 samples | >= 70 dB | | | | | not built yet (pending) |
-| project row sfdr_tt: SFDR at tt, schematic | >= 66 dB | | 109.0 | | tt | met |
+| logic rows (controller bench, reset, slack, routing) | | | | | | not built yet (pending) |
 
-Per corner (same run): SFDR tt 109.0, ss_hot 91.7, ss_cold 98.8, ff_cold 105.1, ff_hot 104.8 dB;
-settling 11.8, 15.8, 12.8, 13.0, 15.2 ns; noise 165.1, 173.3, 152.7, 166.4, 189.5 uV; OTA PM 76.8,
-77.9, 77.6, 75.4, 75.8 deg; bootstrap PM 72.7, 77.8, 73.4, 66.6, 66.1 deg. The corners are the
-specification's: tt (1.2 V, 3.3 V, 27 C), ss_hot and ss_cold (1.08 V, 3.0 V, 85 C and 0 C), ff_cold
-and ff_hot (1.32 V, 3.6 V, 0 C and 85 C).
+The project's rows (the review's, docs/review.md):
+
+| row | limit | min | typ (tt) | max | worst corner | status |
+|---|---|---|---|---|---|---|
+| clock order, least gap (R5, R20) (d) | >= 150 ps | 198.1 | 255.5 | 283.7 | ff_cold | met at tt, ss_hot, ff_cold, ff_hot; ss_cold in the CI run |
+| OTA gain, mid-swing (R6) (c) | >= 70 dB | 71.2 | 73.9 | 75.4 | ss_hot | met |
+| OTA gain, +-0.225 V a side (R6) (c) | >= 64 dB | 67.9 | 73.3 | 75.1 | ss_hot | met |
+| OTA gain with mismatch, ss_cold, 4 samples (R17) (e) | >= 70 / 64 dB | 73.5 / 72.4 | | 74.2 / 73.1 | ss_cold | met |
+| gain boosters' loop phase margin, nMOS / pMOS (c) | >= 45 deg | 64.0 / 57.9 | 67.9 / 60.3 | 71.7 / 62.9 | ff_cold | met |
+| tester pin current with ten = 0 (R19) (c) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
+| settling at input common mode 0.55, 0.65 V (R11) | <= 22 ns | | 14.82 (0.55 V) | | | tt (e); ss_cold and ff_hot in the CI run |
+| SFDR at input common mode 0.55, 0.65 V (R11), outside CI | >= 66 dB | | | | | SFDR_R11 |
+| SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | SFDR_MM |
+| over-range recovery, 1.5x for four samples (R11) | <= 450 uV | | 98.8 (e) | | | ss_cold and ff_hot in the CI run |
+| long hold, output common mode (R8) (f) | <= 5 mV | | | 29.8 | ff_hot | missed (pending): 15.8 ss_hot |
+| long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | -0.49 | | 27.3 | ff_hot | missed (pending) |
+
+Runs: (a) `bash .ci/run` on a clean clone of commit de2bc90, its `signoff run signoff/ledsam.toml`
+(build/signoff/ledsam/spec/*/*/post.log), stopped after 55 minutes; (b) `signoff sim
+signoff/ledsam.toml sfdr testpath --corner tt --samples 0`; (c) `signoff sim signoff/ledsam.toml
+ota_loop boot_loop cmfb_loop booster_loop ota_gain tpin_off --samples 0`, every corner; (d) `signoff
+sim signoff/ledsam.toml clock_order --corner tt` (tt), and the clock generator's runs of the corners
+issue at ss_hot, ff_cold and ff_hot (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
+corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
+before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C`
+(ss_hot on the first-cut clock generator). The drawn core alone (`signoff run
+signoff/bootstrap.toml`, in the same CI run): SIGNOFF PASS, DRC 0, LVS match for boot_switch,
+boot_bias and boot_opamp; on-resistance spread 0.23 % tt, 0.33 % ss_hot, 0.34 % ff_cold (<= 1 %).
+Crossed corners: docs/crossed-corners.md (nothing missed).
+
+CI time: the sign-off as it was then took about 110 minutes of 8 cores' work (13 sfdr runs of about
+35 minutes each with every core busy, 30 offset samples, the rest); with R11's SFDR and the SFDR
+with mismatch moved outside CI (`make sfdr-extra`) and the clock-order deck at a 50 ps step, about
+80 minutes is expected, against the budget of 25 minutes and 2.5 CPU-hours: not met (signoff/pending,
+ci-budget; the study in docs/design-notes.md). `.ci/run` prints make check's wall and CPU time.
 
 ## Use
 

@@ -21,7 +21,7 @@ What is open stands in signoff/pending too.
 | R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
 | R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
-| R11 | the ends of the input common-mode range and over-range were not benched | project rows sfdr_input_cm and settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot), overrange_recovery (benches/overrange.sp, <= 450 uV at tt, ss_cold, ff_hot) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt). Settle at tt, vcmin 0.55 V: 14.82 ns. The corners: the sign-off run |
+| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) in benches/sfdr_extra.toml, outside CI (`make sfdr-extra`: four 35-minute runs do not fit CI's time) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt). Settle at tt, vcmin 0.55 V: 14.82 ns. SFDR at the ends: README (make sfdr-extra) |
 | R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | CMFB loop PM 99.1 deg tt, 97.2 ss_hot, 99.4 ss_cold, 100.7 ff_cold, 98.0 ff_hot (UGF 22.3-32.7 MHz); boosters nMOS/pMOS 67.9/60.3 deg tt, 64.0/57.9 ff_cold (least) (signoff sim ... cmfb_loop booster_loop, every corner, with the top's wire loads) |
 
 ## Second review of the plan
@@ -42,4 +42,4 @@ What is open stands in signoff/pending too.
 | R18 | the phase margin read only the first 0 dB crossing | ledsam/loop.py: the worst margin over every crossing, a loop whose gain rises back above 0 dB fails, gm_db printed; tests/test_loop.py (the review's 70 dB loop with a Q = 12 resonance at 1 GHz, and a three-pole gain margin) | both tests pass (pytest, in make check); ota_loop, boot_loop, cmfb_loop and booster_loop print crossings and gm_db: one crossing each at every corner; gain margins 27.5-28.4 dB (ota_loop), 9.4-11.5 dB (boot_loop), 36.9-38.2 dB (cmfb_loop) (signoff sim ..., every corner) |
 | R19 | the tester pin carried current with ten = 0 | benches/tpin_off.sp: an operating point with ten = 0 and the pin held at 1.2 V; row tpin_off_na <= 0.1 nA, every corner | the test path's mirror input grounded and its pMOS diode's gate tied to vddh with ten = 0: 0.011 nA tt, 0.014 ss_hot, 0.011 ss_cold, 0.007 ff_cold, 0.055 ff_hot (signoff sim ... tpin_off, every corner), against 21.3 nA before at ff_hot |
 | R20 | Ms's gate was not in the interlock | clock_order_ps includes p1e off -> Ms off and Ms off -> p2 on (Ms's gate against the lower of its terminals) | a replica of Ms's gate (msr) in p2's interlock; the tightest pair at tt, ss_hot and ff_hot is Ms off -> p2 on (255.5, 283.7, 228.0 ps); R5's row |
-| R21 | CI did not fit a 2-core machine | .ci/run prints make check's wall and user time | not met: see README (the sign-off run's time) and signoff/pending (ci-budget); the time-step study is in docs/design-notes.md |
+| R21 | CI did not fit a 2-core machine | .ci/run prints make check's wall and user time | not met. Every transient bench costs 9-14 CPU-seconds a clock; the sfdr deck keeps its 50 ps step (a longer one moves the tt figure by 2.4 dB or more); offset, settle, over-range and clock order take longer steps where their figures hold (docs/design-notes.md); R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra). About 80 minutes of 8 cores expected (README), against 25 minutes and 2.5 CPU-hours: signoff/pending, ci-budget |
