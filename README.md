@@ -41,17 +41,17 @@ minutes, when its sfdr runs had reached their then 30-minute time-out (see below
 
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
-| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points, extracted core | >= 66 dB | | SFDR_TT | | | tt (b); other corners in this submission's CI run, not seen here |
+| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points, extracted core (b) | >= 66 dB | | 93.97 | | tt | met at tt (hd3 -94.0 dBc); other corners in this submission's CI run, not seen here |
 | hold settling to 0.05 % of 0.9 V (a) | <= 22 ns | 14.69 | 14.69 | 18.65 | ss_hot | met |
 | output noise, rms (estimate from .noise) (a) | <= 200 uV | 142.9 | 154.8 | 178.4 | ff_hot | met |
 | offset, mean +- 3 sigma, 30 samples at tt (a) | within +-12 mV | -4.37 | | 4.26 | tt | met |
 | OTA phase margin (c) | >= 60 deg | 75.4 | 76.7 | 77.6 | ff_cold | met |
 | bootstrap loop phase margin (c) | >= 50 deg | 53.8 | 61.1 | 65.8 | ff_hot | met |
 | CMFB loop phase margin (c) | >= 45 deg | 97.2 | 99.1 | 100.7 | ss_hot | met |
-| tester pin deviation from a line | <= 3 mV | | TP_TT | | | tt (b) |
+| tester pin deviation from a line (b) | <= 3 mV | | 0.018 | | tt | met at tt; other corners in this submission's CI run |
 | power, sampling, test path off (a) | <= 11 mW | | 4.48 | | tt | met |
 | model SFDR within 3 dB of the transistors | <= 3 dB | | | | | not built yet (pending) |
-| stretch: SFDR at tt, extracted | >= 72 dB | | SFDR_TT | | tt | (b) |
+| stretch: SFDR at tt, extracted (b) | >= 72 dB | | 93.97 | | tt | met |
 | stretch: model SFDR, 4096 samples | >= 70 dB | | | | | not built yet (pending) |
 | logic rows (controller bench, reset, slack, routing) | | | | | | not built yet (pending) |
 
@@ -66,8 +66,8 @@ The project's rows (the review's, docs/review.md):
 | gain boosters' loop phase margin, nMOS / pMOS (c) | >= 45 deg | 64.0 / 57.9 | 67.9 / 60.3 | 71.7 / 62.9 | ff_cold | met |
 | tester pin current with ten = 0 (R19) (c) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
 | settling at input common mode 0.55, 0.65 V (R11) | <= 22 ns | | 14.82 (0.55 V) | | | tt (e); ss_cold and ff_hot in the CI run |
-| SFDR at input common mode 0.55, 0.65 V (R11), outside CI | >= 66 dB | | | | | SFDR_R11 |
-| SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | SFDR_MM |
+| SFDR at input common mode 0.55, 0.65 V (R11), outside CI (g) | >= 66 dB | 82.6 | | 88.9 | ss_cold, 0.55 V | met: ss_cold 82.6 (0.55 V), ff_hot 86.7 (0.55 V) and 88.9 (0.65 V); ss_cold at 0.65 V unfinished at the stop |
+| SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | not run yet (started and stopped unfinished; pending) |
 | over-range recovery, 1.5x for four samples (R11) | <= 450 uV | | 98.8 (e) | | | ss_cold and ff_hot in the CI run |
 | long hold, output common mode (R8) (f) | <= 5 mV | | | 29.8 | ff_hot | missed (pending): 15.8 ss_hot |
 | long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | -0.49 | | 27.3 | ff_hot | missed (pending) |
@@ -80,7 +80,7 @@ sim signoff/ledsam.toml clock_order --corner tt` (tt), and the clock generator's
 issue at ss_hot, ff_cold and ff_hot (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
 corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
 before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C`
-(ss_hot on the first-cut clock generator). The drawn core alone (`signoff run
+(ss_hot on the first-cut clock generator); (g) `make sfdr-extra` (benches/sfdr_extra.toml). The drawn core alone (`signoff run
 signoff/bootstrap.toml`, in the same CI run): SIGNOFF PASS, DRC 0, LVS match for boot_switch,
 boot_bias and boot_opamp; on-resistance spread 0.23 % tt, 0.33 % ss_hot, 0.34 % ff_cold (<= 1 %).
 Crossed corners: docs/crossed-corners.md (nothing missed).

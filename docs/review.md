@@ -15,7 +15,7 @@ What is open stands in signoff/pending too.
 | R2 | nMOS input pair leaves its tail in triode | noise and ota_loop benches print ota_tail_vds_v and ota_sat_margin_mv (and fail on a tail under 0.15 V or a device out of saturation), every corner | pMOS input pair at vcmi from biasgen's replica. ota_loop, every corner (signoff sim ... ota_loop): tail 0.220-0.234 V, least saturation margin 17.5 mV (ss_cold) to 35.1 mV (ff_cold). Input common mode 0.55 and 0.65 V: the R11 rows; the tail at the end of a long hold with 0.55 V: R16 |
 | R3 | the hold loop was positive feedback | ota_loop prints loop_sign (+1: negative feedback); sfdr fails when the fundamental is more than 5 % off | Cs_p closes the loop to the OTA's inverting input (cells/ledsam.spice; convention in cells/ota.spice). sign-off run, tt: loop_sign 1, hold_gain 0.9997, loop gain 71.6 dB; every corner passed the sfdr bench's 5 % check (fund_dbfs -0.006 dB at tt) |
 | R4 | the noise bench missed the sampled term's 1/beta | `pytest tests/test_bench_methods.py::test_noise_method_reads_2kt_over_beta_cs` (the noise deck on ideal switches) | Cs = 2.0 pF; the deck refers [(Cs+Cp) v(top) - Cs v(bot)]/Cs to the output with beta measured in hold. Ideal S/H: 71.2 uV against 2kT/(beta Cs) = 72.0 uV (beta 0.800), within 5 %. Sign-off run: beta 0.918-0.935 over the corners |
-| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 198.1 ff_cold, 228.0 ff_hot (the corners issue's runs, signoff sim ... clock_order --corner C); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e) is the sign-off run's faults check |
+| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 198.1 ff_cold, 228.0 ff_hot (the corners issue's runs, signoff sim ... clock_order --corner C); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch) on a patched copy: clock_order_ps -47.4 ps at tt, Ms's gate off 47 ps after p2 starts to conduct (signoff sim ... clock_order --corner tt); the other corners in the sign-off's faults check |
 | R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17): gain mid/swing 73.9/73.3 dB tt, 71.2/67.9 ss_hot, 74.0/73.0 ss_cold, 75.4/75.1 ff_cold, 72.1/71.1 ff_hot; 8 mismatch samples at ss_cold 73.5-74.2 / 72.4-73.1 dB (signoff sim ... ota_gain --corner C, and --samples 4 twice). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
 | R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 11.8 ns (clock delay 0.72 ns, tau 0.56 ns, overshoot 7.0 mV); ss_hot 15.8 ns (clock delay 1.03 ns, slew rate 421 V/us, tau 0.74 ns, overshoot 6.0 mV), met at every corner |
 | R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
@@ -34,7 +34,7 @@ What is open stands in signoff/pending too.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells). Settle at tt on the current cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load: the sign-off run |
+| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells); 93.97 dB (hd3 -94.0 dBc) on the final cells, whose OTA settles about 1 ns slower (R17), and 82.6-88.9 dB at R11's corners (README). Settle at tt on the final cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load (66 dB; the stretch 72 dB at tt) |
 | R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim ... noise, every corner), against 189.5 uV at ff_hot before (the OTA's hold noise fell with R17's resizing). The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
 | R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
 | R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot; margin at 65535 clocks +27.3 mV ss_hot, -0.49 mV ff_hot: open. A 33 mV lower vcmi made the projection worse (-1.9 mV): the drift grows with it. The bound needs the top plates' common mode refreshed in hold (signoff/pending) |
