@@ -113,7 +113,8 @@ Other jobs: `make gds` draws the core into build/gds/ (layout/bootstrap.py, gdst
 PCells); `make extracted` extracts it (Magic, C only) and joins each device's fingers
 (layout/merge_fingers.py) into the netlists the whole circuit simulates; `make layout-png` redraws
 docs/layout_*.png; `make crossed` runs each block's shortest bench at the crossed corners, outside
-CI (benches/crossed.toml, docs/crossed-corners.md); `make tables` simulates the sizing tables again
+CI (benches/crossed.toml, docs/crossed-corners.md); `make sfdr-extra` runs the SFDR rows that do not fit
+CI's time (R11's input common mode, mismatch at typical; benches/sfdr_extra.toml); `make tables` simulates the sizing tables again
 (tables/gen_tables.py). One bench at one corner while designing:
 `signoff sim signoff/ledsam.toml sfdr --corner tt`.
 
