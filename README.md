@@ -66,9 +66,9 @@ The project's rows (the review's, docs/review.md):
 | gain boosters' loop phase margin, nMOS / pMOS (c) | >= 45 deg | 64.0 / 57.9 | 67.9 / 60.3 | 71.7 / 62.9 | ff_cold | met |
 | tester pin current with ten = 0 (R19) (c) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
 | settling at input common mode 0.55, 0.65 V (R11) | <= 22 ns | | 14.82 (0.55 V) | | | tt (e); ss_cold and ff_hot in the CI run |
-| SFDR at input common mode 0.55, 0.65 V (R11), outside CI (g) | >= 66 dB | 82.6 | | 88.9 | ss_cold, 0.55 V | met: ss_cold 82.6 (0.55 V), ff_hot 86.7 (0.55 V) and 88.9 (0.65 V); ss_cold at 0.65 V unfinished at the stop |
+| SFDR at input common mode 0.55, 0.65 V (R11), outside CI (g) | >= 66 dB | 82.6 | | 88.9 | ss_cold, 0.55 V | met: ss_cold 82.6 (0.55 V) and 82.8 (0.65 V), ff_hot 86.7 and 88.9 |
 | SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | not run yet (started and stopped unfinished; pending) |
-| over-range recovery, 1.5x for four samples (R11) | <= 450 uV | | 98.8 (e) | | | ss_cold and ff_hot in the CI run |
+| over-range recovery, 1.5x for four samples (R11) (h) | <= 450 uV | 124.3 | 98.8 (e) | 151.4 | ff_hot | met: ss_cold 124.3, ff_hot 151.4 |
 | long hold, output common mode (R8) (f) | <= 5 mV | | | 29.8 | ff_hot | missed (pending): 15.8 ss_hot |
 | long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | -0.49 | | 27.3 | ff_hot | missed (pending) |
 
@@ -80,7 +80,7 @@ sim signoff/ledsam.toml clock_order --corner tt` (tt), and the clock generator's
 issue at ss_hot, ff_cold and ff_hot (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
 corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
 before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C`
-(ss_hot on the first-cut clock generator); (g) `make sfdr-extra` (benches/sfdr_extra.toml). The drawn core alone (`signoff run
+(ss_hot on the first-cut clock generator); (g) `make sfdr-extra` (benches/sfdr_extra.toml); (h) `signoff sim signoff/ledsam.toml overrange clock_order --corner ss_cold,ff_hot --samples 0`. The drawn core alone (`signoff run
 signoff/bootstrap.toml`, in the same CI run): SIGNOFF PASS, DRC 0, LVS match for boot_switch,
 boot_bias and boot_opamp; on-resistance spread 0.23 % tt, 0.33 % ss_hot, 0.34 % ff_cold (<= 1 %).
 Crossed corners: docs/crossed-corners.md (nothing missed).

@@ -21,7 +21,7 @@ What is open stands in signoff/pending too.
 | R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
 | R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
-| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) in benches/sfdr_extra.toml, outside CI (`make sfdr-extra`: four 35-minute runs do not fit CI's time) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt). Settle at tt, vcmin 0.55 V: 14.82 ns. SFDR at the ends: README (make sfdr-extra) |
+| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) in benches/sfdr_extra.toml, outside CI (`make sfdr-extra`: four 35-minute runs do not fit CI's time) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt); 124.3 uV at ss_cold, 151.4 uV at ff_hot on the final tree (signoff sim ... overrange --corner ss_cold,ff_hot). SFDR at the ends (make sfdr-extra): 82.6 and 82.8 dB at ss_cold, 86.7 and 88.9 dB at ff_hot (0.55 and 0.65 V). Settle at tt, vcmin 0.55 V: 14.82 ns. |
 | R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | CMFB loop PM 99.1 deg tt, 97.2 ss_hot, 99.4 ss_cold, 100.7 ff_cold, 98.0 ff_hot (UGF 22.3-32.7 MHz); boosters nMOS/pMOS 67.9/60.3 deg tt, 64.0/57.9 ff_cold (least) (signoff sim ... cmfb_loop booster_loop, every corner, with the top's wire loads) |
 
 ## Second review of the plan
