@@ -59,7 +59,7 @@ The project's rows (the review's, docs/review.md):
 
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
-| clock order, least gap (R5, R20) (d) | >= 150 ps | 198.1 | 255.5 | 283.7 | ff_cold | met at tt, ss_hot, ff_cold, ff_hot; ss_cold in the CI run |
+| clock order, least gap (R5, R20) (d) | >= 150 ps | 198.1 | 255.5 | 283.7 | ff_cold | met at every corner (ss_cold 282.0, ff_hot 228.0) |
 | OTA gain, mid-swing (R6) (c) | >= 70 dB | 71.2 | 73.9 | 75.4 | ss_hot | met |
 | OTA gain, +-0.225 V a side (R6) (c) | >= 64 dB | 67.9 | 73.3 | 75.1 | ss_hot | met |
 | OTA gain with mismatch, ss_cold, 4 samples (R17) (e) | >= 70 / 64 dB | 73.5 / 72.4 | | 74.2 / 73.1 | ss_cold | met |
@@ -76,8 +76,8 @@ Runs: (a) `bash .ci/run` on a clean clone of commit de2bc90, its `signoff run si
 (build/signoff/ledsam/spec/*/*/post.log), stopped after 55 minutes; (b) `signoff sim
 signoff/ledsam.toml sfdr testpath --corner tt --samples 0`; (c) `signoff sim signoff/ledsam.toml
 ota_loop boot_loop cmfb_loop booster_loop ota_gain tpin_off --samples 0`, every corner; (d) `signoff
-sim signoff/ledsam.toml clock_order --corner tt` (tt), and the clock generator's runs of the corners
-issue at ss_hot, ff_cold and ff_hot (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
+sim signoff/ledsam.toml clock_order --corner tt` (tt), (h) at ss_cold and ff_hot, and the clock generator's
+runs of the corners issue at ss_hot and ff_cold (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
 corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
 before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C`
 (ss_hot on the first-cut clock generator); (g) `make sfdr-extra` (benches/sfdr_extra.toml); (h) `signoff sim signoff/ledsam.toml overrange clock_order --corner ss_cold,ff_hot --samples 0`. The drawn core alone (`signoff run

@@ -15,7 +15,7 @@ What is open stands in signoff/pending too.
 | R2 | nMOS input pair leaves its tail in triode | noise and ota_loop benches print ota_tail_vds_v and ota_sat_margin_mv (and fail on a tail under 0.15 V or a device out of saturation), every corner | pMOS input pair at vcmi from biasgen's replica. ota_loop, every corner (signoff sim ... ota_loop): tail 0.220-0.234 V, least saturation margin 17.5 mV (ss_cold) to 35.1 mV (ff_cold). Input common mode 0.55 and 0.65 V: the R11 rows; the tail at the end of a long hold with 0.55 V: R16 |
 | R3 | the hold loop was positive feedback | ota_loop prints loop_sign (+1: negative feedback); sfdr fails when the fundamental is more than 5 % off | Cs_p closes the loop to the OTA's inverting input (cells/ledsam.spice; convention in cells/ota.spice). sign-off run, tt: loop_sign 1, hold_gain 0.9997, loop gain 71.6 dB; every corner passed the sfdr bench's 5 % check (fund_dbfs -0.006 dB at tt) |
 | R4 | the noise bench missed the sampled term's 1/beta | `pytest tests/test_bench_methods.py::test_noise_method_reads_2kt_over_beta_cs` (the noise deck on ideal switches) | Cs = 2.0 pF; the deck refers [(Cs+Cp) v(top) - Cs v(bot)]/Cs to the output with beta measured in hold. Ideal S/H: 71.2 uV against 2kT/(beta Cs) = 72.0 uV (beta 0.800), within 5 %. Sign-off run: beta 0.918-0.935 over the corners |
-| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 198.1 ff_cold, 228.0 ff_hot (the corners issue's runs, signoff sim ... clock_order --corner C); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch) on a patched copy: clock_order_ps -47.4 ps at tt, Ms's gate off 47 ps after p2 starts to conduct (signoff sim ... clock_order --corner tt); the other corners in the sign-off's faults check |
+| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 282.0 ss_cold, 198.1 ff_cold, 228.0 ff_hot (signoff sim ... clock_order --corner C; tt, ss_cold and ff_hot at the deck's 50 ps step, ss_hot and ff_cold at 10 ps); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch) on a patched copy: clock_order_ps -47.4 ps at tt, Ms's gate off 47 ps after p2 starts to conduct (signoff sim ... clock_order --corner tt); the other corners in the sign-off's faults check |
 | R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17): gain mid/swing 73.9/73.3 dB tt, 71.2/67.9 ss_hot, 74.0/73.0 ss_cold, 75.4/75.1 ff_cold, 72.1/71.1 ff_hot; 8 mismatch samples at ss_cold 73.5-74.2 / 72.4-73.1 dB (signoff sim ... ota_gain --corner C, and --samples 4 twice). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
 | R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 11.8 ns (clock delay 0.72 ns, tau 0.56 ns, overshoot 7.0 mV); ss_hot 15.8 ns (clock delay 1.03 ns, slew rate 421 V/us, tau 0.74 ns, overshoot 6.0 mV), met at every corner |
 | R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
