@@ -21,6 +21,12 @@ def double_injection(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def loop_from_plots(pv, pi):
+    """margins() of the loop gain from a bench's pair of AC plots: the voltage injection's (vector
+    tv) and the current injection's (vector ti), over the first plot's frequencies."""
+    return margins(pv.vec("frequency"), double_injection(pv.vec("tv"), pi.vec("ti")))
+
+
 def _cross(y, k, level):
     """Fraction x in [0, 1] of the way from point k to k + 1 at which y reaches level."""
     return (level - y[k]) / (y[k + 1] - y[k])

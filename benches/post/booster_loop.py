@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from ledsam import MeasurementError  # noqa: E402
-from ledsam.loop import double_injection, margins  # noqa: E402
+from ledsam.loop import loop_from_plots  # noqa: E402
 from ledsam.post import raw_file, run  # noqa: E402
 from ledsam.raw import read  # noqa: E402
 
@@ -18,15 +18,13 @@ def measure():
         raise MeasurementError(f"output common mode {cm:.1f} mV off vcm (limit 10 mV), or an OTA device out of saturation")
     out = {}
     for kind, (pv, pi) in (("nmos", (1, 2)), ("pmos", (3, 4))):
-        f = plots[pv].vec("frequency")
-        m = margins(f, double_injection(plots[pv].vec("tv"), plots[pi].vec("ti")))
+        m = loop_from_plots(plots[pv], plots[pi])
         if m["sign"] < 0:
             raise MeasurementError(f"the {kind} booster's loop is positive feedback")
         out[f"pm_{kind}_deg"] = m["pm_deg"]
         out[f"ugf_{kind}_mhz"] = m["ugf_hz"] / 1e6
         out[f"gain_{kind}_db"] = m["gain_db"]
-        if "gm_db" in m:
-            out[f"gm_{kind}_db"] = m["gm_db"]
+        out[f"gm_{kind}_db"] = m["gm_db"]
     return out
 
 

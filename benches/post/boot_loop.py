@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from ledsam import MeasurementError  # noqa: E402
-from ledsam.loop import double_injection, margins  # noqa: E402
+from ledsam.loop import loop_from_plots  # noqa: E402
 from ledsam.post import raw_file, run  # noqa: E402
 from ledsam.raw import read  # noqa: E402
 
@@ -18,8 +18,7 @@ def measure():
     figs, worst, gm = {}, None, None
     for k, (state, vin) in enumerate(CASES):
         pv, pi = plots[2 * k], plots[2 * k + 1]
-        t = double_injection(pv.vec("tv"), pi.vec("ti"))
-        m = margins(pv.vec("frequency"), t)
+        m = loop_from_plots(pv, pi)
         tag = f"{state}_{vin.replace('.', 'v')}"
         figs[f"pm_{tag}_deg"] = m["pm_deg"]
         figs[f"ugf_{tag}_mhz"] = m["ugf_hz"] / 1e6
