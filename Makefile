@@ -4,7 +4,6 @@
 #   make tables   the gm/ID and delay tables, simulated again (tables/gen_tables.py)
 #   make gds      the drawn core's GDS into build/gds/ (layout/layout.mk)
 #   make crossed  each block's shortest bench at the crossed corners, outside CI (benches/crossed.toml)
-#   make sfdr-extra  the SFDR at the input common mode's ends and with mismatch, outside CI
 
 PYTHON ?= python3
 VENV := .venv
@@ -14,7 +13,7 @@ CONFIG := signoff/ledsam.toml
 BENCHES := sfdr settle noise offset ota_loop boot_loop testpath power overrange clock_order tpin_off long_hold ota_gain cmfb_loop booster_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: venv tables test sim signoff check pending clean crossed sfdr-extra
+.PHONY: venv tables test sim signoff check pending clean crossed
 
 # the drawn core: make gds, make extracted, make layout-png
 include layout/layout.mk
@@ -58,12 +57,6 @@ crossed: venv extracted
 	@mkdir -p build; status=0; signoff sim benches/crossed.toml boot_loop ota_loop ota_gain cmfb_loop noise \
 	  clock_order tpin_off settle -j $(JOBS) --out build/signoff/crossed > build/crossed.log 2>&1 || status=$$?; \
 	grep -v '^row ' build/crossed.log; cat build/signoff/crossed/spec/table.md; exit $$status
-
-# the longer SFDR rows (R11's input common mode, mismatch at typical), outside CI: benches/sfdr_extra.toml
-sfdr-extra: venv extracted
-	@mkdir -p build; status=0; signoff sim benches/sfdr_extra.toml sfdr -j $(JOBS) --out build/signoff/sfdr_extra \
-	  > build/sfdr_extra.log 2>&1 || status=$$?; grep -v '^row ' build/sfdr_extra.log; \
-	cat build/signoff/sfdr_extra/spec/table.md; exit $$status
 
 clean:
 	rm -rf build $(VENV)

@@ -74,8 +74,9 @@ Rtp tpin 0 100meg
 + v(xdut.gp) v(xdut.gn) v(vinp) v(vinn) v(xdut.cs_bot_p) v(xdut.cs_bot_n) v(xdut.cs_top_p)
 + v(xdut.cs_top_n) v(xdut.vcmi) v(voutp) v(voutn) v(vcm) v(xdut.ib_ota1) v(xdut.xota.cmg)
 * 6 clocks; the step is held to 50 ps (the edges themselves take steps of a few ps): at tt it reads
-* clock_order_ps 255.49 ps and clk to p2 1.044 ns, as with a 10 ps limit, at a fraction of the time
-.tran 5p {6*per} uic 50p
+* clock_order_ps 254.55 ps and clk to p2 1.044 ns, against 255.49 ps and 1.044 ns at 5 ps, in a
+* quarter of the time (docs/design-notes.md)
+.tran 5p {6*per} 0 50p uic
 .control
 run
 * every vector saved above

@@ -11,7 +11,10 @@ Ledsam offset: output offset of the held differential output, before trim
 
 .options method=gear reltol=1e-4
 
-.param per=50n nclk=20
+* 13 clocks: from the start below the common mode settles within 1 mV by about the sixth held
+* sample at tt (the thirteenth from the outputs, CMFB gate and top plates alone); two mismatch samples
+* read within 0.2 uV of 20 clocks (docs/design-notes.md)
+.param per=50n nclk=13
 * time step: at most 500 ps; the held offset is a settled value, and two mismatch samples at tt read
 * within 0.4 uV of their 50 ps runs (docs/design-notes.md)
 .param tmax=500p
@@ -46,9 +49,11 @@ Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
-* start in hold (clk low) from the state the CMFB settles to: outputs at vcm, its gate node near vbn,
-* the top plates near vcmi
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
+* start in hold (clk low) from the state the CMFB settles to at tt: outputs at vcm, its gate node
+* near vbn, its switched capacitors as the hold phase (c2) lays them across outputs and gate, vcmi
+* and the top plates at their settled level
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.467 v(xdut.cs_top_n)=0.467
++ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.473
 
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk)
 .tran {tmax} {nclk*per} uic

@@ -1,7 +1,8 @@
 Ledsam power: supply power in sampling mode, test path off
 * Row: power (<= 11 mW, tt).
 * A 0.9 Vpp differential sine at 9.6875 MHz, 20 MS/s, ten = 0. The average power drawn from vdd
-* and vddh over 10 clocks after 10 clocks of settling. The bench's iref, vcm and input sources are
+* and vddh over 10 clocks after 5 clocks of settling, at a 200 ps step (within 0.003 mW of
+* 10 clocks after 10 at 50 ps at tt; docs/design-notes.md). The bench's iref, vcm and input sources are
 * not the S/H's supplies and are not counted, nor are the bench's pin drivers (on their own vdd
 * source) or the ADC stage's. Printed: p_mw and its two parts.
 
@@ -12,7 +13,7 @@ Ledsam power: supply power in sampling mode, test path off
 
 .options method=gear reltol=1e-4
 
-.param fs=20e6 fin={31/64*fs} amp=0.225 t1={10/fs} t2={20/fs}
+.param fs=20e6 fin={31/64*fs} amp=0.225 t1={5/fs} t2={15/fs}
 
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
 * operating point (uic): the S/H holds nodes that only capacitors define (the CMFB gate, the top
@@ -58,7 +59,7 @@ Bptot ptot 0 V=V(pvdd)+V(pvddh)
 .meas tran p_mw avg v(ptot) from={t1} to={t2}
 
 .save v(pvdd) v(pvddh) v(ptot)
-.tran 50p {t2} uic
+.tran 200p {t2} uic
 .control
 run
 .endc

@@ -20,7 +20,9 @@ Ledsam settle: hold settling of a 0.9 V differential step to 0.05 %
 
 .options method=gear reltol=1e-4
 
-.param per=50n nwait=20 tmax=200p
+* 10 clocks before the first step, at a 200 ps step: t_settle within 0.07 ns of 20 clocks and within
+* 0.003 ns of 50 ps at tt (docs/design-notes.md)
+.param per=50n nwait=10 tmax=200p
 .param ts1={nwait*per}
 .param vcmin=0.6 vlo={vcmin-0.225} vhi={vcmin+0.225}
 

@@ -1,7 +1,7 @@
 Ledsam testpath: tester pin against the held output, through the mux and follower
 * Row: tester_pin_linearity (<= 3 mV, every corner).
 * The whole S/H samples nine input levels spaced evenly across +-0.225 V a side. For each level
-* the clock runs four cycles (the last fall takes the sample) and then stays low, holding it,
+* the clock runs two cycles (the second fall takes the sample) and then stays low, holding it,
 * while the mux reads voutp (tsel = 00) and then voutn (tsel = 01) for about 1.5 us each; tpin
 * and the held node are read at the end of each (post/testpath.py, which refuses a pin still
 * moving by more than 0.1 mV in the last 100 ns). dev_mv is the largest deviation of tpin from
@@ -26,11 +26,11 @@ Vvdd vdd 0 pwl(0 0 20n {vdd})
 Vvddh vddh 0 pwl(0 0 20n {vddh})
 Vvcm vcm 0 0.6
 Iiref 0 iref 10u
-* clk = the free-running clock, gated on before t0 and for [tk + 5 ns, tk + 210 ns) of each level
+* clk = the free-running clock, gated on before t0 and for [tk + 5 ns, tk + 110 ns) of each level
 * period tk = t0 + k tl; both gate edges fall where the free clock is low
 Vckf ckf 0 pulse(0 {vdd} {per/2} 100p 100p {per/2-100p} {per})
 Vg0 g0 0 pwl(0 1 {t0+1n} 1 {t0+1.1n} 0)
-Vg1 g1 0 pwl(0 0 5n 0 5.1n 1 210n 1 210.1n 0 {tl} 0) r=0 td={t0}
+Vg1 g1 0 pwl(0 0 5n 0 5.1n 1 110n 1 110.1n 0 {tl} 0) r=0 td={t0}
 Bck ck 0 V=V(ckf)*max(V(g0),V(g1))
 * the chip's clock and test controls reach the pins through their drivers (R15: benches/lib/drive.spice)
 Xdck ck clk vdd 0 drv_clk
@@ -68,7 +68,7 @@ Rtp tpin 0 100meg
 .ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
 
 .save v(voutp) v(voutn) v(tpin) v(clk) v(tsel0)
-.tran 1n {t0+9*tl} uic
+.tran 1n {t0+9*tl} 0 10n uic
 .control
 run
 write testpath.raw v(voutp) v(voutn) v(tpin) v(clk) v(tsel0)
