@@ -145,22 +145,34 @@ Cw_ib2 ib2 vss 15f
 * booster for an nMOS cascode: out = A (ref - in) (inverting: the cascode source follows its gate);
 *   pMOS pair (inputs ~0.2 V); symmetrical-OTA output swings ~0.3..vdd-0.2 V, enough for the 0.6-0.75 V gate.
 .subckt ota_gbn in ref out vbp vbn vdd vss
-* tail: 2 top-source fingers at vbp -> ~9 uA
-XMt  t vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=2
-* pair: ~4.5 uA each, gm/ID ~27 (deep weak inversion), gm ~120 uS
+* Bandwidth (R13): the booster's loop must cross above the hold loop (95-130 MHz over the corners) and
+*   below the fold node's pole (gm5/C(xn), about 1 GHz); at 9 uA and 200 fF it crossed at 42-69 MHz and
+*   its slow recovery after the hold-start slewing carried the next stage's start into the sample
+*   (err22 12 uV tt, 40 uV ss_hot for +-450 mV; docs/design-notes.md). Now 125-186 MHz (ss_hot-ff_cold).
+* tail: 8 top-source fingers at vbp -> ~40 uA (4x: the crossing moves with gm; 2x left it at 105 MHz,
+*   under the hold loop at tt, and the error stayed 12.6 uV; 3x gave 99 MHz at ss_hot and 16 uV there)
+XMt  t vbp vdd vdd sg13_lv_pmos w=64u l=0.3u ng=8
+* pair: ~20 uA each, gm/ID ~22 (weak inversion, 0.6 uA/um), gm ~0.45 mS
 XMa  da ref t vdd sg13_lv_pmos w=32u l=0.3u ng=8
 XMb  db in t vdd sg13_lv_pmos w=32u l=0.3u ng=8
 * nMOS diodes; Da mirrored straight to the output (pull-down), Db via a pMOS mirror (push-up).
-*   L=0.5u: with L=1u the mirror poles (~300 MHz) sat at the loop UGF (docs/design-notes.md).
+*   L=0.5u: with L=1u the mirror poles (~300 MHz) sat at the loop UGF (docs/design-notes.md); at 20 uA
+*   they sit near 1 GHz. Narrower pMOS mirror (4u) bought only 3 deg: the loop's excess phase is the
+*   output pole's, which the lead-lag below answers.
 XDa  da da vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XDb  db db vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XNo  out da vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XNm  pm db vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 XPd  pm pm vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 XPo  out pm vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-* compensation: 200 fF (cap_cmim 11.55u x 11.55u) at the output; without it the booster loop peaks near
-*   200 MHz and the main loop PM falls to 52 deg at tt (docs/design-notes.md); with it PM is 76 deg.
-XCb  out vss cap_cmim w=11.55u l=11.55u
+* compensation, lead-lag: 200 fF (cap_cmim 11.55u x 11.55u) through Rz at the output. The cap sets the
+*   gain's roll-off (DC gain 27 dB, the OTA's 70 dB); Rz (rhigh 1u x 3u, 3 sq x 1.36 k = 4.1 kohm, +-25 %
+*   over corners) puts a zero at 1/(2 pi Rz Cb) ~ 190 MHz, so that above it the load is the cascode's
+*   gate alone and the loop crosses with PM 66-78 deg (booster_loop, every corner). With the plain cap,
+*   cutting it to 100 fF at 4x current gave PM 47 deg at tt (176 MHz) and the booster rang with the
+*   cascode; without a cap, 32 deg. Main hold loop PM 75.2-75.7 deg with it (ota_loop tt, ff_cold).
+XCb  cz vss cap_cmim w=11.55u l=11.55u
+xRz  out cz vss rhigh w=1u l=3u
 * wires inside the cell (R14): the tail and the mirror nodes, about 20 um each
 Cw_t t vss 2f
 Cw_da da vss 2f
