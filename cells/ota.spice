@@ -14,12 +14,14 @@
 *   kit's PSP gives a Vdsat floor of about 0.10 V at 0 C and 0.125-0.13 V at 85 C in weak inversion, so
 *   both run at about 0.2-0.3 uA/um (Vdsat 0.105-0.11 V at ss_cold) and the top sources get their own
 *   replica bias (vbp2) whose Vds sets them at the middle of that room; the tail keeps vbp.
-* Figures (signoff sim, schematic, tt / worst corner): DC gain 73.9 / 71.2 dB (ss_hot) mid-swing, 73.3 / 67.9
-*   dB (ss_hot) at +-0.225 V a side; least saturation margin at +-0.225 V 17.2 mV at ss_cold, 12.0 mV over
+* Figures (signoff sim, schematic, tt / worst corner): DC gain 73.9 / 71.5 dB (ss_hot) mid-swing, 73.4 / 68.1
+*   dB (ss_hot) at +-0.225 V a side; least saturation margin at +-0.225 V 17.7 mV at ss_cold, 12.0 mV over
 *   8 mismatch samples there (M7-M10; at 85 C and vdd 1.08 V M7/M8 sit 41 mV past the kit's Vdsat at
-*   +0.225 V, which the gain figure carries); hold-loop PM 76.7 / 75.5 deg (ff_cold), UGF 113 / 95 MHz
-*   (ss_hot); CMFB loop PM 99.4 / 97.5 deg, UGF 29 MHz; booster loops PM 68 / 64 deg (nMOS), 60 / 58 deg
-*   (pMOS, ff_cold). Failures met on the way: docs/design-notes.md.
+*   +0.225 V, which the gain figure carries); hold-loop PM 75.6 / 75.1 deg (ff_cold), UGF 130 / 109 MHz
+*   (ss_hot); CMFB loop PM 102.8 deg tt, 101.0 ss_hot (R13's boosters; 97.5 deg was the least corner before,
+*   the others not re-run), UGF 31 MHz; booster loops PM 72 / 67 deg (nMOS, ff_cold), UGF 163 / 123 MHz
+*   (ss_hot); 59 / 56 deg (pMOS, ff_cold), UGF 188 / 153 MHz (ss_hot), each above the hold loop (R13).
+*   Failures met on the way: docs/design-notes.md.
 * Hierarchy: ota = ota_core (bias, main amplifier, Cn) + four boosters (ota_gbn, ota_gbp) + ota_cmfb
 *   (SC network); split so that a bench can break the CMFB loop at the sink-gate node cmg and each
 *   booster's loop at its output.
@@ -183,22 +185,27 @@ Cw_pm pm vss 2f
 * booster for a pMOS cascode: out = A (ref - in) (inverting); nMOS pair (inputs ~vdd-0.12 V),
 *   output swings ~0.2..vdd-0.3 V, enough for the 0.45-0.65 V cascode gate.
 .subckt ota_gbp in ref out vbp vbn vdd vss
-* tail: 2 sink fingers at vbn -> ~46 uA
-XMt  t vbn vss vss sg13_lv_nmos w=16u l=0.8u ng=2
-* pair: ~23 uA each, gm/ID ~19. Its Vds is Vgs(pair) + Vds(M9) - Vsg(Pa): L=0.2u, whose threshold is
-*   about 25 mV above L=0.3u's in this kit (reverse short-channel effect, lv_nmos_gmid), keeps it 35 mV
-*   over Vdsat at ss_cold; 8u (4 fingers of 2u) for 1.6 um^2 a device (6u/0.3u left it at the triode
-*   edge, R17)
-XMa  da in t vss sg13_lv_nmos w=8u l=0.2u ng=4
-XMb  db ref t vss sg13_lv_nmos w=8u l=0.2u ng=4
-* pMOS diodes, wide (24u, gm/ID ~15) for a low Vsg that lifts the pair's drains; Db mirrored straight to
-*   the output (push-up), Da via an nMOS mirror (pull-down)
-XPa  da da vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-XPb  db db vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-XPo  out db vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-XPm  nm da vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-XNd  nm nm vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-XNo  out nm vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* Bandwidth (R13): its loop crossed at 102-146 MHz, at or under the hold loop (106-146 MHz); now
+*   153-217 MHz (ss_hot-ff_cold), PM 56-61 deg as before: 1.5x current at the same densities (so the
+*   same Vgs and headroom) and the pMOS mirrors at L=0.3u, whose poles the extra gm would otherwise have
+*   met (at L=0.5u: PM 46 deg at ff_cold). err22 at tt 3.9 -> 1.2 uV (settle, docs/design-notes.md).
+* tail: 3 sink fingers at vbn -> ~75 uA
+XMt  t vbn vss vss sg13_lv_nmos w=24u l=0.8u ng=3
+* pair: ~37 uA each, gm/ID ~17, gm ~0.62 mS. Its Vds is Vgs(pair) + Vds(M9) - Vsg(Pa): L=0.2u, whose
+*   threshold is about 25 mV above L=0.3u's in this kit (reverse short-channel effect, lv_nmos_gmid);
+*   12u (6 fingers of 2u) keeps the 1.6 um^2-a-finger density of the 8u/46 uA pair (6u/0.3u left it at
+*   the triode edge, R17); 62 mV over Vdsat at tt, 45 mV at ss_cold
+XMa  da in t vss sg13_lv_nmos w=12u l=0.2u ng=6
+XMb  db ref t vss sg13_lv_nmos w=12u l=0.2u ng=6
+* pMOS diodes, wide (36u: 1 uA/um as before, gm/ID ~16) for a low Vsg that lifts the pair's drains; L=0.3u
+*   (not 0.5u): Cgg 53 fF against 72, the mirror poles above the loop's crossing; Db mirrored straight
+*   to the output (push-up), Da via an nMOS mirror (pull-down)
+XPa  da da vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
+XPb  db db vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
+XPo  out db vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
+XPm  nm da vdd vdd sg13_lv_pmos w=36u l=0.3u ng=6
+XNd  nm nm vss vss sg13_lv_nmos w=6u l=0.5u ng=1
+XNo  out nm vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * wires inside the cell (R14): the tail and the mirror nodes, about 20 um each
 Cw_t t vss 2f
 Cw_da da vss 2f
