@@ -130,7 +130,7 @@ Failed: with the ADC's first stage as the load (benches/lib/adc_load.spice: 1 pF
 Cause, read from a deck with a DC input and the load's start alternating +-0.2 V a side each clock (its internal nodes saved): the load's charge makes the OTA slew at the start of hold (top plates 0.35 V apart, against 0.11 V with the load's start of the other sign); the input pair steers its whole tail into one fold node (xp rises 0.25 V), the nMOS gain boosters (9 uA, 200 fF, loaded unity gain near 44 MHz, below the hold loop's 124 MHz crossover) swing their cascode gates by 75 mV and recover over about 12 ns, and the output follows them with an overshoot of 6.8 mV at 8 ns: a slow doublet whose amplitude follows the step, hence the load's start. The residue 22 ns after clk's fall moved by 8.6 uV between the two starts (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates (their differential voltage returns to the same -0.06 mV).
 Fix, first try: the nMOS boosters at four times the current and half the compensation (36 uA, 100 fF): worse, the booster then rings with the cascode and the residue alternates +-0.2 mV from 18 to 24 ns.
 Cause of the first try's failure, from the booster loop bench (signoff sim signoff/ledsam.toml booster_loop ota_loop --corner tt, on copies): a plain output cap leaves the booster's loop with excess phase that grows with its speed: 2x current and 100 fF crossed at 119 MHz with PM 55 deg, 4x and 100 fF at 176 MHz with 47 deg, 4x and no cap at 239 MHz with 32 deg; a narrower pMOS mirror bought 3 deg.
-Fix (Bult and Geelen's rule: each booster's loop above the hold loop and below the fold node's pole): a lead-lag compensation, 200 fF through rhigh 1u x 3u (4.1 kohm, a zero near 190 MHz), with the nMOS boosters at 4x current (40 uA): their loops cross at 125-186 MHz (ss_hot-ff_cold), PM 66-78 deg, the hold loop's PM 75.1-75.7 deg. The pMOS boosters crossed at 102-146 MHz, at or under the hold loop: 1.5x current at the same densities and the pMOS mirrors at L=0.3u put them at 153-217 MHz, PM 56-61 deg. Settle (signoff sim signoff/ledsam.toml settle --corner C --at vcmin=0.6): err22 at tt -12.2/+12.2 uV before, +3.9/-3.9 with the nMOS change, +1.2/-1.2 with both; at ss_hot -40.4/+40.1 before, +10.1/-10.1 and +12.5/-12.5. Not enough on its own: the nMOS boosters at 2x current (lead-lag, 105 MHz, under the hold loop's 123 MHz) gave +12.6/-12.6 uV at tt, the sign turned but not smaller; at 3x (134 MHz at tt, 99 at ss_hot) 3.4 uV at tt but 16.5 uV at ss_hot. What is left at ss_hot (10-12 uV, the nMOS boosters only 1.15x the hold loop there) is open (signoff/pending R13-fix).
+Fix (Bult and Geelen's rule: each booster's loop above the hold loop and below the fold node's pole): a lead-lag compensation, 200 fF through rhigh 1u x 3u (4.1 kohm, a zero near 190 MHz), with the nMOS boosters at 4x current (40 uA): their loops cross at 125-186 MHz (ss_hot-ff_cold), PM 66-78 deg, the hold loop's PM 75.1-75.7 deg. The pMOS boosters crossed at 102-146 MHz, at or under the hold loop: 1.5x current at the same densities and the pMOS mirrors at L=0.3u put them at 153-217 MHz, PM 56-61 deg. Settle (signoff sim signoff/ledsam.toml settle --corner C --at vcmin=0.6): err22 at tt -12.2/+12.2 uV before, +3.9/-3.9 with the nMOS change, +1.2/-1.2 with both; at ss_hot -40.4/+40.1 before, +10.1/-10.1 and +12.5/-12.5. Not enough on its own: the nMOS boosters at 2x current (lead-lag, 105 MHz, under the hold loop's 123 MHz) gave +12.6/-12.6 uV at tt, the sign turned but not smaller; at 3x (134 MHz at tt, 99 at ss_hot) 3.4 uV at tt but 16.5 uV at ss_hot. What is left at ss_hot (10-12 uV, a monotone 1.45 ns tail, the nMOS boosters only 1.13x over the hold loop there) is open (signoff/pending R13-fix): Rz at 5.4 kohm (zero 147 MHz) made it 39.5 uV, a slower tail; 100 fF through 8.2 kohm (the same zero) made it 5.0 uV (1.1 uV at tt) at a booster PM of 51.6 deg at ff_cold, not yet taken. SFDR at tt with both changes: 108.31 dB, against 93.97 (signoff sim signoff/ledsam.toml sfdr --corner tt).
 
 ## 2026-12-20 CI time: where it goes, and what a longer time step costs
 Failed: the first cut's sign-off took 30 minutes on 8 cores and about 4 CPU-hours; the corners issue adds eight sfdr runs (R11, mismatch) and the new rows' benches, against a budget of 25 minutes and 2.5 CPU-hours.    Run: /usr/bin/time on signoff sim signoff/ledsam.toml BENCH --corner tt, each bench, 8 cores shared

@@ -34,7 +34,7 @@ What is open stands in signoff/pending too.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells); 93.97 dB (hd3 -94.0 dBc) on the final cells, whose OTA settles about 1 ns slower (R17), and 82.6-88.9 dB at R11's corners (README). Settle at tt on the final cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load (66 dB; the stretch 72 dB at tt) |
+| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells); 93.97 dB (hd3 -94.0 dBc) on the final cells, whose OTA settles about 1 ns slower (R17), and 82.6-88.9 dB at R11's corners (README). Settle at tt on the final cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load (66 dB; the stretch 72 dB at tt) Fix (cells/ota.spice, docs/design-notes.md): both kinds of booster now cross above the hold loop at every corner (nMOS 4x current and a lead-lag compensation, pMOS 1.5x with L=0.3u mirrors): err22 +1.2/-1.2 uV at tt, +12.5/-12.5 uV at ss_hot (40.4 before); SFDR at tt 108.31 dB (hd3 -108.3 dBc) (signoff sim signoff/ledsam.toml settle --corner tt,ss_hot --at vcmin=0.6; sfdr --corner tt). ss_hot's rest is open (signoff/pending R13-fix) |
 | R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim ... noise, every corner), against 189.5 uV at ff_hot before (the OTA's hold noise fell with R17's resizing). The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
 | R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
 | R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot; margin at 65535 clocks +27.3 mV ss_hot, -0.49 mV ff_hot: open. A 33 mV lower vcmi made the projection worse (-1.9 mV): the drift grows with it. The bound needs the top plates' common mode refreshed in hold (signoff/pending) |
