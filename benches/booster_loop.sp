@@ -62,7 +62,7 @@ XBN1 oxn vrefn bgn vbp ib_ota1 vdd 0 ota_gbn
 XBN2 oxp vrefn ogp vbp ib_ota1 vdd 0 ota_gbn
 XBP1 oyn vrefp bgpn vbp ib_ota1 vdd 0 ota_gbp
 XBP2 oyp vrefp ogpp vbp ib_ota1 vdd 0 ota_gbp
-XCM voutp voutn cmg ib_ota1 vcm c1 c2 0 ota_cmfb
+XCM voutp voutn cmg ib_ota1 vcm c1 c2 vddh 0 ota_cmfb
 
 * the breaks: booster output -> Vm -> m -> Vinj -> cascode gate, and Iinj into m
 Vmn bgn mn 0

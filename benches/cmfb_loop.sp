@@ -70,7 +70,7 @@ XBN1 oxn vrefn ogn vbp ib_ota1 vdd 0 ota_gbn
 XBN2 oxp vrefn ogp vbp ib_ota1 vdd 0 ota_gbn
 XBP1 oyn vrefp ogpn vbp ib_ota1 vdd 0 ota_gbp
 XBP2 oyp vrefp ogpp vbp ib_ota1 vdd 0 ota_gbp
-XCM voutp voutn cmgd ib_ota1 vcm c1 c2 0 ota_cmfb
+XCM voutp voutn cmgd ib_ota1 vcm c1 c2 vddh 0 ota_cmfb
 
 * the switched Cs a side as its continuous-time equivalent: 1/(fs Cs) from v(out) - (vcm - vbn) to cmg
 Bsp dsp 0 V = V(voutp) - (V(vcm) - V(ib_ota1))

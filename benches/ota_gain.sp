@@ -48,7 +48,7 @@ Vlbn ibn_boot 0 1
 Vltp ib_tp 0 1
 
 * the OTA under test: outp - outn = A (inp - inn)
-XOTA inp inn outp outn vcm c1 c2 ib_ota1 ib_ota2 vdd 0 ota
+XOTA inp inn outp outn vcm c1 c2 ib_ota1 ib_ota2 vdd vddh 0 ota
 
 * the level-setting loop: vt is the differential output level; inj the AC test signal
 Vvt vt 0 0

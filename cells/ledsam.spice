@@ -23,7 +23,7 @@ Xbn vinn cs_bot_n gn gn ton tonb tdum tdumb ibn_boot vddh vss bootstrap
 * sampling network: Cs, Sx, Sf, Sr, and the vcm decoupling
 Xs cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn vcm vcmi p1 p1e p2 vss sampler
 * OTA: inp = cs_top_n, inn = cs_top_p (outp - outn = A (inp - inn)), with its SC CMFB on c1, c2
-Xota cs_top_n cs_top_p voutp voutn vcm c1 c2 ib_ota1 ib_ota2 vdd vss ota
+Xota cs_top_n cs_top_p voutp voutn vcm c1 c2 ib_ota1 ib_ota2 vdd vddh vss ota
 * test path: mux (voutp, voutn, vcm, vss) and follower to the tester pin
 Xtp voutp voutn vcm ten tsel0 tsel1 tpin ib_tp vdd vddh vss testpath
 * wire loads of the nets between blocks (R14): ledsam_wires below, which the decks that build the

@@ -1,12 +1,13 @@
 * ota: fully differential folded cascode, pMOS input pair, gain-boosted nMOS and pMOS cascodes,
 *      switched-capacitor CMFB to vcm driving the nMOS fold sinks.
-* Ports: inp inn outp outn vcm c1 c2 ib1 ib2 vdd vss.   Convention: outp - outn = A (inp - inn).
+* Ports: inp inn outp outn vcm c1 c2 ib1 ib2 vdd vddh vss.   Convention: outp - outn = A (inp - inn).
 *   ib1: 20 uA DC into the cell, onto the wide-swing nMOS diode Mb1/Mb1c; pin 0.31-0.39 V over corners.
 *        It is vbn: sink reference, booster tails and the SC CMFB reference.
 *   ib2: 10 uA DC into the cell, onto the nMOS diode Mb2; pin 0.51-0.63 V (ss_cold 0.63 V < vdd-0.35 V).
 *        It is the gate of the bias-replica cascodes.
 *   vcm: output common-mode target (0.6 V); inputs sit at vcmi (0.29-0.69 V over corners, made by biasgen).
 *   c1, c2: CMFB phases, 0..vddh, non-overlapping, free running (c1 high while clk high); hv nMOS switches.
+*   vddh: only for the CMFB's two local phase inverters (c1b, c2b: its charge-cancelling dummies, R8).
 * Budget (architecture): GBW >= 120 MHz loaded at ss_hot (160 MHz tt), DC gain >= 70 dB mid-swing and
 *   >= 64 dB at +-0.225 V a side (every corner, ss_cold worst, R6), PM >= 65 deg, CMFB loop PM >= 45 deg,
 *   slew >= 150 V/us, <= 2.0 mW incl. CMFB.
@@ -31,7 +32,7 @@
 *   beside the cascodes they drive, the CMFB between the outputs).
 * Tables cited: tables/lv_nmos_gmid.txt, tables/lv_pmos_gmid.txt (tt, 27 C, Vds 0.6 V), tables/hv_nmos_ron.txt.
 
-.subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vss
+.subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vddh vss
 xcore inp inn outp outn cmg xn xp yn yp gn gp gpn gpp vrefn vrefp vbp ib1 ib2 vdd vss ota_core
 * gain boosters: one single-ended symmetrical OTA per cascode (nMOS gm*ro is only ~20-27 in this kit,
 *   so the unboosted folded cascode reaches ~45 dB; boosting on both sides gives the 70 dB)
@@ -39,7 +40,7 @@ xbn1 xn vrefn gn vbp ib1 vdd vss ota_gbn
 xbn2 xp vrefn gp vbp ib1 vdd vss ota_gbn
 xbp1 yn vrefp gpn vbp ib1 vdd vss ota_gbp
 xbp2 yp vrefp gpp vbp ib1 vdd vss ota_gbp
-xcm  outp outn cmg ib1 vcm c1 c2 vss ota_cmfb
+xcm  outp outn cmg ib1 vcm c1 c2 vddh vss ota_cmfb
 * wires between the sub-blocks: fold nodes (M1, M3, M5 and the booster input), about 100 um each
 Cw_xn xn vss 10f
 Cw_xp xp vss 10f
@@ -216,7 +217,7 @@ Cw_nm nm vss 2f
 * ---------------------------------------------------------------------------------------------
 * SC CMFB: Cc senses the output CM onto cmg; Cs is charged to (vcm - vbref) in c1 and laid across
 *   (out - cmg) in c2, so in steady state cmg - vbref = out_cm - vcm. vbref = vbn (ib1 pin).
-.subckt ota_cmfb outp outn cmg vbref vcm c1 c2 vss
+.subckt ota_cmfb outp outn cmg vbref vcm c1 c2 vddh vss
 * Cc: 150 fF a side (10u x 10u cmim); against the cmg gate load (2 x 128u x 0.8u) it sets the CM loop:
 *   UGF about 30 MHz, PM about 100 deg at every corner (bench cmfb_loop)
 XCcp outp cmg cap_cmim w=10u l=10u
@@ -235,6 +236,24 @@ XS1n an c1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS2n bn c1 vbref vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS3n an c2 outn vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS4n bn c2 cmg vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* charge-cancelling dummies (R8). In a long hold (clock running, outputs not reset) the switches'
+*   charge reaches the held outputs: at c2's fall S4p/S4n release about 8.5 fC onto cmg (cmg's 2.6 pF
+*   against Cs's 75 fF: nearly all of the channel goes to cmg), which the CM loop turns into
+*   Q/(2 Cc) = 28 mV of output common mode (ff_hot); at c1's rise S2p/S2n draw their channel from
+*   vbref (ib1), whose kick reaches the output common mode through the bias (10 mV more). Each dummy is an hv nMOS with
+*   source and drain on the node, on the complement of the switch's phase, as wide as the two
+*   switches together (1.0u: the whole channel, since the node takes nearly all of it), so it takes
+*   back at the same edge what they release and releases what they draw. Its phase is made here,
+*   one gate after the switch's (c1 itself comes 4.5 ns after c2's fall, far too late: a c1-gated
+*   dummy left 24 mV, docs/design-notes.md).
+* local phase inverters: minimum hv devices (p:n 2:1), each drives one dummy gate (~2 fF)
+XIc2n c2b c2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XIc2p c2b c2 vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1
+XIc1n c1b c1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XIc1p c1b c1 vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1
+* D4 cancels S4p + S4n on cmg; D2 cancels S2p + S2n on vbref
+XD4 cmg c2b cmg vss sg13_hv_nmos w=1u l=0.45u ng=1
+XD2 vbref c1b vbref vss sg13_hv_nmos w=1u l=0.45u ng=1
 * wires inside the cell (R14): the switch-to-capacitor nodes are short (a few um); the vcm feed to
 *   both sides, about 60 um (vbn: Cw_ib1 in ota_core)
 Cw_vcm vcm vss 6f

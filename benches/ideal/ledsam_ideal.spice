@@ -68,7 +68,7 @@ xSfn botn outn p2 vss swi
 xSrp outp vcm p1 vss swi
 xSrn outn vcm p1 vss swi
 .ends sampler
-.subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vss
+.subckt ota inp inn outp outn vcm c1 c2 ib1 ib2 vdd vddh vss
 Ep oap vss value={V(vcm) - (V(cmg)-0.5) + 5e3*(V(inp)-V(inn))}
 En oan vss value={V(vcm) - (V(cmg)-0.5) - 5e3*(V(inp)-V(inn))}
 Rcmg cmg vss 1e15 noisy=0
