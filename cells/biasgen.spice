@@ -101,9 +101,10 @@ xptoc ib_tp pc_t yto yto sg13_hv_pmos w=8u l=0.5u
 * (the net gate leakage into the plates grows as vcmi falls), so the margin carried
 * linearly to 65535 clocks went from -0.5 to -1.9 mV: vcmi does not bound the drift; kept at 17u
 xrtail vdd vsrep vss rppd w=2u l=17u
-* replica: 8 fingers of the OTA input device's 6u/0.2u finger (the pair has 16 a side) at 90 uA, the
-* pair's 1.9 uA/um (about 180 uA a side); body at vdd like the pair, so their body effect matches
-xrep vcmi vcmi vsrep vdd sg13_lv_pmos w=48u l=0.2u ng=8
+* replica: 8 fingers of the OTA input device's 6u/0.15u finger (the pair has 16 a side) at 90 uA, the
+* pair's 1.9 uA/um (about 180 uA a side); body at vdd like the pair, so their body effect matches;
+* its L follows the pair's (0.15u since R16: cells/ota.spice), so vcmi keeps the tail's Vds
+xrep vcmi vcmi vsrep vdd sg13_lv_pmos w=48u l=0.15u ng=8
 * decoupling 2 x 37u x 37u cap_cmim ~ 2 x 2.05 pF = 4.1 pF: a 50 fF switched load kicks vcmi by
 * <= 50f*0.3/4.1p ~ 4 mV, recovering with 0.5 k * 4.1 pF ~ 2 ns
 xcd1 vcmi vss cap_cmim w=37u l=37u

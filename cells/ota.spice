@@ -19,10 +19,11 @@
 *   dB (ss_hot) at +-0.225 V a side; least saturation margin at +-0.225 V 17.7 mV at ss_cold, 12.0 mV over
 *   8 mismatch samples there (M7-M10; at 85 C and vdd 1.08 V M7/M8 sit 41 mV past the kit's Vdsat at
 *   +0.225 V, which the gain figure carries); hold-loop PM 75.6 / 75.1 deg (ff_cold), UGF 130 / 109 MHz
-*   (ss_hot); CMFB loop PM 102.8 deg tt, 101.0 ss_hot (R13's boosters; 97.5 deg was the least corner before,
-*   the others not re-run), UGF 31 MHz; booster loops PM 72 / 67 deg (nMOS, ff_cold), UGF 163 / 123 MHz
-*   (ss_hot); 59 / 56 deg (pMOS, ff_cold), UGF 188 / 153 MHz (ss_hot), each above the hold loop (R13).
-*   Failures met on the way: docs/design-notes.md.
+*   (ss_hot); CMFB loop PM 102.8 deg tt, 101.0 ss_hot, UGF 31 MHz; booster loops PM 72 / 67 deg (nMOS,
+*   ff_cold), UGF 163 / 123 MHz (ss_hot); 59 / 56 deg (pMOS, ff_cold), UGF 188 / 153 MHz (ss_hot), each
+*   above the hold loop (R13). These were read with the pair at L=0.2u and before R8's dummies; the
+*   figures of the cell as it stands are in README.md with their run. Failures met on the way:
+*   docs/design-notes.md.
 * Hierarchy: ota = ota_core (bias, main amplifier, Cn) + four boosters (ota_gbn, ota_gbp) + ota_cmfb
 *   (SC network); split so that a bench can break the CMFB loop at the sink-gate node cmg and each
 *   booster's loop at its output.
@@ -99,11 +100,19 @@ XMpd2 vcpb vcpb vdd vdd sg13_lv_pmos w=7.25u l=0.5u ng=1
 * tail: 80 fingers of the 8u/0.3u finger at vbp: 320 uA nominal; 362 uA tt in circuit, since its Vds
 *   (0.23 V) exceeds the replica's. Vds 0.22-0.24 V at every corner (vcmi tracks the pair's Vgs).
 XM0  tail vbp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=80
-* input pair: 181 uA each tt, gm/ID 15.4 (lv_pmos_gmid L=0.13 row gm/ID 16: 2.8 uA/um; L=0.2u for a
-*   little more ro) -> gm 2.8 mS; cgg 80 fF, the bulk of the 163 fF top-plate parasitic (beta 0.925).
+* input pair: 181 uA each tt, gm/ID 15.4 (lv_pmos_gmid L=0.13 row gm/ID 16: 2.8 uA/um) -> gm 2.8 mS;
+*   cgg 80 fF at L=0.2u, the bulk of the 163 fF top-plate parasitic (beta 0.925).
+*   L=0.15u, not 0.2u (R16): in a long hold the top plates float and take the pair's gate current,
+*   the gate-channel tunnelling (into the gate, with the area) less the gate-drain overlap's (out of
+*   it, with the width). At ff_hot, 180 uA, drain 0.2 V: net 46 pA into the gate at L=0.2u, 25 pA at
+*   0.15u, 12 pA at 0.13u. In the whole S/H (benches/long_hold.sp, with the CMFB's dummies) the
+*   plates drift 9.5 mV/ms at ff_hot and 5.1 at ss_hot, and the tail keeps 17 and 35 mV at the end
+*   of a 65535-clock hold; at L=0.2u with the dummies, 24.5 mV/ms and -38 mV at ff_hot (the kick they
+*   removed had held the plates higher, nearer the overlap's pull). 0.15u keeps most of the ro: DC
+*   gain at ss_hot 70.9 dB mid-swing against 71.2 dB. biasgen's replica (xrep) follows the same L.
 *   M1 (inp) folds into the outn side, M2 (inn) into the outp side.
-XM1  xn inp tail vdd sg13_lv_pmos w=96u l=0.2u ng=16
-XM2  xp inn tail vdd sg13_lv_pmos w=96u l=0.2u ng=16
+XM1  xn inp tail vdd sg13_lv_pmos w=96u l=0.15u ng=16
+XM2  xp inn tail vdd sg13_lv_pmos w=96u l=0.15u ng=16
 * fold sinks: 16 fingers of Mb1 (320 uA nominal against the 322 uA of M1 + M9, so the CMFB's cmg sits at
 *   vbn and the output common mode within 1-2 mV of vcm; with 15 fingers 5.5-6 mV), gate = CMFB node cmg.
 *   L=0.8u: gm/gds 20 at Vds 0.2 V (lv_nmos_gmid L=1.00 row gm/ID 14: gm*ro 33 at 0.6 V); at L=0.5u and

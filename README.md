@@ -60,8 +60,8 @@ The project's rows (the review's, docs/review.md):
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
 | clock order, least gap (R5, R20) (d) | >= 150 ps | 198.1 | 255.5 | 283.7 | ff_cold | met at every corner (ss_cold 282.0, ff_hot 228.0) |
-| OTA gain, mid-swing (R6) (c) | >= 70 dB | 71.2 | 73.9 | 75.4 | ss_hot | met |
-| OTA gain, +-0.225 V a side (R6) (c) | >= 64 dB | 67.9 | 73.3 | 75.1 | ss_hot | met |
+| OTA gain, mid-swing (R6) (c) | >= 70 dB | 70.9 | 73.5 | 75.4 | ss_hot | met; the pair at L = 0.15u (R16) re-run at tt, ss_hot, ss_cold (74.0), ff_hot (71.7), not ff_cold |
+| OTA gain, +-0.225 V a side (R6) (c) | >= 64 dB | 67.8 | 73.0 | 75.1 | ss_hot | met; the same runs: ss_cold 73.0, ff_hot 70.7 |
 | OTA gain with mismatch, ss_cold, 4 samples (R17) (e) | >= 70 / 64 dB | 73.5 / 72.4 | | 74.2 / 73.1 | ss_cold | met |
 | gain boosters' loop phase margin, nMOS / pMOS (c) | >= 45 deg | 64.0 / 57.9 | 67.9 / 60.3 | 71.7 / 62.9 | ff_cold | met |
 | tester pin current with ten = 0 (R19) (c) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
@@ -69,8 +69,8 @@ The project's rows (the review's, docs/review.md):
 | SFDR at input common mode 0.55, 0.65 V (R11), outside CI (g) | >= 66 dB | 82.6 | | 88.9 | ss_cold, 0.55 V | met: ss_cold 82.6 (0.55 V) and 82.8 (0.65 V), ff_hot 86.7 and 88.9 |
 | SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | not run yet (started and stopped unfinished; pending) |
 | over-range recovery, 1.5x for four samples (R11) (h) | <= 450 uV | 124.3 | 98.8 (e) | 151.4 | ff_hot | met: ss_cold 124.3, ff_hot 151.4 |
-| long hold, output common mode (R8) (f) | <= 5 mV | | | 29.8 | ff_hot | missed (pending): 15.8 ss_hot |
-| long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | -0.49 | | 27.3 | ff_hot | missed (pending) |
+| long hold, output common mode (R8) (f) | <= 5 mV | 2.12 | | 3.08 | ss_hot | met on the schematic: 3.08 ss_hot, 2.12 ff_hot (29.8 at ff_hot before the CMFB's dummies) |
+| long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | 17.2 | | 35.2 | ff_hot | met on the schematic: 17.2 ff_hot, 35.2 ss_hot (-0.49 at ff_hot before the pair's L = 0.15u) |
 
 Runs: (a) `bash .ci/run` on a clean clone of commit de2bc90, its `signoff run signoff/ledsam.toml`
 (build/signoff/ledsam/spec/*/*/post.log), stopped after 55 minutes; (b) `signoff sim
@@ -79,8 +79,8 @@ ota_loop boot_loop cmfb_loop booster_loop ota_gain tpin_off --samples 0`, every 
 sim signoff/ledsam.toml clock_order --corner tt` (tt), (h) at ss_cold and ff_hot, and the clock generator's
 runs of the corners issue at ss_hot and ff_cold (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
 corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
-before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C`
-(ss_hot on the first-cut clock generator); (g) `make sfdr-extra` (benches/sfdr_extra.toml); (h) `signoff sim signoff/ledsam.toml overrange clock_order --corner ss_cold,ff_hot --samples 0`. The drawn core alone (`signoff run
+before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C --samples 0` on this tree
+(cells on their schematic apart from the drawn core); (g) `make sfdr-extra` (benches/sfdr_extra.toml); (h) `signoff sim signoff/ledsam.toml overrange clock_order --corner ss_cold,ff_hot --samples 0`. The drawn core alone (`signoff run
 signoff/bootstrap.toml`, in the same CI run): SIGNOFF PASS, DRC 0, LVS match for boot_switch,
 boot_bias and boot_opamp; on-resistance spread 0.23 % tt, 0.33 % ss_hot, 0.34 % ff_cold (<= 1 %).
 Crossed corners: docs/crossed-corners.md (nothing missed).

@@ -176,7 +176,19 @@ Fix: ib grounded with ten = 0, and pb tied to vddh through a small level shifter
 ## 2026-12-20 Long hold: a lower vcmi does not bound the top plates' drift (R16)
 Failed: the OTA tail's margin projected to a 65535-clock hold: -0.49 mV at ff_hot (13.1 mV/ms of top-plate drift, input common mode 0.55 V).    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_hot
 Cause: the top plates float in hold and drift with the leakage into them; a lower vcmi gives the tail room at the start, but the drift grows with it.
-Try 1: vcmi 33 mV lower (biasgen rtail 17 -> 19.5 um): margin at the end of the 5 us run 42 -> 69 mV, drift 13.1 -> 21.6 mV/ms, projection -1.9 mV: reverted. Open (signoff/pending): the top plates' common mode refreshed during the hold.
+Try 1: vcmi 33 mV lower (biasgen rtail 17 -> 19.5 um): margin at the end of the 5 us run 42 -> 69 mV, drift 13.1 -> 21.6 mV/ms, projection -1.9 mV: reverted; then open in signoff/pending. Met since by the pair's shorter L (below).
+
+## 2026-12-20 Long hold: the CMFB's switches kick the output common mode (R8)
+Failed: the output common mode rose 28 mV in every clk-high half of a long hold: 29.9 mV at ff_hot (row <= 5 mV).    Run: a 30-clock copy of benches/long_hold.sp with cmg, c1 and c2 saved; the row: signoff sim signoff/ledsam.toml long_hold --corner ff_hot
+Cause: at c2's fall S4p/S4n (0.5u hv nMOS, 3.6 V of gate swing) release about 8.5 fC onto cmg; cmg's 2.6 pF against Cs's 75 fF on the other side takes nearly all of the channel. The CM loop brings cmg back to its bias by moving the outputs by Q/(2 Cc) = 28 mV, which stays until c2 lays the refreshed Cs back. In normal use the outputs are reset in that half, so only a long hold shows it. With that kick gone a second one showed: S2p/S2n draw their channel from vbref (ib1) at c1's rise, and the bias carries it to the output common mode (10 mV).
+Try: a half-size dummy on cmg gated by c1: 24 mV. c1 rises 4.5 ns after c2 falls (its NOR waits for the level shifter's slow edge), and the channel's split is not half and half.
+Fix: dummies on the complement of each switch's own phase, made in ota_cmfb by two minimum hv inverters (the OTA gains a vddh port): 1.0u on cmg (gate c2b) for S4p + S4n, 1.0u on vbref (gate c1b) for S2p + S2n, each the two switches' whole width. 3.08 mV ss_hot, 2.12 mV ff_hot (signoff sim ... long_hold --corner C --samples 0); CMFB loop PM 99.07 deg tt, 97.81 ff_hot.
+
+## 2026-12-20 Long hold: the top plates' drift is the input pair's net gate current (R16)
+Failed: the tail's margin projected to 65535 clocks, -0.49 mV at ff_hot (13.1 mV/ms).    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_hot
+Cause: the pair's gate current, gate-channel tunnelling into the plate (with the gate area) less the gate-drain overlap's out of it (with the width and with the gate's height over the fold node; so a lower vcmi made it worse). One device at ff_hot, 180 uA, drain 0.2 V: 46 pA at L=0.2u, 25 pA at 0.15u, 12 pA at 0.13u.
+With R8's dummies alone the drift at ff_hot rose to 24.5 mV/ms (-38.3 mV; signoff sim ... long_hold --corner ff_hot on that tree): their 28 mV kick had held the plates higher half of every clock, nearer the overlap's pull.
+Fix: the pair and biasgen's vcmi replica at L=0.15u (0.13u would cost more of the gain at ss_hot, which has 1.2 dB to spare). With R8's dummies: 9.50 mV/ms and +17.2 mV at ff_hot, 5.06 mV/ms and +35.2 mV at ss_hot (signoff sim ... long_hold --corner C --samples 0); gain at ss_hot 70.92 dB mid-swing, 67.77 dB at the ends. It slows the drift but does not bound it. A refresh of each plate to vcmi was not built: the plates differ by Vout/A plus the offset, so a switched capacitor Cr to vcmi bleeds the held value at (Cr/Cs)(f/A)Vout (estimate 0.7 V/ms for a 1 pF refresh fast enough to settle in 5 us), and one slow enough not to (a few fF) settles only after milliseconds.
 
 ## 2026-12-20 Noise deck: the track operating point with the clock generator's new replica
 Failed: vn_uv 1e6 (the deck's own failing figure) at tt, ss_cold and ff_cold on the extracted core, and at ff_cold and ff_hot on the schematic: track_cm_err 61 mV.    Run: signoff sim signoff/ledsam.toml noise (and --schematic)

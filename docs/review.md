@@ -18,7 +18,7 @@ What is open stands in signoff/pending too.
 | R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 282.0 ss_cold, 198.1 ff_cold, 228.0 ff_hot (signoff sim ... clock_order --corner C; tt, ss_cold and ff_hot at the deck's 50 ps step, ss_hot and ff_cold at 10 ps); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch) on a patched copy: clock_order_ps -47.4 ps at tt, Ms's gate off 47 ps after p2 starts to conduct (signoff sim ... clock_order --corner tt); the other corners in the sign-off's faults check |
 | R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17): gain mid/swing 73.9/73.3 dB tt, 71.2/67.9 ss_hot, 74.0/73.0 ss_cold, 75.4/75.1 ff_cold, 72.1/71.1 ff_hot; 8 mismatch samples at ss_cold 73.5-74.2 / 72.4-73.1 dB (signoff sim ... ota_gain --corner C, and --samples 4 twice). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
 | R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 11.8 ns (clock delay 0.72 ns, tau 0.56 ns, overshoot 7.0 mV); ss_hot 15.8 ns (clock delay 1.03 ns, slew rate 421 V/us, tau 0.74 ns, overshoot 6.0 mV), met at every corner |
-| R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold; read at the same point of each clock the output common mode stays within 0.3 mV, so the refresh works. The row reads the largest deviation, and the output common mode rises about 15 mV in every clk-high half: 15.8 mV ss_hot, 29.8 mV ff_hot: open (signoff/pending). Droop -0.97 mV/ms ss_hot, -3.0 mV/ms ff_hot; CMFB refresh kick on the held differential output 2.8 and 3.1 mV (signoff sim ... long_hold --corner C; ss_hot on the first-cut clock generator) |
+| R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold. The kick was the CMFB's own switches: at c2's fall S4p/S4n released about 8.5 fC onto cmg, which the CM loop turns into Q/(2 Cc) = 28 mV of output common mode for the clk-high half, and at c1's rise S2p/S2n drew their channel from vbref (10 mV more). Fix: one hv nMOS dummy on cmg (gate c2b) and one on vbref (gate c1b), each as wide as the two switches it cancels, with c1b and c2b made by two small hv inverters in ota_cmfb (the OTA gains a vddh port); a dummy on c1 itself cancelled 4.5 ns late (24 mV). Now 3.08 mV ss_hot, 2.12 mV ff_hot, met (signoff sim ... long_hold --corner C --samples 0, schematic cells, drawn core extracted); droop 0.16 and 0.014 mV/ms; CMFB refresh kick on the held differential output 2.77 and 2.99 mV. CMFB loop PM 99.07 deg tt, 97.81 ff_hot (cmfb_loop) |
 | R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
 | R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) in benches/sfdr_extra.toml, outside CI (`make sfdr-extra`: four 35-minute runs do not fit CI's time) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt); 124.3 uV at ss_cold, 151.4 uV at ff_hot on the final tree (signoff sim ... overrange --corner ss_cold,ff_hot). SFDR at the ends (make sfdr-extra): 82.6 and 82.8 dB at ss_cold, 86.7 and 88.9 dB at ff_hot (0.55 and 0.65 V). Settle at tt, vcmin 0.55 V: 14.82 ns. |
@@ -37,7 +37,7 @@ What is open stands in signoff/pending too.
 | R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells); 93.97 dB (hd3 -94.0 dBc) on the final cells, whose OTA settles about 1 ns slower (R17), and 82.6-88.9 dB at R11's corners (README). Settle at tt on the final cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load (66 dB; the stretch 72 dB at tt) Fix (cells/ota.spice, docs/design-notes.md): both kinds of booster now cross above the hold loop at every corner (nMOS 4x current and a lead-lag compensation, pMOS 1.5x with L=0.3u mirrors): err22 +1.2/-1.2 uV at tt, +12.5/-12.5 uV at ss_hot (40.4 before); SFDR at tt 108.31 dB (hd3 -108.3 dBc) (signoff sim signoff/ledsam.toml settle --corner tt,ss_hot --at vcmin=0.6; sfdr --corner tt). ss_hot's rest is open (signoff/pending R13-fix) |
 | R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim ... noise, every corner), against 189.5 uV at ff_hot before (the OTA's hold noise fell with R17's resizing). The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
 | R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
-| R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot; margin at 65535 clocks +27.3 mV ss_hot, -0.49 mV ff_hot: open. A 33 mV lower vcmi made the projection worse (-1.9 mV): the drift grows with it. The bound needs the top plates' common mode refreshed in hold (signoff/pending) |
+| R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | before: drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot, margin at 65535 clocks +27.3 / -0.49 mV; a 33 mV lower vcmi made it worse (-1.9 mV). The plates take the input pair's net gate current: gate-channel tunnelling in (with the area) less the gate-drain overlap's out (with the width); at ff_hot, 180 uA: 46 pA at L=0.2u, 25 pA at 0.15u. Fix: the pair and biasgen's vcmi replica at L=0.15u. R8's dummies alone raised the drift at ff_hot to 24.5 mV/ms (-38.3 mV): the kick had held the plates higher half of every clock, nearer the overlap's pull. Now, with both, drift 5.06 mV/ms ss_hot, 9.50 mV/ms ff_hot; margin at 65535 clocks +35.2 mV ss_hot, +17.2 mV ff_hot: met (signoff sim ... long_hold --corner C --samples 0). This lowers the drift; it does not bound it. A per-side refresh of the plates to vcmi is not common-mode only: the plates differ by Vout/A plus the offset, so a switched capacitor Cr to vcmi bleeds the held value at (Cr/Cs)(f/A)Vout (estimate: 0.7 V/ms for the 1 pF refresh that would settle within the bench's 5 us) |
 | R17 | the OTA's pMOS top sources and cascodes had no margin for mismatch at ss_cold or at full swing | ota_gain prints sat_margin_mv, the least over M0-M10 and the boosters at mid-swing and +-0.225 V; the gain rows with 4 mismatch samples at ss_cold | least margin 17.2 mV at ss_cold nominal, 12.0-16.9 mV over 8 mismatch samples there (always on M7-M10); at ss_hot the swing's ends put M7/M8 41 mV into triode, below the kit model's Vdsat floor (about 0.13 V at 85 C) for the 0.255 V left, and the gain row (67.9 dB >= 64) carries it |
 | R18 | the phase margin read only the first 0 dB crossing | ledsam/loop.py: the worst margin over every crossing, a loop whose gain rises back above 0 dB fails, gm_db printed; tests/test_loop.py (the review's 70 dB loop with a Q = 12 resonance at 1 GHz, and a three-pole gain margin) | both tests pass (pytest, in make check); ota_loop, boot_loop, cmfb_loop and booster_loop print crossings and gm_db: one crossing each at every corner; gain margins 27.5-28.4 dB (ota_loop), 9.4-11.5 dB (boot_loop), 36.9-38.2 dB (cmfb_loop) (signoff sim ..., every corner) |
 | R19 | the tester pin carried current with ten = 0 | benches/tpin_off.sp: an operating point with ten = 0 and the pin held at 1.2 V; row tpin_off_na <= 0.1 nA, every corner | the test path's mirror input grounded and its pMOS diode's gate tied to vddh with ten = 0: 0.011 nA tt, 0.014 ss_hot, 0.011 ss_cold, 0.007 ff_cold, 0.055 ff_hot (signoff sim ... tpin_off, every corner), against 21.3 nA before at ff_hot |
