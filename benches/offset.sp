@@ -52,8 +52,8 @@ Rtp tpin 0 100meg
 * start in hold (clk low) from the state the CMFB settles to at tt: outputs at vcm, its gate node
 * near vbn, its switched capacitors as the hold phase (c2) lays them across outputs and gate, vcmi
 * and the top plates at their settled level
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.467 v(xdut.cs_top_n)=0.467
-+ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.473
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.477 v(xdut.cs_top_n)=0.477
++ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.483
 
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(clk)
 .tran {tmax} {nclk*per} uic

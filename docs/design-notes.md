@@ -200,3 +200,15 @@ Fix: the deck joins the S/H's blocks itself, as ota_loop does, with the nine pha
 Failed: in `bash .ci/run` on a clean clone (8 cores), every sfdr run was stopped by its 30-minute time-out, so the sfdr rows had no value.    Run: bash .ci/run (the corners issue's tree)
 Cause: with every core busy the sfdr deck (84.5 clocks at its 50 ps step) now takes about 35 minutes: the whole circuit grew (the OTA's second replica and larger devices, the drawn core's extraction, wire loads, pin drivers, the next stage's switches), against 30 minutes a run for the first cut. Counted over the whole sign-off, the 13 sfdr runs (5 corners, R11's 4, mismatch's 4) and the rest come to about 110 minutes on 8 cores, at CI's 120.
 Fix: the sfdr bench's time-out is 75 minutes; the eight extra sfdr runs (sfdr_input_cm, sfdr_mismatch) are rows of benches/sfdr_extra.toml, run outside CI by `make sfdr-extra` and recorded with their run (README, docs/review.md); CI keeps the five corners of the locked rows. The budget is still missed (signoff/pending, ci-budget).
+
+## 2026-12-20 CI: the eight extra sfdr runs put back, and the other benches shortened
+Failed: the row set was not whole: R11's SFDR and the SFDR with mismatch stood outside CI, and the clock-order deck, meant to run at a 50 ps step limit, ran at 5 ps: `.tran 5p {6*per} uic 50p` takes nothing after uic, so tmax fell back to tstep (about 540 s a corner with every core busy).    Run: signoff sim signoff/ledsam.toml clock_order --corner tt, timed (/usr/bin/time, user seconds; 6 to 10 runs sharing the 8 cores throughout)
+Cause: a deck that writes tmax after uic; and a sign-off that did not fit CI's 120 minutes with all thirteen sfdr runs.
+Fix, bench by bench, each against today's figure at tt (the issue's rule: within 0.5 dB, 0.2 ns or 2 uV):
+- clock_order: `.tran 5p {6*per} 0 50p uic`: 254.55 ps against 255.49 ps (the 5 ps run), clk to p2 1.0439 against 1.044 ns; 151 s user against about 540.
+- testpath: a 10 ns step limit (the pin's reads, with the clock stopped, were held to 1 ns): dev_mv 0.0178894 against 0.0178988, 951 s user; then two clocks a level instead of four: 0.0180761 mV (0.18 uV off), 728 s.
+- offset: 13 clocks instead of 20, from a start that adds the CMFB's switched capacitors (ap, an at vcm; bp, bn at vbn), vcmi and the top plates at their settled tt levels: the common mode settles within 1 mV by the sixth held sample at tt, against the thirteenth. Two mismatch samples at tt: -0.45304 / +0.51350 mV against -0.45301 / +0.51364 mV (0.14 uV at most); 378 s user against 597 for the two.
+- settle: 10 clocks of wait instead of 20: t_settle 14.755 ns against 14.690 (0.065 ns); 233 s user against 392.
+- power: a 200 ps step and the average over clocks 5-15 instead of 10-20 at 50 ps: 4.4731 mW against 4.4759 mW; 502 s user against 810.
+- sfdr: tried, not taken. Gear at 50 ps from the fuller start: 93.80 dB (first held sample 5 instead of 13), 1797 s user; the trapezoidal rule at 50 ps: 94.01 dB, 1545 s (14 % less; not taken untried at the other corners, since SG13G2's MOS often stops with 'timestep too small' where gear is not used, as the sign-off's tool notes say); trtol 1 at a 500 ps and a 200 ps limit: 94.01 and 94.15 dB, at 2094 and 2156 s: more time, not less. At the other corners the common mode settles only by the 11th to 13th sample from that start (offset deck, every corner: cmg's level spans 0.27-0.40 V and vcmi 0.29-0.69 V over the corners, which one .ic cannot hold), so the sfdr deck keeps its 20 clocks of wait, its start and its 50 ps step: today's figure at tt, 93.97 dB, stands.
+R11's SFDR (4 runs) and the SFDR with mismatch (4 runs) are rows of signoff/ledsam.toml again; benches/sfdr_extra.toml and `make sfdr-extra` are gone. The budget (25 minutes of 8 cores, 2.5 CPU-hours) stays out of reach: the 13 sfdr runs alone take about 6 CPU-hours at the 50 ps step that the 0.5 dB rule keeps (signoff/pending, ci-budget; the CI run's figures in the README).
