@@ -11,10 +11,10 @@ Ledsam offset: output offset of the held differential output, before trim
 
 .options method=gear reltol=1e-4
 
-* 13 clocks: from the start below the common mode settles within 1 mV by about the sixth held
-* sample at tt (the thirteenth from the outputs, CMFB gate and top plates alone); two mismatch samples
-* read within 0.2 uV of 20 clocks (docs/design-notes.md)
-.param per=50n nclk=13
+* 20 clocks: with mismatch the output common mode overshoots by up to 16 mV and settles at about
+* 0.75 a clock, so 13 clocks left 7 of 30 samples fewer than four settled held samples (docs/design-
+* notes.md); the start below brings the nominal one within 1 mV by the sixth held sample at tt
+.param per=50n nclk=20
 * time step: at most 500 ps; the held offset is a settled value, and two mismatch samples at tt read
 * within 0.4 uV of their 50 ps runs (docs/design-notes.md)
 .param tmax=500p

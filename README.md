@@ -31,65 +31,64 @@ document; the limits: the specification.
 
 ## Results
 
-Figures of the tree as submitted, each from the run named under the table; corners are the
-specification's: tt (1.2 V, 3.3 V, 27 C), ss_hot and ss_cold (1.08 V, 3.0 V, 85 C and 0 C), ff_cold
-and ff_hot (1.32 V, 3.6 V, 0 C and 85 C). Every whole-circuit figure is on the drawn bootstrap's
-C-only extraction (both sides) and the other blocks' schematics with their wire loads. The one
-full sign-off of this tree (`bash .ci/run` on a clean clone, 2026-12-20) was stopped after 55
-minutes, when its sfdr runs had reached their then 30-minute time-out (see below); the rows marked
-(a) are from its finished runs, the others from the runs named.
+Figures of the tree as submitted; corners are the specification's: tt (1.2 V, 3.3 V, 27 C), ss_hot
+and ss_cold (1.08 V, 3.0 V, 85 C and 0 C), ff_cold and ff_hot (1.32 V, 3.6 V, 0 C and 85 C). Every
+whole-circuit figure is on the drawn bootstrap's C-only extraction (both sides) and the other
+blocks' schematics with their wire loads. Run (a) is `bash .ci/run` on a clean clone of commit
+72af41b with an empty HOME (2026-12-20), its `signoff run signoff/ledsam.toml`
+(build/signoff/ledsam/spec/values.csv): every row below was met there except the offset, whose
+deck then ran 13 clocks and left 7 of its 30 mismatch samples with fewer than four settled held
+samples (no value, so that sign-off ended SIGNOFF FAIL). The deck runs 20 clocks again (as before
+the corners issue's shortening); run (b) is that row alone on the final tree, `signoff sim
+signoff/ledsam.toml offset --corner tt` (30 samples). The final tree differs from 72af41b only in
+that deck and in the documents; the whole `.ci/run` was not run again on it.
 
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
-| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points, extracted core (b) | >= 66 dB | | 93.97 | | tt | met at tt (hd3 -94.0 dBc); other corners in this submission's CI run, not seen here |
-| hold settling to 0.05 % of 0.9 V (a) | <= 22 ns | 14.69 | 14.69 | 18.65 | ss_hot | met |
-| output noise, rms (estimate from .noise) (a) | <= 200 uV | 142.9 | 154.8 | 178.4 | ff_hot | met |
-| offset, mean +- 3 sigma, 30 samples at tt (a) | within +-12 mV | -4.37 | | 4.26 | tt | met |
-| OTA phase margin (c) | >= 60 deg | 75.4 | 76.7 | 77.6 | ff_cold | met |
-| bootstrap loop phase margin (c) | >= 50 deg | 53.8 | 61.1 | 65.8 | ff_hot | met |
-| CMFB loop phase margin (c) | >= 45 deg | 97.2 | 99.1 | 100.7 | ss_hot | met |
-| tester pin deviation from a line (b) | <= 3 mV | | 0.018 | | tt | met at tt; other corners in this submission's CI run |
-| power, sampling, test path off (a) | <= 11 mW | | 4.48 | | tt | met |
+| SFDR, 9.6875 MHz, 0.9 Vpp, 64 points, extracted core (a) | >= 66 dB | 82.84 | 109.85 | 104.18 (ff_hot) | ss_cold | met (ss_hot 83.95, ff_cold 101.91; hd3 is the largest spur everywhere) |
+| hold settling to 0.05 % of 0.9 V (a) | <= 22 ns | 12.38 | 14.23 | 16.49 | ss_hot | met (ss_cold 16.25) |
+| output noise, rms (estimate from .noise) (a) | <= 200 uV | 144.1 | 154.6 | 176.1 | ff_hot | met |
+| offset, mean +- 3 sigma, 30 samples at tt (b) | within +-12 mV | -5.82 | | 5.41 | tt | met (mean -0.21 mV, sigma 1.87 mV; every sample gave a value) |
+| OTA phase margin (a) | >= 60 deg | 71.9 | 73.5 | 74.0 | ff_hot | met |
+| bootstrap loop phase margin (a) | >= 50 deg | 53.8 | 61.1 | 65.8 | ff_hot | met |
+| CMFB loop phase margin (a) | >= 45 deg | 101.0 | 102.8 | 104.2 | ss_hot | met |
+| tester pin deviation from a line (a) | <= 3 mV | 0.011 | 0.018 | 0.026 | ff_hot | met |
+| power, sampling, test path off (a) | <= 11 mW | | 4.75 | | tt | met |
 | model SFDR within 3 dB of the transistors | <= 3 dB | | | | | not built yet (pending) |
-| stretch: SFDR at tt, extracted (b) | >= 72 dB | | 93.97 | | tt | met |
+| stretch: SFDR at tt, extracted (a) | >= 72 dB | | 109.85 | | tt | met |
 | stretch: model SFDR, 4096 samples | >= 70 dB | | | | | not built yet (pending) |
 | logic rows (controller bench, reset, slack, routing) | | | | | | not built yet (pending) |
 
-The project's rows (the review's, docs/review.md):
+The project's rows (the review's, docs/review.md), all from run (a):
 
 | row | limit | min | typ (tt) | max | worst corner | status |
 |---|---|---|---|---|---|---|
-| clock order, least gap (R5, R20) (d) | >= 150 ps | 198.1 | 255.5 | 283.7 | ff_cold | met at every corner (ss_cold 282.0, ff_hot 228.0) |
-| OTA gain, mid-swing (R6) (c) | >= 70 dB | 70.9 | 73.5 | 75.4 | ss_hot | met; the pair at L = 0.15u (R16) re-run at tt, ss_hot, ss_cold (74.0), ff_hot (71.7), not ff_cold |
-| OTA gain, +-0.225 V a side (R6) (c) | >= 64 dB | 67.8 | 73.0 | 75.1 | ss_hot | met; the same runs: ss_cold 73.0, ff_hot 70.7 |
-| OTA gain with mismatch, ss_cold, 4 samples (R17) (e) | >= 70 / 64 dB | 73.5 / 72.4 | | 74.2 / 73.1 | ss_cold | met |
-| gain boosters' loop phase margin, nMOS / pMOS (c) | >= 45 deg | 64.0 / 57.9 | 67.9 / 60.3 | 71.7 / 62.9 | ff_cold | met |
-| tester pin current with ten = 0 (R19) (c) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
-| settling at input common mode 0.55, 0.65 V (R11) | <= 22 ns | | 14.82 (0.55 V) | | | tt (e); ss_cold and ff_hot in the CI run |
-| SFDR at input common mode 0.55, 0.65 V (R11), outside CI (g) | >= 66 dB | 82.6 | | 88.9 | ss_cold, 0.55 V | met: ss_cold 82.6 (0.55 V) and 82.8 (0.65 V), ff_hot 86.7 and 88.9 |
-| SFDR with mismatch, tt, 4 samples, outside CI | >= 66 dB | | | | | not run yet (started and stopped unfinished; pending) |
-| over-range recovery, 1.5x for four samples (R11) (h) | <= 450 uV | 124.3 | 98.8 (e) | 151.4 | ff_hot | met: ss_cold 124.3, ff_hot 151.4 |
-| long hold, output common mode (R8) (f) | <= 5 mV | 2.12 | | 3.08 | ss_hot | met on the schematic: 3.08 ss_hot, 2.12 ff_hot (29.8 at ff_hot before the CMFB's dummies) |
-| long hold, OTA tail margin at 65535 clocks (R16) (f) | >= 0 mV | 17.2 | | 35.2 | ff_hot | met on the schematic: 17.2 ff_hot, 35.2 ss_hot (-0.49 at ff_hot before the pair's L = 0.15u) |
+| SFDR at input common mode 0.55, 0.65 V (R11) | >= 66 dB | 82.55 | | 105.81 | ss_cold, 0.55 V | met: ss_cold 82.55 / 83.10, ff_hot 100.03 / 105.81 |
+| SFDR with mismatch, tt, 4 samples | >= 66 dB | 110.51 | | 111.52 | tt | met |
+| settling at input common mode 0.55, 0.65 V (R11) | <= 22 ns | 12.18 | | 16.48 | ss_cold, 0.65 V | met: ss_cold 15.91 / 16.48, ff_hot 12.18 / 12.47 |
+| over-range recovery, 1.5x for four samples (R11) | <= 450 uV | 5.4 | | 86.2 | ss_cold | met (ff_hot 5.4) |
+| clock order, least gap (R5, R20) | >= 150 ps | 199.5 | 252.1 | 279.1 | ff_cold | met (ss_cold 278.6, ff_hot 224.7) |
+| OTA gain, mid-swing (R6) | >= 70 dB | 71.26 | 73.61 | 74.93 | ss_hot | met |
+| OTA gain, +-0.225 V a side (R6) | >= 64 dB | 68.06 | 73.11 | 74.60 | ss_hot | met |
+| OTA gain with mismatch, ss_cold, 4 samples (R17) | >= 70 / 64 dB | 73.13 / 72.04 | | 73.46 / 72.53 | ss_cold | met |
+| gain boosters' loop phase margin, nMOS / pMOS | >= 45 deg | 66.5 / 56.2 | 71.6 / 58.6 | 77.7 / 61.1 | ff_cold | met |
+| tester pin current with ten = 0 (R19) | <= 0.1 nA | 0.007 | 0.011 | 0.055 | ff_hot | met |
+| long hold, output common mode (R8) | <= 5 mV | 2.36 | | 2.77 | ss_hot | met (ff_hot 2.36) |
+| long hold, OTA tail margin at 65535 clocks (R16) | >= 0 mV | 18.3 | | 31.9 | ff_hot | met (ss_hot 31.9) |
 
-Runs: (a) `bash .ci/run` on a clean clone of commit de2bc90, its `signoff run signoff/ledsam.toml`
-(build/signoff/ledsam/spec/*/*/post.log), stopped after 55 minutes; (b) `signoff sim
-signoff/ledsam.toml sfdr testpath --corner tt --samples 0`; (c) `signoff sim signoff/ledsam.toml
-ota_loop boot_loop cmfb_loop booster_loop ota_gain tpin_off --samples 0`, every corner; (d) `signoff
-sim signoff/ledsam.toml clock_order --corner tt` (tt), (h) at ss_cold and ff_hot, and the clock generator's
-runs of the corners issue at ss_hot and ff_cold (docs/review.md, R5); (e) `signoff sim ... --corner C` of the
-corners issue (ota_gain `--samples 4` at ss_cold, twice; settle and overrange at tt, on the tree
-before the clock generator's last change); (f) `signoff sim signoff/ledsam.toml long_hold --corner C --samples 0` on this tree
-(cells on their schematic apart from the drawn core); (g) `make sfdr-extra` (benches/sfdr_extra.toml); (h) `signoff sim signoff/ledsam.toml overrange clock_order --corner ss_cold,ff_hot --samples 0`. The drawn core alone (`signoff run
-signoff/bootstrap.toml`, in the same CI run): SIGNOFF PASS, DRC 0, LVS match for boot_switch,
-boot_bias and boot_opamp; on-resistance spread 0.23 % tt, 0.33 % ss_hot, 0.34 % ff_cold (<= 1 %).
-Crossed corners: docs/crossed-corners.md (nothing missed).
+Run (a) also signed off the drawn core alone (`signoff run signoff/bootstrap.toml`): SIGNOFF PASS,
+DRC 0, LVS match for boot_switch, boot_bias and boot_opamp, its rows (on-resistance spread, bias
+sink drift, op amp GBW) and its layout fault; and both planted faults of signoff/ledsam.toml were
+caught at every corner. Crossed corners (outside CI, on the final cells): docs/crossed-corners.md,
+nothing missed.
 
-CI time: the sign-off as it was then took about 110 minutes of 8 cores' work (13 sfdr runs of about
-35 minutes each with every core busy, 30 offset samples, the rest); with R11's SFDR and the SFDR
-with mismatch moved outside CI (`make sfdr-extra`) and the clock-order deck at a 50 ps step, about
-80 minutes is expected, against the budget of 25 minutes and 2.5 CPU-hours: not met (signoff/pending,
-ci-budget; the study in docs/design-notes.md). `.ci/run` prints make check's wall and CPU time.
+CI time, run (a) on this machine (8 cores): make check took 5439 s of wall time (91 minutes) and
+35534 s of user time (9.9 CPU-hours), against the budget of 25 minutes and 2.5 CPU-hours: not met
+(signoff/pending, ci-budget). The 13 sfdr runs took about 21200 s of it, the 30 offset samples
+about 5700 s (at 13 clocks; at the 20 clocks of the final tree, run (b) took 6939 s of user time on five cores), the testpath runs
+3400 s, settle 1900 s, long hold 1800 s, the rest under 1000 s each (run folders' times, every
+core busy). The sfdr deck keeps its 50 ps step: the tries that would shorten it are in
+docs/design-notes.md.
 
 ## Use
 
@@ -113,8 +112,7 @@ Other jobs: `make gds` draws the core into build/gds/ (layout/bootstrap.py, gdst
 PCells); `make extracted` extracts it (Magic, C only) and joins each device's fingers
 (layout/merge_fingers.py) into the netlists the whole circuit simulates; `make layout-png` redraws
 docs/layout_*.png; `make crossed` runs each block's shortest bench at the crossed corners, outside
-CI (benches/crossed.toml, docs/crossed-corners.md); `make sfdr-extra` runs the SFDR rows that do not fit
-CI's time (R11's input common mode, mismatch at typical; benches/sfdr_extra.toml); `make tables` simulates the sizing tables again
+CI (benches/crossed.toml, docs/crossed-corners.md); `make tables` simulates the sizing tables again
 (tables/gen_tables.py). One bench at one corner while designing:
 `signoff sim signoff/ledsam.toml sfdr --corner tt`.
 
@@ -134,5 +132,5 @@ CI's time (R11's input common mode, mismatch at typical; benches/sfdr_extra.toml
 
 signoff/pending lists every figure not met yet and every part of the specification not built yet:
 the error and noise model, the test-mode controller with its bench and flow (the logic's locked
-rows), the datasheet; the long-hold rows (R8's common-mode bump, R16's tail margin at ff_hot); the
-fix of R13's slow booster recovery; and CI's time budget.
+rows), the datasheet; what is left of R13 at the slow corners (the held value's dependence on the next
+stage's start, 15-19 uV at 22 ns at ss_hot and ss_cold); and CI's time budget.

@@ -17,33 +17,34 @@ sides), the rest on the schematic, as in the sign-off.
 
 ## Results
 
-Runs (2026-12-20): `signoff sim benches/crossed.toml ota_loop cmfb_loop boot_loop` (build/signoff/crossed3),
-`signoff sim benches/crossed.toml noise tpin_off` (build/signoff/crossed2), and `ota_gain` from `make
-crossed` (build/signoff/crossed; that run was stopped before its clock_order and settle runs, to
-leave the cores to the sign-off).
+Runs (2026-12-20, on the final cells: the OTA with R13's boosters, R8's CMFB dummies and R16's pair
+at L = 0.15u, commit 72af41b): `signoff sim benches/crossed.toml ota_loop ota_gain cmfb_loop noise` and
+`signoff sim benches/crossed.toml boot_loop tpin_off clock_order settle`, in a clone of the project
+(`--out build/crossedA`, `build/crossedB`): the benches `make crossed` runs, in two parts.
 
 | row (limit) | ff_hot_lowv | ss_cold_highv | ff_cold_vdd_hi_vddh_lo | ss_cold_vdd_lo_vddh_hi | ss_hot_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
 | bootstrap loop PM (>= 50 deg) | 54.5 | 64.4 | 56.1 | 64.4 | 54.5 | 63.4 |
-| OTA loop PM (>= 60 deg) | 76.3 | 76.6 | 75.3 | 77.5 | 76.5 | 77.1 |
-| CMFB loop PM (>= 45 deg) | 97.6 | 99.8 | 100.7 | 99.4 | 98.2 | 97.1 |
-| OTA gain, mid-swing (>= 70 dB) | 70.9 | 75.5 | 75.4 | 74.0 | 71.3 | 72.1 |
-| OTA gain, +-0.225 V (>= 64 dB) | 67.8 | 75.2 | 75.1 | 73.0 | 67.9 | 71.1 |
-| OTA least saturation margin (printed), mV | -59.6 | 25.8 | 34.9 | 17.2 | -40.8 | 18.8 |
-| noise (<= 200 uV) | 178.2 | 143.5 | 155.6 | 142.8 | 174.8 | 165.7 |
-| OTA tail Vds (>= 0.15 V, noise deck) | 0.209 | 0.247 | 0.220 | 0.226 | 0.204 | 0.259 |
-| tester pin, ten = 0 (<= 0.1 nA) | 0.061 | 0.011 | 0.008 | 0.011 | 0.015 | 0.055 |
+| OTA loop PM (>= 60 deg) | 71.9 | 73.9 | 72.7 | 74.2 | 71.9 | 73.7 |
+| CMFB loop PM (>= 45 deg) | 101.7 | 103.3 | 104.3 | 103.0 | 102.1 | 101.1 |
+| OTA gain, mid-swing (>= 70 dB) | 70.90 | 75.13 | 74.93 | 73.54 | 71.30 | 72.12 |
+| OTA gain, +-0.225 V (>= 64 dB) | 67.75 | 74.81 | 74.61 | 72.55 | 68.07 | 71.22 |
+| OTA least saturation margin (printed), mV | -61.1 | 27.1 | 36.8 | 17.7 | -41.6 | 22.4 |
+| noise (<= 200 uV) | 175.6 | 145.0 | 154.5 | 143.7 | 173.3 | 165.4 |
+| OTA tail Vds (>= 0.15 V, noise deck) | 0.214 | 0.250 | 0.226 | 0.227 | 0.206 | 0.266 |
+| tester pin, ten = 0 (<= 0.1 nA) | 0.061 | 0.011 | 0.008 | 0.011 | 0.009 | 0.055 |
+| clock order (>= 150 ps) | 249.2 | 267.6 | 242.7 | 268.9 | 278.8 | 225.2 |
+| hold settling (<= 22 ns) | 14.71 | 15.25 | 12.71 | 15.91 | 14.49 | 14.73 |
 
-Clock order (>= 150 ps) at the two supply crossings, from the clock generator's own runs (the corners
-issue; `signoff sim signoff/ledsam.toml clock_order --corner ss_cold --at vddh=3.6` and `--corner
-ff_hot --at vddh=3.0`, in a copy of the project with main's extracted core): 270.1 ps at vdd 1.08 V
-with vddh 3.6 V (ss, 0 C), and 251.6 ps at 1.32 V with 3.0 V (ff, 85 C); clk's fall to p2 1.216 and
-1.046 ns. The other crossed corners' clock order and the hold settling were not run here.
+The first runs of the corners issue, on the OTA before those three changes, read the same picture:
+least mid gain 70.9 dB and swing gain 67.8 dB at ff_hot_lowv, noise at most 178.2 uV, clock order
+270.1 and 251.6 ps at the two supply crossings.
 
 ## What failed
 
 Nothing missed a row. The least margins are the bootstrap loop's at the fast-hot-low-supply and
 slow-transistor, fast-passive crossings (54.5 deg against 50; 53.8 deg at the locked ff_hot), and
-the OTA's swing gain at the hot low-supply crossings (67.8 dB against 64), where M7/M8 run 40-60 mV
-into triode at +-0.225 V a side: the kit model's Vdsat floor when hot (docs/design-notes.md, R6 and
-R17), the same as at the locked ss_hot. No case is added as a row; none is listed.
+the OTA's gain at the hot low-supply crossings (70.90 dB mid-swing against 70, 67.75 dB at the
+swing's ends against 64), where M7/M8 run 40-60 mV into triode at +-0.225 V a side: the kit model's
+Vdsat floor when hot (docs/design-notes.md, R6 and R17), the same as at the locked ss_hot. No case is
+added as a row; none is listed.

@@ -207,8 +207,13 @@ Cause: a deck that writes tmax after uic; and a sign-off that did not fit CI's 1
 Fix, bench by bench, each against today's figure at tt (the issue's rule: within 0.5 dB, 0.2 ns or 2 uV):
 - clock_order: `.tran 5p {6*per} 0 50p uic`: 254.55 ps against 255.49 ps (the 5 ps run), clk to p2 1.0439 against 1.044 ns; 151 s user against about 540.
 - testpath: a 10 ns step limit (the pin's reads, with the clock stopped, were held to 1 ns): dev_mv 0.0178894 against 0.0178988, 951 s user; then two clocks a level instead of four: 0.0180761 mV (0.18 uV off), 728 s.
-- offset: 13 clocks instead of 20, from a start that adds the CMFB's switched capacitors (ap, an at vcm; bp, bn at vbn), vcmi and the top plates at their settled tt levels: the common mode settles within 1 mV by the sixth held sample at tt, against the thirteenth. Two mismatch samples at tt: -0.45304 / +0.51350 mV against -0.45301 / +0.51364 mV (0.14 uV at most); 378 s user against 597 for the two.
+- offset (taken, then undone: see the next note): 13 clocks instead of 20, from a start that adds the CMFB's switched capacitors (ap, an at vcm; bp, bn at vbn), vcmi and the top plates at their settled tt levels: the common mode settles within 1 mV by the sixth held sample at tt, against the thirteenth. Two mismatch samples at tt: -0.45304 / +0.51350 mV against -0.45301 / +0.51364 mV (0.14 uV at most); 378 s user against 597 for the two.
 - settle: 10 clocks of wait instead of 20: t_settle 14.755 ns against 14.690 (0.065 ns); 233 s user against 392.
 - power: a 200 ps step and the average over clocks 5-15 instead of 10-20 at 50 ps: 4.4731 mW against 4.4759 mW; 502 s user against 810.
 - sfdr: tried, not taken. Gear at 50 ps from the fuller start: 93.80 dB (first held sample 5 instead of 13), 1797 s user; the trapezoidal rule at 50 ps: 94.01 dB, 1545 s (14 % less; not taken untried at the other corners, since SG13G2's MOS often stops with 'timestep too small' where gear is not used, as the sign-off's tool notes say); trtol 1 at a 500 ps and a 200 ps limit: 94.01 and 94.15 dB, at 2094 and 2156 s: more time, not less. At the other corners the common mode settles only by the 11th to 13th sample from that start (offset deck, every corner: cmg's level spans 0.27-0.40 V and vcmi 0.29-0.69 V over the corners, which one .ic cannot hold), so the sfdr deck keeps its 20 clocks of wait, its start and its 50 ps step: today's figure at tt, 93.97 dB, stands.
 R11's SFDR (4 runs) and the SFDR with mismatch (4 runs) are rows of signoff/ledsam.toml again; benches/sfdr_extra.toml and `make sfdr-extra` are gone. The budget (25 minutes of 8 cores, 2.5 CPU-hours) stays out of reach: the 13 sfdr runs alone take about 6 CPU-hours at the 50 ps step that the 0.5 dB rule keeps (signoff/pending, ci-budget; the CI run's figures in the README).
+
+## 2026-12-20 Offset: 13 clocks left seven mismatch samples unsettled
+Failed: the offset row had no value: 7 of its 30 mismatch samples gave fewer than four held samples after the output common mode had settled within 1 mV ("only 3 held samples after the common mode settled; 4 needed"), so that sign-off ended SIGNOFF FAIL; every other row was met.    Run: bash .ci/run on a clean clone of 72af41b, its signoff run signoff/ledsam.toml
+Cause: the two mismatch samples that judged the 13-clock record settled by the seventh and eighth held sample; with mismatch the common mode overshoots by up to 16 mV on the third or fourth sample and settles at about 0.75 a clock, so samples 3, 5, 7, 8, 11, 12 and 13 had not settled (the held common mode of each of the 30 records, read from the run's raw files).
+Fix: the deck runs 20 clocks again, keeping the fuller start. The row alone on the final tree: signoff sim signoff/ledsam.toml offset --corner tt (30 samples): every sample gave a value; mean -0.21 mV, sigma 1.87 mV, mean +- 3 sigma -5.82 to +5.41 mV (met); 6939 s of user time on five cores. The whole .ci/run was not run again after this change.

@@ -15,14 +15,14 @@ What is open stands in signoff/pending too.
 | R2 | nMOS input pair leaves its tail in triode | noise and ota_loop benches print ota_tail_vds_v and ota_sat_margin_mv (and fail on a tail under 0.15 V or a device out of saturation), every corner | pMOS input pair at vcmi from biasgen's replica. ota_loop, every corner (signoff sim ... ota_loop): tail 0.220-0.234 V, least saturation margin 17.5 mV (ss_cold) to 35.1 mV (ff_cold). Input common mode 0.55 and 0.65 V: the R11 rows; the tail at the end of a long hold with 0.55 V: R16 |
 | R3 | the hold loop was positive feedback | ota_loop prints loop_sign (+1: negative feedback); sfdr fails when the fundamental is more than 5 % off | Cs_p closes the loop to the OTA's inverting input (cells/ledsam.spice; convention in cells/ota.spice). sign-off run, tt: loop_sign 1, hold_gain 0.9997, loop gain 71.6 dB; every corner passed the sfdr bench's 5 % check (fund_dbfs -0.006 dB at tt) |
 | R4 | the noise bench missed the sampled term's 1/beta | `pytest tests/test_bench_methods.py::test_noise_method_reads_2kt_over_beta_cs` (the noise deck on ideal switches) | Cs = 2.0 pF; the deck refers [(Cs+Cp) v(top) - Cs v(bot)]/Cs to the output with beta measured in hold. Ideal S/H: 71.2 uV against 2kT/(beta Cs) = 72.0 uV (beta 0.800), within 5 %. Sign-off run: beta 0.918-0.935 over the corners |
-| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Least gap 255.5 ps tt, 283.7 ss_hot, 282.0 ss_cold, 198.1 ff_cold, 228.0 ff_hot (signoff sim ... clock_order --corner C; tt, ss_cold and ff_hot at the deck's 50 ps step, ss_hot and ff_cold at 10 ps); 270.1 ps at vdd 1.08 V with vddh 3.6 V (ss_cold) and 251.6 ps at 1.32 V with 3.0 V (ff_hot), `--at vddh`. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch) on a patched copy: clock_order_ps -47.4 ps at tt, Ms's gate off 47 ps after p2 starts to conduct (signoff sim ... clock_order --corner tt); the other corners in the sign-off's faults check |
-| R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17): gain mid/swing 73.9/73.3 dB tt, 71.2/67.9 ss_hot, 74.0/73.0 ss_cold, 75.4/75.1 ff_cold, 72.1/71.1 ff_hot; 8 mismatch samples at ss_cold 73.5-74.2 / 72.4-73.1 dB (signoff sim ... ota_gain --corner C, and --samples 4 twice). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
-| R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 11.8 ns (clock delay 0.72 ns, tau 0.56 ns, overshoot 7.0 mV); ss_hot 15.8 ns (clock delay 1.03 ns, slew rate 421 V/us, tau 0.74 ns, overshoot 6.0 mV), met at every corner |
-| R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold. The kick was the CMFB's own switches: at c2's fall S4p/S4n released about 8.5 fC onto cmg, which the CM loop turns into Q/(2 Cc) = 28 mV of output common mode for the clk-high half, and at c1's rise S2p/S2n drew their channel from vbref (10 mV more). Fix: one hv nMOS dummy on cmg (gate c2b) and one on vbref (gate c1b), each as wide as the two switches it cancels, with c1b and c2b made by two small hv inverters in ota_cmfb (the OTA gains a vddh port); a dummy on c1 itself cancelled 4.5 ns late (24 mV). Now 3.08 mV ss_hot, 2.12 mV ff_hot, met (signoff sim ... long_hold --corner C --samples 0, schematic cells, drawn core extracted); droop 0.16 and 0.014 mV/ms; CMFB refresh kick on the held differential output 2.77 and 2.99 mV. CMFB loop PM 99.07 deg tt, 97.81 ff_hot (cmfb_loop) |
+| R5 | the phase order across the supply boundary rested on level-shifter delay | the project row clock_order_ps (>= 150 ps, every corner; benches/clock_order.sp), the sign-off run; the supply crossings by `make crossed` (docs/crossed-corners.md) | clk and hold shifted once, every phase made at vddh with interlocks, Ms's gate replica in p2's interlock (R20). Sign-off run (bash .ci/run on a clean clone of 72af41b): least gap 252.1 ps tt, 279.1 ss_hot, 278.6 ss_cold, 199.5 ff_cold, 224.7 ff_hot, at the deck's 50 ps step limit (the deck had read 5 ps until then: 'uic' before tmax; docs/design-notes.md). Crossed corners on the final cells (docs/crossed-corners.md): 225.2-278.8 ps, 242.7 ps at vdd 1.32 V with vddh 3.0 V and 268.9 ps at 1.08 V with 3.6 V. The planted fault (p2's interlock from p1e, tests/faults/clock_p2_interlock.patch): -47.4 ps at tt on a patched copy, and caught at every corner in the sign-off run's faults check |
+| R6 | the SFDR allocations did not add up; the OTA lost gain at full swing | benches/ota_gain.sp: project rows ota_gain_mid_db (>= 70) and ota_gain_swing_db (>= 64), every corner and with 4 mismatch samples at ss_cold; sfdr prints hd2_db and hd3_db | OTA resized (docs/design-notes.md, R6 and R17), then the boosters (R13), the CMFB's dummies (R8) and the pair at L=0.15u (R16). Sign-off run: gain mid/swing 73.61/73.11 dB tt, 71.26/68.06 ss_hot, 73.54/72.55 ss_cold, 74.93/74.60 ff_cold, 72.16/71.23 ff_hot; 4 mismatch samples at ss_cold 73.13-73.46 / 72.04-72.53 dB. SFDR's largest spur is hd3 at every corner (-109.8 dBc tt, -82.8 ss_cold). The first cut read 63.1 dB at the swing's ends at ss_hot with this bench |
+| R7 | the settling budget left out the clock delay and slewing | settle prints clk_delay, slew, slew_rate, tau and overshoot for each step, every corner of the sign-off run | sign-off run: tt 14.23 ns (clock delay 1.04 ns), ss_hot 16.49 ns (clock delay 1.47 ns, slew rate 462 V/us), ss_cold 16.25, ff_cold 12.46, ff_hot 12.38 ns: met at every corner (the overshoot, 37 mV at ss_hot, grew with R13's faster boosters) |
+| R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold. The kick was the CMFB's own switches: at c2's fall S4p/S4n released about 8.5 fC onto cmg, which the CM loop turns into Q/(2 Cc) = 28 mV of output common mode for the clk-high half, and at c1's rise S2p/S2n drew their channel from vbref (10 mV more). Fix: one hv nMOS dummy on cmg (gate c2b) and one on vbref (gate c1b), each as wide as the two switches it cancels, with c1b and c2b made by two small hv inverters in ota_cmfb (the OTA gains a vddh port); a dummy on c1 itself cancelled 4.5 ns late (24 mV). Sign-off run: 2.77 mV ss_hot, 2.36 mV ff_hot, met (29.8 mV at ff_hot before); droop 0.13 and -0.04 mV/ms, CMFB refresh kick on the held differential output 2.8 and 3.0 mV (long_hold's printed figures) |
 | R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
-| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) in benches/sfdr_extra.toml, outside CI (`make sfdr-extra`: four 35-minute runs do not fit CI's time) | the bootstrap is built for 0.3-0.9 V. Over-range at tt: the first in-range sample (-0.45 V) 98.8 uV off the run without the over-range, the next -0.003 uV; the 1.5x samples held at 0.674 V (signoff sim ... overrange --corner tt); 124.3 uV at ss_cold, 151.4 uV at ff_hot on the final tree (signoff sim ... overrange --corner ss_cold,ff_hot). SFDR at the ends (make sfdr-extra): 82.6 and 82.8 dB at ss_cold, 86.7 and 88.9 dB at ff_hot (0.55 and 0.65 V). Settle at tt, vcmin 0.55 V: 14.82 ns. |
-| R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | CMFB loop PM 99.1 deg tt, 97.2 ss_hot, 99.4 ss_cold, 100.7 ff_cold, 98.0 ff_hot (UGF 22.3-32.7 MHz); boosters nMOS/pMOS 67.9/60.3 deg tt, 64.0/57.9 ff_cold (least) (signoff sim ... cmfb_loop booster_loop, every corner, with the top's wire loads) |
+| R11 | the ends of the input common-mode range and over-range were not benched | project rows sfdr_input_cm and settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot), all in the sign-off | the bootstrap is built for 0.3-0.9 V. Sign-off run: SFDR at 0.55 / 0.65 V 82.55 / 83.10 dB ss_cold, 100.03 / 105.81 dB ff_hot; settling 15.91 / 16.48 ns ss_cold, 12.18 / 12.47 ns ff_hot; over-range: the first in-range samples 86.2 uV off the run without it at ss_cold, 5.4 uV at ff_hot (<= 450) |
+| R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | sign-off run: CMFB loop PM 102.8 deg tt, 101.0 ss_hot, 103.0 ss_cold, 104.2 ff_cold, 101.8 ff_hot; boosters nMOS/pMOS 71.6/58.6 deg tt, 66.5/56.2 ff_cold (least), each booster's loop above the hold loop since R13's fix |
 
 ## Second review of the plan
 
@@ -34,12 +34,12 @@ What is open stands in signoff/pending too.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the nMOS gain boosters, whose loops cross at 42-69 MHz, below the hold loop's 95-126 MHz, and their recovery (about 12 ns) carries the step, hence the load's start, into the sample: 8.6 uV at 22 ns for +-0.2 V at tt (30 uV at 18 ns, 2.6 uV at 24 ns); no charge is lost from the top plates. SFDR at tt 102.1 dB with the load against 109.0 dB without (first-cut cells); 93.97 dB (hd3 -94.0 dBc) on the final cells, whose OTA settles about 1 ns slower (R17), and 82.6-88.9 dB at R11's corners (README). Settle at tt on the final cells: err22 -12.2 and +12.2 uV for load starts -450 and +450 mV differential. Not fixed: one try (boosters at 4x current) rang and was reverted (signoff/pending R13-fix); the rows are met with the load (66 dB; the stretch 72 dB at tt) Fix (cells/ota.spice, docs/design-notes.md): both kinds of booster now cross above the hold loop at every corner (nMOS 4x current and a lead-lag compensation, pMOS 1.5x with L=0.3u mirrors): err22 +1.2/-1.2 uV at tt, +12.5/-12.5 uV at ss_hot (40.4 before); SFDR at tt 108.31 dB (hd3 -108.3 dBc) (signoff sim signoff/ledsam.toml settle --corner tt,ss_hot --at vcmin=0.6; sfdr --corner tt). ss_hot's rest is open (signoff/pending R13-fix) |
-| R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core: 154.8 uV tt, 163.4 ss_hot, 143.0 ss_cold, 155.5 ff_cold, 178.4 ff_hot (signoff sim ... noise, every corner), against 189.5 uV at ff_hot before (the OTA's hold noise fell with R17's resizing). The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
+| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the gain boosters, whose loops crossed at 42-69 MHz (nMOS) and 102-146 MHz (pMOS), at or under the hold loop's 95-146 MHz, and their recovery (about 12 ns) carried the step, hence the load's start, into the sample; no charge is lost from the top plates. Fix (cells/ota.spice, docs/design-notes.md): the nMOS boosters at 4x current with a lead-lag compensation (200 fF through 4.1 kohm), the pMOS boosters at 1.5x with L=0.3u mirrors: every booster's loop crosses above the hold loop at every corner (booster_loop). Settle's err22 for load starts -450 / +450 mV (sign-off run): 1.93 / -1.88 uV tt (-12.2 / +12.2 before), 0.95 / -0.94 ff_cold, 1.68 / -1.61 ff_hot, but 15.7 / -15.0 ss_hot and 19.1 / -18.5 ss_cold (40.4 at ss_hot before): open at the slow corners (signoff/pending R13-fix; six tries recorded in docs/design-notes.md). SFDR (sign-off run): 109.85 dB tt (93.97 before), 83.95 ss_hot, 82.84 ss_cold, 101.91 ff_cold, 104.18 ff_hot |
+| R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core and the final cells: 154.6 uV tt, 163.5 ss_hot, 144.1 ss_cold, 154.3 ff_cold, 176.1 ff_hot, against 189.5 uV at ff_hot before. The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
 | R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
-| R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | before: drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot, margin at 65535 clocks +27.3 / -0.49 mV; a 33 mV lower vcmi made it worse (-1.9 mV). The plates take the input pair's net gate current: gate-channel tunnelling in (with the area) less the gate-drain overlap's out (with the width); at ff_hot, 180 uA: 46 pA at L=0.2u, 25 pA at 0.15u. Fix: the pair and biasgen's vcmi replica at L=0.15u. R8's dummies alone raised the drift at ff_hot to 24.5 mV/ms (-38.3 mV): the kick had held the plates higher half of every clock, nearer the overlap's pull. Now, with both, drift 5.06 mV/ms ss_hot, 9.50 mV/ms ff_hot; margin at 65535 clocks +35.2 mV ss_hot, +17.2 mV ff_hot: met (signoff sim ... long_hold --corner C --samples 0). This lowers the drift; it does not bound it. A per-side refresh of the plates to vcmi is not common-mode only: the plates differ by Vout/A plus the offset, so a switched capacitor Cr to vcmi bleeds the held value at (Cr/Cs)(f/A)Vout (estimate: 0.7 V/ms for the 1 pF refresh that would settle within the bench's 5 us) |
-| R17 | the OTA's pMOS top sources and cascodes had no margin for mismatch at ss_cold or at full swing | ota_gain prints sat_margin_mv, the least over M0-M10 and the boosters at mid-swing and +-0.225 V; the gain rows with 4 mismatch samples at ss_cold | least margin 17.2 mV at ss_cold nominal, 12.0-16.9 mV over 8 mismatch samples there (always on M7-M10); at ss_hot the swing's ends put M7/M8 41 mV into triode, below the kit model's Vdsat floor (about 0.13 V at 85 C) for the 0.255 V left, and the gain row (67.9 dB >= 64) carries it |
+| R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | before: drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot, margin at 65535 clocks +27.3 / -0.49 mV; a 33 mV lower vcmi made it worse (-1.9 mV). The plates take the input pair's net gate current: gate-channel tunnelling in (with the area) less the gate-drain overlap's out (with the width); at ff_hot, 180 uA: 46 pA at L=0.2u, 25 pA at 0.15u. Fix: the pair and biasgen's vcmi replica at L=0.15u. Sign-off run: drift 6.0 mV/ms ss_hot, 9.1 mV/ms ff_hot; margin at 65535 clocks +31.9 mV ss_hot, +18.3 mV ff_hot, met. It slows the drift, it does not bound it: the row projects the 5 us drift linearly to 3.3 ms |
+| R17 | the OTA's pMOS top sources and cascodes had no margin for mismatch at ss_cold or at full swing | ota_gain prints sat_margin_mv, the least over M0-M10 and the boosters at mid-swing and +-0.225 V; the gain rows with 4 mismatch samples at ss_cold | least margin at +-0.225 V 17.7 mV at ss_cold nominal, 7.7-12.3 mV over the 4 mismatch samples there (ota_gain, sign-off run; always on M7-M10); at ss_hot the swing's ends put M7/M8 42 mV into triode, below the kit model's Vdsat floor (about 0.13 V at 85 C) for the 0.255 V left, and the gain row (68.06 dB >= 64) carries it |
 | R18 | the phase margin read only the first 0 dB crossing | ledsam/loop.py: the worst margin over every crossing, a loop whose gain rises back above 0 dB fails, gm_db printed; tests/test_loop.py (the review's 70 dB loop with a Q = 12 resonance at 1 GHz, and a three-pole gain margin) | both tests pass (pytest, in make check); ota_loop, boot_loop, cmfb_loop and booster_loop print crossings and gm_db: one crossing each at every corner; gain margins 27.5-28.4 dB (ota_loop), 9.4-11.5 dB (boot_loop), 36.9-38.2 dB (cmfb_loop) (signoff sim ..., every corner) |
 | R19 | the tester pin carried current with ten = 0 | benches/tpin_off.sp: an operating point with ten = 0 and the pin held at 1.2 V; row tpin_off_na <= 0.1 nA, every corner | the test path's mirror input grounded and its pMOS diode's gate tied to vddh with ten = 0: 0.011 nA tt, 0.014 ss_hot, 0.011 ss_cold, 0.007 ff_cold, 0.055 ff_hot (signoff sim ... tpin_off, every corner), against 21.3 nA before at ff_hot |
 | R20 | Ms's gate was not in the interlock | clock_order_ps includes p1e off -> Ms off and Ms off -> p2 on (Ms's gate against the lower of its terminals) | a replica of Ms's gate (msr) in p2's interlock; the tightest pair at tt, ss_hot and ff_hot is Ms off -> p2 on (255.5, 283.7, 228.0 ps); R5's row |
-| R21 | CI did not fit a 2-core machine | .ci/run prints make check's wall and user time | not met. Every transient bench costs 9-14 CPU-seconds a clock; the sfdr deck keeps its 50 ps step (a longer one moves the tt figure by 2.4 dB or more); offset, settle, over-range and clock order take longer steps where their figures hold (docs/design-notes.md); R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra). About 80 minutes of 8 cores expected (README), against 25 minutes and 2.5 CPU-hours: signoff/pending, ci-budget |
+| R21 | CI did not fit a 2-core machine | .ci/run prints make check's wall and user time | not met. bash .ci/run on a clean clone of 72af41b (8 cores): make check 5439 s wall, 35534 s user (9.9 CPU-hours), the 13 sfdr runs about 21200 s of it. Shortened where the figure at tt held (clock order, testpath, settle, power; docs/design-notes.md); the sfdr deck keeps its 50 ps step (a longer step, other methods and tolerances: tries in docs/design-notes.md); R11's SFDR and the SFDR with mismatch run in the sign-off again. signoff/pending, ci-budget |
