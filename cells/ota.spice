@@ -109,7 +109,9 @@ XM0  tail vbp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=80
 *   plates drift 9.5 mV/ms at ff_hot and 5.1 at ss_hot, and the tail keeps 17 and 35 mV at the end
 *   of a 65535-clock hold; at L=0.2u with the dummies, 24.5 mV/ms and -38 mV at ff_hot (the kick they
 *   removed had held the plates higher, nearer the overlap's pull). 0.15u keeps most of the ro: DC
-*   gain at ss_hot 70.9 dB mid-swing against 71.2 dB. biasgen's replica (xrep) follows the same L.
+*   gain at ss_hot 70.9 dB mid-swing against 71.2 dB on the boosters before R13's change (ota_gain
+*   --corner ss_hot), 71.26 dB on the final cells (the sign-off run in README.md). biasgen's replica
+*   (xrep) follows the same L.
 *   M1 (inp) folds into the outn side, M2 (inn) into the outp side.
 XM1  xn inp tail vdd sg13_lv_pmos w=96u l=0.15u ng=16
 XM2  xp inn tail vdd sg13_lv_pmos w=96u l=0.15u ng=16
@@ -249,8 +251,8 @@ XS4n bn c2 cmg vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 *   charge reaches the held outputs: at c2's fall S4p/S4n release about 8.5 fC onto cmg (cmg's 2.6 pF
 *   against Cs's 75 fF: nearly all of the channel goes to cmg), which the CM loop turns into
 *   Q/(2 Cc) = 28 mV of output common mode (ff_hot); at c1's rise S2p/S2n draw their channel from
-*   vbref (ib1), whose kick reaches the output common mode through the bias (10 mV more). Each dummy is an hv nMOS with
-*   source and drain on the node, on the complement of the switch's phase, as wide as the two
+*   vbref (ib1), whose kick reaches the output common mode through the bias (10 mV more). Each dummy
+*   is an hv nMOS with source and drain on the node, on the complement of the switch's phase, as wide as the two
 *   switches together (1.0u: the whole channel, since the node takes nearly all of it), so it takes
 *   back at the same edge what they release and releases what they draw. Its phase is made here,
 *   one gate after the switch's (c1 itself comes 4.5 ns after c2's fall, far too late: a c1-gated
