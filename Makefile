@@ -38,7 +38,7 @@ $(VENV)/.done: requirements.txt
 tables: venv
 	$(PY) tables/gen_tables.py
 
-test: venv
+test: venv extracted
 	$(PY) -m pytest -q tests
 
 # every bench side by side (one signoff sim, a run a core), nominal (no mismatch samples) at tt,
@@ -57,7 +57,7 @@ pending:
 	@cat signoff/pending
 
 # the sign-off's verdict decides; the pending list is printed whatever it is
-check: test extracted
+check: test
 	@status=0; signoff run signoff/bootstrap.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; exit $$status

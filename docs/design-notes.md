@@ -119,6 +119,7 @@ Fix: (1) a B source with a tanh output between vss and vddh; (2) rshunt = 1e12 i
 Failed: not a row, a cost: with Magic's netlist (262 single-finger devices in the switch core) the boot_loop bench took 62 s at tt instead of 7 s, which the transient benches would repeat at every time point.    Run: signoff sim signoff/ledsam.toml boot_loop --corner tt, with the layout keys
 Cause: Magic writes every finger as a device of its own; the kit's model takes a multi-finger device (ng) as one evaluation.
 Fix: layout/merge_fingers.py joins each device's fingers back into the schematic's multi-finger device, summing their junction areas and perimeters, and keeps all of Magic's wiring capacitance (`make extracted`; the configuration's extracted key): 11 s, LVS still matches. The two netlists differ at tt in the bootstrap loop: 61.1 deg and 157 MHz (joined) against 66.6 deg and 174 MHz (finger by finger), against 71.6 deg on the schematic; the joined one, the lower margin, is signed off.
+Correction (2026-12-21, R27 of the design review): the 5.5 deg were not the joining's. The join dropped every key but w, l, ng and the junctions, Magic's pre_layout=0 among them, so the joined devices took the kit's default pre_layout=1, its own overlap and fringe allowance on top of Magic's extracted wiring (hv nMOS overlap 53.9 to 63.9 nm a side). layout/merge_fingers.py now carries every other key of the fingers and refuses fingers whose keys differ (tests/test_merge_fingers.py); the joined netlist reads 66.79 deg at 171.98 MHz at tt (signoff sim signoff/ledsam.toml boot_loop --corner tt --samples 0), with the finger-by-finger netlist's 66.6 deg at 174 MHz.
 
 ## 2026-12-20 boot_bias: a budget with no derivation
 Failed: boot_bias_sink_drift 0.648 % at ss_hot against 0.6 %.    Run: signoff run signoff/bootstrap.toml
