@@ -21,6 +21,9 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 .param fs=20e6 cycles=31 npts=64 nwait=16
 .param fin={cycles/npts*fs} amp=0.225 vcmin=0.6
 .param tstop={(nwait+npts+0.5)/fs+22n}
+* tstep: the step limit; the signed-off step is the coarsest whose figure the next finer step
+* confirms within 0.5 dB at every corner (docs/design-notes.md); other steps by --at tstep=...
+.param tstep=50p
 
 * sources: supplies, references, clock, controls
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
@@ -64,7 +67,7 @@ Rtp tpin 0 100meg
 + v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.483
 
 .save v(voutp) v(voutn) v(clk)
-.tran 50p {tstop} uic
+.tran {tstep} {tstop} uic
 .control
 run
 write sfdr.raw v(voutp) v(voutn) v(clk)
