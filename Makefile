@@ -42,10 +42,13 @@ test: venv extracted
 	$(PY) -m pytest -q tests
 
 # every bench side by side (one signoff sim, a run a core), nominal (no mismatch samples) at tt,
-# then its one table of figures against their limits
+# then its one table of figures against their limits; every SIM_EVERY seconds a line names the runs
+# still going and those finished since (benches/sim_progress.sh)
+SIM_EVERY ?= 60
 sim: venv extracted
 	@mkdir -p build; status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim \
-	  > build/sim.log 2>&1 || status=$$?; grep -v '^row ' build/sim.log; \
+	  > build/sim.log 2>&1 & pid=$$!; bash benches/sim_progress.sh $$pid build/signoff/sim $(SIM_EVERY); \
+	wait $$pid || status=$$?; grep -v '^row ' build/sim.log; \
 	echo "== make sim: every bench at tt (build/signoff/sim/spec/table.md) =="; \
 	cat build/signoff/sim/spec/table.md; exit $$status
 
