@@ -268,3 +268,8 @@ Fix: the model's track equation takes tau(v) from that AC table (ledsam/model.py
 Failed: the model printed no model at ss_cold in the whole sign-off ("track.sp printed no tau_ps_6"): its run log read "tau_ps_6 = 1Note: Starting dynamic gmin stepping".    Run: bash .ci/run on a clean clone of 4bb7e99 (stopped once this was seen)
 Cause: the command ran ngspice with stdout and stderr into one file; stdout, written to a file, is block-buffered, so a note on stderr landed inside an echoed figure's line.
 Fix: ledsam/spicerun.py runs ngspice under `stdbuf -oL` (as the sign-off runs its decks) with stderr to a file of its own (run.err), and reads figures from stdout alone; the error scan reads both.
+
+## 2026-12-21 Controller bench: a controller without its reset synchroniser passed (R29)
+Failed: rst_q replaced by rst_n in every reset of rtl/test_ctrl.sv gave failures 0, reset_unknowns 0 over 154296 checks.    Run: bash benches/cmd/test_ctrl.sh on a copy with tests/mutants/test_ctrl_no_reset_sync.patch applied
+Cause: no strobe rose within the first three falling edges after a release, the only window in which a controller that runs from the first edge differs from one that runs from the third.
+Fix: 360 release cases in rtl/tb_test_ctrl.sv (ten release phases against clk's falling edge; strobes rising before, between and 1 ps, 20 ps and 1 ns either side of the first four edges; strobes held high across the release), with the reference model's reset written from the sequence (the synchroniser lets go at the second falling edge after rst_n rises, the controller runs from the third). The mutant: failures 2893 over 169290 checks; the controller: 0 and 0 (.venv/bin/python -m pytest -q tests/test_ctrl_mutants.py, 2 passed). The release-on-clk-high fault now reads 2049 failures (849 with the former bench).
