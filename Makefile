@@ -13,6 +13,7 @@
 #   make model-fault  a release run: every check and the release-only fault on the model's own row
 #   make plots    the datasheet's plots (docs/plots/*.png) from the model and settle benches at tt
 #   make sfdr-extra  R11's SFDR at the input common mode's ends and the SFDR with mismatch, outside CI
+#   make sfdr-step   the sfdr deck at half and a quarter of its step (R25), outside CI
 #   make test-mode-long  the controller's test hold on the whole S/H with a long count, outside CI
 
 PYTHON ?= python3
@@ -24,7 +25,7 @@ BENCHES := sfdr settle noise offset ota_loop boot_loop testpath power overrange 
   test_ctrl test_ctrl_flow test_mode model
 JOBS ?= $(shell nproc)
 
-.PHONY: venv tables test sim signoff check pending clean crossed rtl-test flow datasheet model model-fault plots test-mode-long sfdr-extra
+.PHONY: venv tables test sim signoff check pending clean crossed rtl-test flow datasheet model model-fault plots test-mode-long sfdr-extra sfdr-step
 
 # the drawn core: make gds, make extracted, make layout-png
 include layout/layout.mk
@@ -111,6 +112,17 @@ sfdr-extra: venv extracted
 	@mkdir -p build; status=0; signoff sim benches/sfdr_extra.toml sfdr -j $(JOBS) --out build/signoff/sfdr_extra \
 	  > build/sfdr_extra.log 2>&1 || status=$$?; grep -v '^row ' build/sfdr_extra.log; \
 	cat build/signoff/sfdr_extra/spec/table.md; exit $$status
+
+# R25: the sfdr deck (benches/sfdr_extra.toml) at other steps, outside CI: STEPS lists corner:step
+# pairs, one signoff sim each, side by side (each a run of 2-4 times an sfdr run's cost); the table of
+# steps is in docs/design-notes.md. The figures: build/signoff/sfdr_step/*.log
+STEPS ?= tt:25e-12 ss_hot:25e-12 ss_cold:25e-12 ff_cold:25e-12 ff_hot:25e-12 tt:12.5e-12 ss_hot:12.5e-12
+sfdr-step: venv extracted
+	@mkdir -p build/signoff/sfdr_step; for cs in $(STEPS); do c=$${cs%%:*}; st=$${cs##*:}; \
+	  signoff sim benches/sfdr_extra.toml sfdr --corner $$c --at tstep=$$st --at vcmin=0.6 --samples 0 -j 1 \
+	  --out build/signoff/sfdr_step/$${c}_$$st > build/signoff/sfdr_step/$${c}_$$st.log 2>&1 & done; \
+	status=0; for j in $$(jobs -p); do wait $$j || status=1; done; \
+	grep -h '^sfdr ' build/signoff/sfdr_step/*.log; exit $$status
 
 # the test mode with a long count (outside CI): the test_mode bench at tt with count COUNT (the CI run
 # has 16): 5 x 4 dwell clocks + COUNT + 14 clocks at about 14 CPU-seconds a clock (tt): count 200 took
