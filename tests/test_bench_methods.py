@@ -1,6 +1,7 @@
 """The benches' methods on ideal elements (benches/ideal/ledsam_ideal.spice in place of the top):
 - the sfdr bench's settings on an ideal S/H read at least 95 dB (its numeric floor), with the
-  bench's own ADC load and ideal pin drivers (benches/ideal/drive_ideal.spice);
+  bench's own ADC load and ideal pin drivers (benches/ideal/drive_ideal.spice), and (R25) at least
+  10 dB above the highest transistor figure it backs: a listed miss (xfail), see signoff/pending;
 - the noise bench's sampled term reads 2kT/(beta Cs) within 5 % (R4);
 - the test-mode bench's controller (Icarus in d_cosim) and post script: the steps found on the ideal
   S/H, and the post refusing a controller clocked on clk's complement and a run with no strobe.
@@ -42,15 +43,34 @@ def figures(text):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
 
 
-def test_sfdr_numeric_floor_on_an_ideal_sh(tmp_path):
-    run_deck("sfdr", tmp_path)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+@pytest.fixture(scope="module")
+def ideal_sfdr(tmp_path_factory):
+    """The sfdr deck, at its own step, on the ideal S/H, and its post: the figures, run once."""
+    folder = tmp_path_factory.mktemp("ideal_sfdr")
+    run_deck("sfdr", folder)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "sfdr.py")],
                        capture_output=True, text=True, env=env, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
-    f = figures(p.stdout)
+    return figures(p.stdout)
+
+
+def test_sfdr_numeric_floor_on_an_ideal_sh(ideal_sfdr):
+    f = ideal_sfdr
     assert f["sfdr_db"] >= 95.0, f
     assert abs(f["fund_dbfs"]) < 0.45, f  # the held tone is the input's, within 5 %
+
+
+# The highest transistor SFDR that the ideal's floor backs (R25): tt's figure at the sfdr deck's own step
+# in the step study (make sfdr-step; docs/design-notes.md, "the sfdr deck's step"). The floor must stand
+# at least 10 dB above it for that figure to be the circuit's and not the integrator's.
+BACKED_DB = 106.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, sfdr-floor): the ideal S/H's floor at the "
+                   "deck's step reads about 97 dB, under the 116 dB that tt's transistor figure needs")
+def test_sfdr_floor_stands_10_db_above_the_transistor_figures(ideal_sfdr):
+    assert ideal_sfdr["sfdr_db"] >= BACKED_DB + 10, ideal_sfdr
 
 
 def test_noise_method_reads_2kt_over_beta_cs(tmp_path):
