@@ -9,9 +9,9 @@
 #                 slack and violations come from the command bench test_ctrl_flow (signoff sim)
 #   make datasheet the specification table of docs/datasheet.md and README.md from one sign-off run's
 #                 values (docs/datasheet_table.py): make datasheet RUN="the run, named" VALUES=path
-#   make model    the error and noise model's bench at tt (its blocks, the model, its transistor run)
-#   make model-fault  a release run: every check and the release-only fault on the model's own row
-#   make plots    the datasheet's plots (docs/plots/*.png) from the model and settle benches at tt
+#   make model    the error and noise model's bench at tt: its blocks and the model, no transistor sfdr run
+#   make model-fault  the planted faults alone (signoff run --only faults), the model's own row's among them
+#   make plots    the datasheet's plots (docs/plots/*.png) from the sfdr and settle benches at tt
 #   make sfdr-extra  R11's SFDR at the input common mode's ends and the SFDR with mismatch, outside CI
 #   make test-mode-long  the controller's test hold on the whole S/H with a long count, outside CI
 
@@ -84,22 +84,22 @@ datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet: name the run: RUN=\"...\" (VALUES=$(VALUES))"; exit 2; }
 	$(PYTHON) docs/datasheet_table.py --values $(VALUES) --run "$(RUN)"
 
-# the model bench at tt alone: its block runs, the model and its transistor run (about 35 minutes)
+# the model bench at tt alone: its block runs and the model, with no transistor run of the sfdr deck
+# (a few minutes; the model beside the transistors is the sfdr bench's: signoff sim $(CONFIG) sfdr)
 model: venv extracted
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model
 
-# the [[fault]] that only --release runs: the OTA's cascode-bias slip against the model's own row at
-# every corner (five model runs, each longer than an sfdr run: past CI's time). signoff runs a
-# release-only fault in a release run alone, which runs every check (about two and a half hours
-# here) and judges the pending list too, so its verdict is FAIL while that list is open: read the
-# faults check's line.
+# every [[fault]] of the configuration, each planted in a copy and run against its row at every corner,
+# among them the model's: the OTA's vcpb diode at L = 5u (tests/faults/ota_vcpb_mirror_w.patch) against
+# model_sfdr64, the model bench at each corner. CI's sign-off runs the same faults; this is no sign-off.
 model-fault: venv extracted
-	signoff run $(CONFIG) --release
+	signoff run $(CONFIG) --only faults
 
-# the datasheet's plots: the model and settle benches at tt, then docs/plots/plots.py
+# the datasheet's plots: the sfdr bench (its transistor run and its model) and the settle bench at tt,
+# then docs/plots/plots.py
 plots: venv extracted
 	$(PY) -m pip install --quiet --disable-pip-version-check -r docs/plots/requirements.txt
-	signoff sim $(CONFIG) model settle --corner tt --samples 0 -j 2 --out build/plots
+	signoff sim $(CONFIG) sfdr settle --corner tt --samples 0 -j 2 --out build/plots
 	$(PY) docs/plots/plots.py build/plots/spec docs/plots
 
 # R11's SFDR at 0.55 and 0.65 V (ss_cold, ff_hot) and the SFDR with mismatch (tt, 4 samples): eight

@@ -7,8 +7,8 @@ Ledsam ota_gain: the OTA's DC open-loop differential gain against output level, 
 * hold state (c2 high). Bench-side ideal elements close a differential loop around the OTA that puts
 * its output at the level vt: vid = -10 (vod - vt) + v(inj), the inputs at vcmi +- vid/2 (the gain of
 * 10 keeps the level within a tenth of the OTA's offset of vt, with mismatch; with 100 the operating
-* point at -0.45 V failed to converge in one mismatch sample at ss_cold). At three
-* levels, vod = 0 (mid) and +-0.45 V differential (+-0.225 V a side, hi and lo), the operating point
+* point at -0.45 V failed to converge in one mismatch sample at ss_cold). At each level (the
+* rows': vod = 0 (mid) and +-0.45 V differential, +-0.225 V a side, hi and lo), the operating point
 * is taken and an .ac point at 10 Hz (the OTA's dominant pole is near 30 kHz) reads the ratio of
 * the OTA's differential output to its own differential input, both measured in the loop, which is
 * the open-loop gain whatever the loop.
@@ -16,8 +16,12 @@ Ledsam ota_gain: the OTA's DC open-loop differential gain against output level, 
 * top plate (an AC ground here); the OTA's own Cn is inside the cell. At 10 Hz they do not matter.
 * Prints gain_mid_db, gain_hi_db, gain_lo_db, gain_swing_db (the worse end), and sat_margin_mv: the
 * least |Vds| - |Vdsat| over the main devices M0-M10 and every device of the four gain boosters at
-* any of the three levels (sat_mid_mv, sat_hi_mv, sat_lo_mv each level; worst_dev names the device,
-* as an index into the list below). A wrong operating point (output off its level by more than
+* any level (sat_mid_mv, sat_hi_mv, sat_lo_mv each level; worst_dev names the device, as an index
+* into the list below). For the error model (R24) the same is taken at ten more levels after the
+* rows' three, so that the gain is known every 0.075 V differential from -0.45 to +0.45 V: a gain
+* that falls off near the swing's ends needs that step (at 0.15 V the model's fit put a collapsing
+* end's static error 44 % above a fit on 0.025-0.05 V steps, docs/design-notes.md). Each level k prints
+* level_k_v and gain_k_db (k = 0..12). A wrong operating point (output off its level by more than
 * 1 mV, output common mode off vcm by more than 10 mV, or a device out of saturation at mid-swing,
 * as the ota_loop and noise decks check) turns the gain figures into a failing 0. At the ends a
 * device at the triode edge is what the swing gain measures, so there it only prints: at 85 C the
@@ -76,10 +80,10 @@ set wdev = -1
 * the devices whose saturation margin is read (under xota): the main amplifier (xcore), then the
 * boosters xbn1, xbn2 (ota_gbn) and xbp1, xbp2 (ota_gbp); worst_dev is the index in this list
 set devs = ( xcore.xm0.nsg13_lv_pmos xcore.xm1.nsg13_lv_pmos xcore.xm2.nsg13_lv_pmos xcore.xm3.nsg13_lv_nmos xcore.xm4.nsg13_lv_nmos xcore.xm5.nsg13_lv_nmos xcore.xm6.nsg13_lv_nmos xcore.xm7.nsg13_lv_pmos xcore.xm8.nsg13_lv_pmos xcore.xm9.nsg13_lv_pmos xcore.xm10.nsg13_lv_pmos xbn1.xmt.nsg13_lv_pmos xbn1.xma.nsg13_lv_pmos xbn1.xmb.nsg13_lv_pmos xbn1.xda.nsg13_lv_nmos xbn1.xdb.nsg13_lv_nmos xbn1.xno.nsg13_lv_nmos xbn1.xnm.nsg13_lv_nmos xbn1.xpd.nsg13_lv_pmos xbn1.xpo.nsg13_lv_pmos xbn2.xmt.nsg13_lv_pmos xbn2.xma.nsg13_lv_pmos xbn2.xmb.nsg13_lv_pmos xbn2.xda.nsg13_lv_nmos xbn2.xdb.nsg13_lv_nmos xbn2.xno.nsg13_lv_nmos xbn2.xnm.nsg13_lv_nmos xbn2.xpd.nsg13_lv_pmos xbn2.xpo.nsg13_lv_pmos xbp1.xmt.nsg13_lv_nmos xbp1.xma.nsg13_lv_nmos xbp1.xmb.nsg13_lv_nmos xbp1.xpa.nsg13_lv_pmos xbp1.xpb.nsg13_lv_pmos xbp1.xpo.nsg13_lv_pmos xbp1.xpm.nsg13_lv_pmos xbp1.xnd.nsg13_lv_nmos xbp1.xno.nsg13_lv_nmos xbp2.xmt.nsg13_lv_nmos xbp2.xma.nsg13_lv_nmos xbp2.xmb.nsg13_lv_nmos xbp2.xpa.nsg13_lv_pmos xbp2.xpb.nsg13_lv_pmos xbp2.xpo.nsg13_lv_pmos xbp2.xpm.nsg13_lv_pmos xbp2.xnd.nsg13_lv_nmos xbp2.xno.nsg13_lv_nmos )
-set names = ( mid hi lo )
-set levels = ( 0 0.45 -0.45 )
+set names = ( mid hi lo m375 m300 m225 m150 m075 p075 p150 p225 p300 p375 )
+set levels = ( 0 0.45 -0.45 -0.375 -0.3 -0.225 -0.15 -0.075 0.075 0.15 0.225 0.3 0.375 )
 let k = 1
-repeat 3
+repeat 13
   set nm = $names[$&k]
   alter @vvt[dc] = $levels[$&k]
   op
@@ -114,6 +118,10 @@ repeat 3
   ac lin 1 10 10
   let g = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
   set g_$nm = "$&g"
+  let kk = k - 1
+  let lev = $levels[$&k]
+  echo "level_{$&kk}_v = $&lev"
+  echo "gain_{$&kk}_db = $&g"
   let k = k + 1
 end
 let sat_margin_mv = $smin

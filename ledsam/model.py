@@ -7,8 +7,19 @@ Each held sample y[k] of a differential input x(t) = 2 a sin(w t) (a a side, com
             (Rs + Ron(v)) C with the bootstrap's own tracking and the input side's junctions in it;
             with the DC on-resistance alone, tau(v) = (Rs + Ron(v)) C
             vh[k] = vp(tk) - vn(tk)                           the charge frozen on Cs_p, Cs_n
-  OTA gain  vo = vh - vi(vo) / beta,  vi(v) = int_0^v dv' / A(v')      (flip-around: gain 1 ideal)
-            1/A(v) is the parabola through 1/A at v = -0.45, 0, +0.45 V (the OTA's gain against level)
+  OTA gain  vo = vh - vi(vo) / beta,  vi(v) = int_0^v g(v') dv'          (flip-around: gain 1 ideal)
+            g(v) is the fit of 1/A(v), the OTA's inverse open-loop gain against its differential output
+            level, to its measured values g_k = 1/A(v_k) at the levels v_1 < ... < v_n (n >= 3; the
+            bench measures 13, every 0.075 V over +-0.45 V):
+              u = argmin over (u_k) of sum_k (u_k - g_k)^2  subject to  u_1 >= ... >= u_m <= ... <= u_n,
+                  m the level of the least g_k (unimodal least squares: pool adjacent violators on
+                  each side of the minimum; u = g when g already falls to one minimum and rises)
+              g(v) = H(v), the monotone piecewise-cubic Hermite interpolant (PCHIP: slopes the
+                  weighted harmonic mean of the neighbouring secants, 0 where they change sign)
+                  through (v_k, u_k): H(v_k) = u_k and H is monotone on each [v_k, v_k+1], so g
+                  falls to its minimum and rises from it
+              beyond v_1 and v_n, g continues as a straight line with H's end slope
+            vi is H's exact antiderivative (a piecewise quartic) from 0
   settling  the output leaves its reset level (0, where Sr left it) at t0 after clk falls, slews at
             SR until it is SR tau from vo, then settles with tau; its miss at t22 = 22 ns is e_s
   kick      e_k = r[k-1] (k0 + k1 vo + k2 vo^2): the next stage's plate starts the hold at its
@@ -25,6 +36,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import PchipInterpolator
 
 from . import MeasurementError
 from .spectrum import sfdr as spectrum_sfdr
@@ -32,7 +44,7 @@ from .spectrum import sfdr as spectrum_sfdr
 FS = 20e6          # sampling rate
 T_READ = 22e-9     # the held sample's instant after clk falls (the hold_settling row's)
 VREF = 0.45        # the next stage's reference, differential (benches/lib/adc_load.spice)
-LEVEL = 0.45       # the OTA gain's and the kick's side levels, V differential
+LEVEL = 0.45       # the kick's side levels and the static miss's, V differential
 
 
 @dataclass
@@ -42,7 +54,8 @@ class Params:
     tau_track: float                  # track time constant at vcm (s), source to bottom plate
     rs: float = 50.0                  # source resistance a side (ohm)
     vcm: float = 0.6                  # input common mode (V)
-    gain: tuple = (np.inf, np.inf, np.inf)   # OTA open-loop gain (V/V) at vo = -0.45, 0, +0.45 V
+    gain: tuple = (np.inf, np.inf, np.inf)   # OTA open-loop gain (V/V) at the output levels gain_v
+    gain_v: tuple = (-LEVEL, 0.0, LEVEL)     # those levels (V differential), at least three
     beta: float = 1.0                 # feedback factor of the hold loop
     tau: float = 0.0                  # hold-loop time constant (s)
     slew: float = np.inf              # output slew rate, differential (V/s)
@@ -84,15 +97,62 @@ def track(p, t, a, sign, fin):
     return sol.y[:, -1]
 
 
+def unimodal(g):
+    """The least-squares fit u of g (in order of level) that falls to the least g and rises from it."""
+    g = np.asarray(g, dtype=float)
+    m = int(np.argmin(g))
+
+    def rising(x):                      # pool adjacent violators: the non-decreasing least-squares fit
+        blocks = []                     # [mean, count]
+        for xi in x:
+            blocks.append([xi, 1])
+            while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+                (a, na), (b, nb) = blocks.pop(-2), blocks.pop()
+                blocks.append([(a * na + b * nb) / (na + nb), na + nb])
+        return np.concatenate([np.full(n, mean) for mean, n in blocks])
+
+    # g[m] is the least, so neither side's fit moves it: both sides start from the same point
+    return np.concatenate([rising(g[m::-1])[::-1], rising(g[m:])[1:]])
+
+
+class InverseGain:
+    """g(v), the monotone fit of the OTA's 1/A against output level, and vi(v), its integral from 0."""
+
+    def __init__(self, levels, gains):
+        v, a = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
+        if v.shape != a.shape or len(v) < 3 or np.any(a <= 0) or not v.min() <= 0 <= v.max():
+            raise MeasurementError("the OTA's gain needs three or more positive values, one a level, "
+                                   "its levels spanning 0")
+        order = np.argsort(v)
+        self.v, self.g = v[order], 1.0 / a[order]
+        self.u = unimodal(self.g)
+        self.h = PchipInterpolator(self.v, self.u, extrapolate=False)
+        self.H = self.h.antiderivative()
+        self.slope = self.h.derivative()(self.v[[0, -1]])
+
+    def __call__(self, x):
+        lo, hi, below, above = self._outside(x)
+        return self.h(np.clip(x, lo, hi)) + self.slope[0] * below + self.slope[1] * above
+
+    def integral(self, x):
+        """vi(x) = int_0^x g: H's antiderivative inside the levels, the straight lines' outside."""
+        lo, hi, below, above = self._outside(x)
+        return (self.H(np.clip(x, lo, hi)) - self.H(0.0)
+                + self.u[0] * below + self.slope[0] * below ** 2 / 2
+                + self.u[-1] * above + self.slope[1] * above ** 2 / 2)
+
+    def _outside(self, x):
+        x = np.asarray(x, dtype=float)
+        lo, hi = self.v[0], self.v[-1]
+        return lo, hi, np.minimum(x - lo, 0.0), np.maximum(x - hi, 0.0)
+
+
 def ota_input(p, v):
-    """The OTA's differential input for the output v: the integral of 1/A from 0 to v."""
-    g = np.asarray(p.gain, dtype=float)
-    if np.all(np.isinf(g)):
+    """The OTA's differential input for the output v: vi(v), the integral of the fitted 1/A from 0 to v."""
+    a = np.asarray(p.gain, dtype=float)
+    if np.all(np.isinf(a)):
         return np.zeros_like(v)
-    inv = 1.0 / g
-    c2 = (inv[2] + inv[0] - 2 * inv[1]) / (2 * LEVEL ** 2)   # 1/A = inv0 + c1 v + c2 v^2
-    c1 = (inv[2] - inv[0]) / (2 * LEVEL)
-    return inv[1] * v + c1 * v ** 2 / 2 + c2 * v ** 3 / 3
+    return InverseGain(p.gain_v, a).integral(v)
 
 
 def settle_miss(p, vo):

@@ -1,6 +1,9 @@
 """Run a plain bench deck under a command bench: the corner's header and netlist (signoff's
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST: the extracted core where it is drawn) put in front of the deck's
-body, its relative .include paths made absolute, one ngspice run in a folder of its own. A run that
+body, its relative .include paths made absolute, the header's .param lines again at its end (as
+signoff does for a plain deck: the last .param wins, so the corner's and a row's at = {...} values
+override the deck's defaults, e.g. the sfdr deck's tstep and vcmin), one ngspice run in a folder of
+its own. A run that
 ngspice fails, or that leaves an error in its logs, raises SimulationError: a command bench must exit
 non-zero when a simulation fails. A post script that refuses its measurement (a wrong operating
 point, a check of the bench's state) raises MeasurementError instead: a failing figure, not a failed
@@ -31,15 +34,26 @@ def figures(text):
 
 
 def assemble(deck, header, netlist):
-    """The deck's text with the header and netlist included after its title line."""
+    """The deck's text with the header and netlist included after its title line, and the header's
+    .param lines again after its body."""
     lines = open(os.path.join(ROOT, deck)).read().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
     body = []
     for line in lines[1:]:
         m = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
         if m and not os.path.isabs(m.group(1)):
             line = f".include {os.path.join(ROOT, m.group(1))}"
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    params = [ln.strip() for ln in open(header).read().splitlines() if re.match(r"\s*\.param\b", ln, re.I)]
+    # a parameter defined twice can leave ngspice without one of the last ones where it stands
+    # without braces; a line of spare names after them keeps those last ones known (signoff's own
+    # remedy for its plain decks)
+    spare = ".param " + " ".join(f"ledsam_spare{n}=0" for n in range(100))
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body
+                     + ["* the corner's parameters again: the last .param wins"] + params + [spare, ".end"]) + "\n"
 
 
 def run_deck(deck, folder, header=None, netlist=None, post=None):

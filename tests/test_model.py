@@ -1,10 +1,19 @@
-"""The error and noise model (ledsam/model.py) on known inputs."""
+"""The error and noise model (ledsam/model.py) on known inputs, and its self-check."""
+import os
+import sys
+
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
-from ledsam.model import Params, gap_db, held, residue, sfdr_db
+from ledsam import MeasurementError
+from ledsam.model import InverseGain, Params, gap_db, held, residue, sfdr_db, unimodal
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "cmd"))
+import model_blocks  # noqa: E402
 
 V = np.linspace(0.3, 0.9, 49)
+LEVELS = np.linspace(-0.45, 0.45, 13)   # the OTA gain bench's levels, every 0.075 V
 W = 2 * np.pi * 31 / 64 * 20e6          # the sfdr deck's input, 9.6875 MHz
 A = 0.225                               # a side
 
@@ -39,14 +48,80 @@ def test_planted_quadratic_track_time_constant_gives_the_predicted_hd3():
 
 
 def test_gain_against_level_gives_the_predicted_hd3():
-    # 1/A = (1 + g v^2) / A0: the OTA's input is (v + g v^3 / 3) / A0, so vo = vh - that / beta and
-    # HD3 = g (2A)^2 / (12 A0 beta) of the differential amplitude 2A (dBc)
+    # 1/A = (1 + g v^2) / A0 at the bench's 13 levels: the OTA's input is (v + g v^3 / 3) / A0, so
+    # vo = vh - that / beta and HD3 = g (2A)^2 / (12 A0 beta) of the differential amplitude 2A (dBc)
     a0, g, beta = 3000.0, 2.0, 0.8
-    inv = lambda v: (1 + g * v ** 2) / a0  # noqa: E731
-    gains = tuple(1 / inv(v) for v in (-0.45, 0.0, 0.45))
-    p = params(np.full_like(V, 39.5), gain=gains, beta=beta)
+    gains = tuple(a0 / (1 + g * LEVELS ** 2))
+    p = params(np.full_like(V, 39.5), gain=gains, gain_v=tuple(LEVELS), beta=beta)
     predicted = 20 * np.log10(g * (2 * A) ** 2 / (12 * a0 * beta))
     assert abs(sfdr_db(p)["hd3_db"] - predicted) < 0.5
+
+
+def test_unimodal_leaves_a_record_that_falls_then_rises_alone():
+    g = np.array([9.0, 4.0, 2.0, 1.0, 1.5, 3.0, 8.0])
+    assert np.array_equal(unimodal(g), g)
+
+
+def test_unimodal_pools_the_violators_on_each_side_of_the_minimum():
+    # left of the minimum 4 < 3 is pooled to 3.5 (the least-squares non-increasing fit), right of it
+    # 2.5 > 2.4 to 2.45; the minimum itself stays
+    g = np.array([5.0, 3.0, 4.0, 1.0, 2.0, 2.5, 2.4])
+    assert np.allclose(unimodal(g), [5.0, 3.5, 3.5, 1.0, 2.0, 2.45, 2.45])
+
+
+def test_fit_falls_to_its_minimum_and_rises_from_it_whatever_the_noise():
+    rng = np.random.default_rng(7)
+    inv = (1 + 3 * LEVELS ** 2) / 3000 * (1 + 0.2 * rng.standard_normal(len(LEVELS)))
+    fit = InverseGain(LEVELS, 1 / inv)
+    x = np.linspace(-0.6, 0.6, 2401)                # beyond the levels too: the straight ends
+    y = fit(x)
+    m = int(np.argmin(y))
+    assert np.all(np.diff(y[:m + 1]) <= 1e-15) and np.all(np.diff(y[m:]) >= -1e-15)
+    # vi is the fit's integral from 0
+    for end in (-0.6, -0.45, 0.3, 0.6):
+        assert fit.integral(end) == pytest.approx(quad(fit, 0, end, limit=200)[0], rel=1e-6)
+
+
+def test_fit_is_exact_on_a_planted_inverse_gain():
+    # a planted 1/A = (1 + g v^2) / A0 at the 13 levels: the fit passes through every value, and its
+    # integral, the OTA's static input, at +-0.45 V is the planted one's, (0.45 + g 0.45^3 / 3) / A0
+    a0, g = 3000.0, 2.0
+    fit = InverseGain(LEVELS, a0 / (1 + g * LEVELS ** 2))
+    assert np.allclose(fit(LEVELS), (1 + g * LEVELS ** 2) / a0, rtol=1e-12, atol=0)
+    for end in (-0.45, 0.45):
+        assert fit.integral(end) == pytest.approx((end + g * end ** 3 / 3) / a0, rel=1e-9)
+    assert fit.integral(0.2) == pytest.approx((0.2 + g * 0.2 ** 3 / 3) / a0, rel=1e-3)
+
+
+def test_a_constant_gain_is_a_pure_gain_error():
+    fit = InverseGain(LEVELS, np.full(len(LEVELS), 2000.0))
+    for v in (-0.7, -0.45, 0.1, 0.45, 0.7):
+        assert fit.integral(v) == pytest.approx(v / 2000.0, rel=1e-12)
+
+
+def test_fit_follows_a_gain_that_collapses_at_the_ends():
+    # 1/A rising steeply within 0.1 V of the ends (a cascode into triode): on the 13 levels the
+    # fitted static input at 0.45 V is within 15 % of the planted one's
+    inv = lambda v: 1 / 4000 + np.exp((np.abs(v) - 0.45) / 0.03) / 100  # noqa: E731
+    fit = InverseGain(LEVELS, 1 / inv(LEVELS))
+    true = quad(inv, 0, 0.45, points=[0.3, 0.4])[0]
+    assert abs(fit.integral(0.45) / true - 1) < 0.15
+
+
+def test_fit_refuses_too_few_levels_or_a_gain_of_zero():
+    with pytest.raises(MeasurementError):
+        InverseGain([0.0, 0.45], [3000.0, 3000.0])
+    with pytest.raises(MeasurementError):
+        InverseGain([-0.45, 0.0, 0.45], [3000.0, 0.0, 3000.0])
+
+
+@pytest.mark.parametrize("block,model,ok", [(-114.9e-6, -103.8e-6, True), (-686e-6, -1403e-6, False),
+                                            (-686e-6, -560e-6, True), (-686e-6, -540e-6, False)])
+def test_self_check_fails_a_static_miss_more_than_20_percent_off_the_blocks(block, model, ok):
+    reason = model_blocks.miss_check(block, model, "+")
+    assert (reason == "") == ok
+    if not ok:
+        assert "static miss" in reason
 
 
 def test_kick_follows_the_next_stages_residue():

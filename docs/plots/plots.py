@@ -1,10 +1,10 @@
 """The datasheet's plots (docs/datasheet.md), made from one set of runs at tt (`make plots`).
 
 Usage: python docs/plots/plots.py RUNS OUT [RUN]
-  RUNS: a spec folder with the model and settle benches at tt: `make plots`'s (signoff sim
-        signoff/ledsam.toml model settle --corner tt --samples 0), or a whole sign-off run's
-        (build/signoff/ledsam/spec). RUNS/model/tt holds the model bench's own runs (its transistor
-        sfdr run, its block runs, model_params.json), RUNS/settle/tt the settle bench's run.
+  RUNS: a spec folder with the sfdr and settle benches at tt: `make plots`'s (signoff sim
+        signoff/ledsam.toml sfdr settle --corner tt --samples 0), or a whole sign-off run's
+        (build/signoff/ledsam/spec). RUNS/sfdr/tt holds the sfdr bench's runs (its transistor sfdr
+        run, the model's block runs, model_params.json), RUNS/settle/tt the settle bench's run.
   OUT:  the folder the PNGs go to (docs/plots)
   RUN:  the run's name, printed on each plot (default: make plots's)
 Each plot names the run that made it. Generated files: docs/plots/*.png, by this script.
@@ -25,7 +25,7 @@ from ledsam.raw import read  # noqa: E402
 from ledsam.spectrum import spectrum  # noqa: E402
 from ledsam.waveform import cm_settled_from, crossings, held_instants, sample_at  # noqa: E402
 
-RUN = "signoff sim signoff/ledsam.toml model settle --corner tt --samples 0 (make plots)"  # or argv[3]
+RUN = "signoff sim signoff/ledsam.toml sfdr settle --corner tt --samples 0 (make plots)"  # or argv[3]
 FS = 20e6
 
 
@@ -44,14 +44,14 @@ def dbfs(x, peak=0.45):
 def model_params(folder):
     raw = json.load(open(os.path.join(folder, "model_params.json")))
     raw["ron_v"], raw["ron"] = np.array(raw["ron_v"]), np.array(raw["ron"])
-    raw["gain"], raw["kick"] = tuple(raw["gain"]), tuple(raw["kick"])
+    raw["gain"], raw["gain_v"], raw["kick"] = tuple(raw["gain"]), tuple(raw["gain_v"]), tuple(raw["kick"])
     if raw.get("tau_v") is not None:
         raw["tau_v"], raw["tau_t"] = np.array(raw["tau_v"]), np.array(raw["tau_t"])
     return Params(**raw)
 
 
 def spectrum64(runs, out, p):
-    pl = read(os.path.join(runs, "model", "tt", "sfdr", "sfdr.raw")).plot("tran")
+    pl = read(os.path.join(runs, "sfdr", "tt", "sfdr", "sfdr.raw")).plot("tran")
     t, clk = pl.vec("time"), pl.vec("v(clk)")
     inst = held_instants(t, clk, 0.6, 22e-9)
     hp, hn = sample_at(t, pl.vec("v(voutp)"), inst), sample_at(t, pl.vec("v(voutn)"), inst)
@@ -68,7 +68,7 @@ def spectrum64(runs, out, p):
     ax.set_title("Held output spectrum, 64 points, 9.6875 MHz, tt")
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
-    save(fig, out, "spectrum64_tt.png", "the model bench's transistor run and its model, 64-point coherent FFT")
+    save(fig, out, "spectrum64_tt.png", "the sfdr bench's transistor run and its model, 64-point coherent FFT")
 
 
 def spectrum4096(out, p):
@@ -113,27 +113,27 @@ def settling(runs, out):
 
 
 def ron(runs, out):
-    tab = np.loadtxt(os.path.join(runs, "model", "tt", "track", "ron_tab.txt"))
+    tab = np.loadtxt(os.path.join(runs, "sfdr", "tt", "track", "ron_tab.txt"))
     fig, ax = plt.subplots(figsize=(5.0, 3.2))
     ax.plot(tab[:, 1], tab[:, 3], color="tab:blue")
     ax.set_xlabel("input, a side (V)")
     ax.set_ylabel("Ms on-resistance (ohm)")
     ax.set_title("Sampling switch on-resistance, replica-biased, tt", fontsize=9)
     ax.grid(alpha=0.3)
-    save(fig, out, "ron_tt.png", "the model bench's track block (benches/model/track.sp)")
+    save(fig, out, "ron_tt.png", "the model's track block (benches/model/track.sp), in the sfdr bench's run")
 
 
 def noise(runs, out):
     fig, ax = plt.subplots(figsize=(5.6, 3.4))
     for name, lab in (("noise_hold.raw", "hold: output"), ("noise_track.raw", "track: frozen charge at the output")):
-        pl = read(os.path.join(runs, "model", "tt", "noise", name)).plot()
+        pl = read(os.path.join(runs, "sfdr", "tt", "noise", name)).plot()
         ax.loglog(pl.vec("frequency"), np.abs(pl.vec("onoise_spectrum")) * 1e9, label=lab)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential noise (nV/rtHz)")
     ax.set_title("Output noise density (.noise), tt", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
-    save(fig, out, "noise_tt.png", "the model bench's run of benches/noise.sp (an estimate from .noise)")
+    save(fig, out, "noise_tt.png", "the model's run of benches/noise.sp in the sfdr bench (an estimate from .noise)")
 
 
 def main(runs, out):
