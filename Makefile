@@ -90,7 +90,7 @@ model: venv extracted
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model
 
 # every [[fault]] of the configuration, each planted in a copy and run against its row at every corner,
-# among them the model's: the OTA's vcpb diode at L = 5u (tests/faults/ota_vcpb_mirror_w.patch) against
+# among them the model's: the OTA's vcpb mirror at w = 80u (tests/faults/ota_vcpb_mirror_w.patch) against
 # model_sfdr64, the model bench at each corner. CI's sign-off runs the same faults; this is no sign-off.
 model-fault: venv extracted
 	signoff run $(CONFIG) --only faults

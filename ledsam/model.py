@@ -30,7 +30,7 @@ Rs is the 50 ohm source, Ron(v) Ms's on-resistance against input and tau(v) the 
 against input (the bootstrap's block simulation, DC and AC), C = tau(vcm) / (Rs + Ron(vcm)), tau the hold loop's 1 / (2 pi f_ugf),
 SR and t0 the slew and delay of the whole S/H's hold step, the kick's coefficients from holds with
 the next stage's plate started at +-0.45 V, vos the offset, and the noise rms from .noise (kT/C and
-the OTA). Every figure comes from a block simulation at the same corner (benches/cmd/model.py).
+the OTA). Every figure comes from a block simulation at the same corner (benches/cmd/model_blocks.py).
 """
 from dataclasses import dataclass
 

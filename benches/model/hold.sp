@@ -1,5 +1,6 @@
 Ledsam model block: the hold phase of the whole S/H, its offset, slew and the next stage's kick
-* Used by the model bench (benches/cmd/model.py), which runs it through the corner's header and netlist.
+* Used by the model's block runs (benches/cmd/model_blocks.py, for the model and sfdr benches), which
+* run it through the corner's header and netlist.
 * The whole S/H as the sfdr deck places it (drivers, tester pin, power-up, .ic), 20 MS/s, with DC
 * differential inputs that change once a clock, during track, and the ADC's first stage as its load
 * with the level its plate starts each hold from (its residue r, differential) set by the bench:

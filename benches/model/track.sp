@@ -1,5 +1,6 @@
 Ledsam model block: the track phase, Ms's on-resistance against input and the track time constant
-* Used by the model bench (benches/cmd/model.py), which runs it through the corner's header and netlist.
+* Used by the model's block runs (benches/cmd/model_blocks.py, for the model and sfdr benches), which
+* run it through the corner's header and netlist.
 * The blocks of the whole S/H joined as in cells/ledsam.spice, with the clock phases held in track
 * (p1, p1e on, p2 off; Ms's transfer gate on, Md's off): both bootstraps with their own op amps and
 * bias from the bias generator, the sampler, the OTA (its CMFB by the DC equivalent, as in
