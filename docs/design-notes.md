@@ -273,3 +273,23 @@ Fix: ledsam/spicerun.py runs ngspice under `stdbuf -oL` (as the sign-off runs it
 Failed: rst_q replaced by rst_n in every reset of rtl/test_ctrl.sv gave failures 0, reset_unknowns 0 over 154296 checks.    Run: bash benches/cmd/test_ctrl.sh on a copy with tests/mutants/test_ctrl_no_reset_sync.patch applied
 Cause: no strobe rose within the first three falling edges after a release, the only window in which a controller that runs from the first edge differs from one that runs from the third.
 Fix: 360 release cases in rtl/tb_test_ctrl.sv (ten release phases against clk's falling edge; strobes rising before, between and 1 ps, 20 ps and 1 ns either side of the first four edges; strobes held high across the release), with the reference model's reset written from the sequence (the synchroniser lets go at the second falling edge after rst_n rises, the controller runs from the third). The mutant: failures 2893 over 169290 checks; the controller: 0 and 0 (.venv/bin/python -m pytest -q tests/test_ctrl_mutants.py, 2 passed). The release-on-clk-high fault now reads 2049 failures (849 with the former bench).
+
+## 2026-12-21 Model: the OTA's gain from three levels (R24)
+Failed: under the Mb2 L=5u slip at ss_cold the parabola of 1/A through three levels gave a static miss of -1403 uV against the hold block's -686 uV, and the model 61.81 dB against the transistors' 67.12: the model's fault was caught because the model was wrong.    Run: the model bench at ss_cold on a patched copy (runs of 2026-12-20, the review's R24)
+Cause: 1/A through three levels as a parabola; the real gain falls only near the ends (the cascodes' triode edge).
+Fix: the gain at 13 output levels (benches/ota_gain.sp, every 0.075 V; its rows gain_mid_db and gain_swing_db unchanged); 1/A forced to fall to its least and rise after it (least squares), PCHIP through it, integrated exactly (ledsam/model.py); a self-check that the model's static miss at +-0.45 V lies within 20 % of the hold block's, else the model is refused with failing figures. Nominal: tt 11.6 %, ss_hot 4.8 %, ss_cold 2.4 % apart (signoff sim signoff/ledsam.toml model --corner C --samples 0). Under the old slip the fitted model now reads 69.2 dB at ss_cold and its self-check refuses it (-472 against -690 uV, 32 %): that patch no longer fails the row for the right reason and is gone.
+
+## 2026-12-21 Model: 0.15 V gain steps miss a collapsing end
+Failed: with 7 levels the fit put the Mb2 slip's static miss at ss_cold at 649 uV, against 449 uV on 0.025-0.05 V steps (44 % above).    Run: signoff sim signoff/ledsam.toml ota_gain --corner ss_cold on scratch copies with 7 and 27 levels
+Cause: the steep part of 1/A falls between 0.3 and 0.45 V, with no measured point inside it.
+Fix: 0.075 V steps (13 levels); a pytest case holds a planted steep collapse within 15 % (tests/test_model.py).
+
+## 2026-12-21 Model fault: the vcpb diode at L = 5u is refused, not caught
+Failed: a first candidate for the model's planted fault, Mpd2 at L = 5u, put an OTA device out of saturation at mid-swing (-10.4 mV at ss_cold, -3.9 at ss_hot), so the model bench refused the corner and the transistors' sfdr post refused too (common mode).    Run: the model bench and the plain sfdr deck at ss_cold on patched copies
+Cause: the slip squeezes the pMOS cascodes M7/M8 across the whole swing, not only at its ends.
+Fix: the fault is Mnp2 at w = 80u instead of 8u (tests/faults/ota_vcpb_mirror_w.patch): about 7x the current into the vcpb diode, so M7/M8 leave saturation near the top of the swing only; at ss_cold the OTA's gain falls from 73.0 dB at mid-swing to 68.1 at +-0.15 V and 41.4 at +-0.45 V. Model bench at ss_cold: 58.50 dB (< 66), its self-check holding (18.0 / 18.8 % apart); the transistors' sfdr deck there read 60.34 dB over samples 16-79 of its raw file (gap 1.84 dB): the sfdr post itself refuses that run, since under the slip the held common mode moves with the signal (5.5 mV over the period), which its settle test reads as unsettled. At tt and ss_hot the model's self-check refuses the slip (28 % and 52 %: the held output is still moving at 22 ns, a slow tail the model's one-pole settling lacks), which also fails the row. The fault runs in CI ([[fault]] without release; no release-only fault remains).
+
+## 2026-12-21 spicerun: the corner's --at values did not reach a command bench's deck
+Failed: through a command bench, a deck's own .param (vcmin = 0.6, tstep = 50p) won over the corner's --at values.    Run: signoff sim signoff/ledsam.toml sfdr --corner tt --at tstep=25e-12 --at vcmin=0.65, the assembled run.sp read
+Cause: ngspice keeps the last .param of a name; the header, with the corner's .param lines, is included at the top.
+Fix: ledsam/spicerun.py repeats the header's .param lines after the deck's body; the assembled run.sp holds tstep = 2.5e-11 and vcmin = 0.65 last.
