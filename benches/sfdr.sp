@@ -21,9 +21,11 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 .param fs=20e6 cycles=31 npts=64 nwait=16
 .param fin={cycles/npts*fs} amp=0.225 vcmin=0.6
 .param tstop={(nwait+npts+0.5)/fs+22n}
-* tstep: the step limit; the signed-off step is the coarsest whose figure the next finer step
-* confirms within 0.5 dB at every corner (docs/design-notes.md); other steps by --at tstep=...
-.param tstep=50p
+* tstep: the step limit, 25 ps (R25, docs/design-notes.md, "the sfdr deck's step"): halving it moves the
+* slow corners' figures (82-84 dB) by 0.1-0.2 dB and the fast and typical ones (100-107 dB) by up to
+* 2 dB, which no affordable step resolves to 0.5 dB (signoff/pending, sfdr-step); other steps by
+* --at tstep=... (make sfdr-step)
+.param tstep=25p
 
 * sources: supplies, references, clock, controls
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC

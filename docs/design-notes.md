@@ -293,3 +293,17 @@ Fix: the fault is Mnp2 at w = 80u instead of 8u (tests/faults/ota_vcpb_mirror_w.
 Failed: through a command bench, a deck's own .param (vcmin = 0.6, tstep = 50p) won over the corner's --at values.    Run: signoff sim signoff/ledsam.toml sfdr --corner tt --at tstep=25e-12 --at vcmin=0.65, the assembled run.sp read
 Cause: ngspice keeps the last .param of a name; the header, with the corner's .param lines, is included at the top.
 Fix: ledsam/spicerun.py repeats the header's .param lines after the deck's body; the assembled run.sp holds tstep = 2.5e-11 and vcmin = 0.65 last.
+
+## 2026-12-21 The sfdr deck's step (R25)
+Failed: the rule "halve the step and the figure moves by at most 0.5 dB" at the deck's 50 ps step: tt moved 2.70 dB (110.00 -> 107.30) and ss_hot 0.60 dB (83.82 -> 83.22) when halved.    Run: signoff sim benches/sfdr_extra.toml sfdr --corner C --at tstep=T --at vcmin=0.6 --samples 0 (make sfdr-step), on the tree of 6836935 (R27's join, pre_layout kept; the CMFB before its larger Cs), each run on one thread with other runs sharing the 8 cores
+Figures (sfdr_db, dB; every spur is the third harmonic, bin 29):
+| corner | 50 ps | 25 ps | 12.5 ps | 6.25 ps | largest move from 25 ps |
+|---|---|---|---|---|---|
+| tt | 110.00 | 107.30 | 106.11 | 107.39 | 1.19 (at 12.5), 0.09 (at 6.25) |
+| ss_hot | 83.82 | 83.22 | 83.35 | - | 0.13 |
+| ss_cold | - | 82.43 | 82.41 | - | 0.02 |
+| ff_cold | - | 104.88 | 106.92 | - | 2.04 |
+| ff_hot | - | 101.28 | 101.67 | - | 0.39 |
+(tt at 50 ps from signoff sim signoff/ledsam.toml sfdr --corner tt --samples 0 on the sfdr command bench's first tree, the same circuit; the 50 ps runs at the other three corners ran out of their time-out on the loaded machine and were not repeated.) User time a run, sharing the cores: 25 ps 1840-1930 s, 12.5 ps 2680-2760 s, 6.25 ps about 4400 s.
+Cause: the slow corners' figures (82-84 dB, set by the next stage's kick, R13) converge at 25 ps (0.02-0.13 dB). The fast and typical figures (101-110 dB) sit on the deck's numeric floor: tt reads 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5 and 6.25 ps, a scatter of about 2 dB with no trend, and the ideal S/H through the same deck and post scatters the same way (96.9, 100.2, 97.1, 117.8 dB at the same steps; build/floor, the test's deck run by hand). At tt the third harmonic is already in the track phase: with the deck's nodes saved at 25 ps (a scratch copy with cs_bot, cs_top, p1e and the pins saved), the charge on the capacitors at p1e's fall reads -107.7 dBc and the input pins themselves -104.5 dBc, against the held output's -107.3.
+Fix: the signed-off step is 25 ps, the coarsest at which the slow corners, the only ones whose figures lie below the floor, hold 0.5 dB; at tt, ff_cold and ff_hot no affordable step resolves the figure to 0.5 dB (the 6.25 ps run costs about 2.3 times a 25 ps run's CPU, and CI's 60 minutes hold five 25 ps runs at most). Every one of those figures is more than 30 dB above its row (66, 72 dB). The floor test now asks the ideal's floor at the deck's step to stand 10 dB above the highest transistor figure it backs (107.3 dB at tt): it reads 100.2 dB, a listed miss (tests/test_bench_methods.py, xfail; signoff/pending sfdr-floor, sfdr-step).
