@@ -53,3 +53,20 @@ What is open stands in signoff/pending too.
 | M3 | the issue's bootstrap slip (the replica's body on its source) cannot fail the model's row here | the track block at ss_cold on a hand-edited copy of the sign-off netlist (design notes) | Ron spread 0.65 % -> 22 %, the model's track part 122.8 -> 107.8 dB: far above 66. The planted model fault is the OTA's cascode-bias diode at L = 5u (tests/faults/ota_cascode_bias_l.patch, release-only: signoff/pending model-fault): on a patched copy at ss_cold the model reads 61.81 dB, under its row, while the transistors' sfdr run there reads 67.12 dB (signoff sim signoff/ledsam.toml model --corner ss_cold --samples 0) |
 | M4 | a logic slip must fail the controller's bench | tests/faults/test_ctrl_release_clk_high.patch ([[fault]], fails spec:logic_bench) | on a patched copy: failures = 849 (signoff sim signoff/ledsam.toml test_ctrl --corner tt); caught by the sign-off's faults check in CI |
 | M5 | the test mode had not been run on the transistors with the controller driving it | benches/test_mode.sp: rtl/test_ctrl.sv in d_cosim (Icarus) driving hold, ten, tsel through the pin drivers; row test_mode_hold_move_uv <= 450 uV at tt | met: 14.90 uV (count 16, dwell 4; pedestal -0.071 mV, droop over the count -6.8 uV); count 200 (make test-mode-long): 14.90 uV, droop -9.94 uV. Found: ten's rise dips the output common mode 12.9 mV (signoff/pending test-mode-cm-kick), and the pin needs tens of clocks of dwell to settle (2 V/us into 20 pF) |
+
+## Review of the landed design (the evidence issue: R24-R27, R29, R31)
+
+Runs named here: (e) `bash .ci/run` on a clean clone of the final tree of this issue (its commit and figures in README.md);
+(s) the step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner C --at tstep=T --at
+vcmin=0.6 --samples 0, each corner and step on its own), on the tree of 6836935 with R27's join; "tt" or a named
+corner is `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`. R22, R23, R28, R30 and R32-R34 are the
+next issue's and stand in signoff/pending.
+
+| id | finding | the run that shows it | result now |
+|---|---|---|---|
+| R24 | the model's fault was caught because the model was wrong (a parabola of 1/A through three levels) | the model bench at every corner in (e), nominal and with the planted fault (tests/faults/ota_vcpb_mirror_w.patch, [[fault]] on model_sfdr64, run by CI); its self-check figures miss_gap_hi_pct and miss_gap_lo_pct | the OTA's gain at 13 levels, 1/A made to fall then rise and interpolated by PCHIP, integrated exactly; the model's static miss at +-0.45 V against the hold block's, refused beyond 20 %: tt 11.6 %, ss_hot 4.8 %, ss_cold 2.4 %, ff_cold 12.7 %, ff_hot 11.8 % (model bench at each corner on the merged tree). The fault (Mnp2 at w = 80u): model 58.50 dB at ss_cold with its self-check holding, the transistors 60.34 dB there (the deck's raw file read over samples 16-79: the sfdr post refuses that run, its common mode moving with the signal); at tt and ss_hot the self-check refuses the slip. The former patch (Mb2 at L = 5u) now reads 69.2 dB and is refused by the self-check: removed. The model against the transistors: see model_agreement in (e) and signoff/pending (missed at tt, ff_cold, ff_hot) |
+| R25 | the sfdr deck's step had not been shown to converge | (s): 25 ps at every corner, 12.5 ps at every corner, 6.25 ps at tt, 50 ps at tt and ss_hot; the table in docs/design-notes.md ("The sfdr deck's step"); the floor test tests/test_bench_methods.py | the deck steps at 25 ps: halved, the slow corners move 0.13 dB (ss_hot) and 0.02 dB (ss_cold); tt, ff_cold and ff_hot (101-110 dB) scatter up to 2 dB between steps with no trend (tt 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5, 6.25 ps), the deck's numeric floor. The ideal's floor at 25 ps, 100.2 dB, does not stand 10 dB above tt's 107.3: a listed miss (xfail). Open: signoff/pending sfdr-step, sfdr-floor, and model_agreement, judged at 25 ps |
+| R26 | a document said the final tree differed from the signed-off one in documents only | README, the datasheet and docs/review.md name run (e), a clean clone of the final tree | every figure names its run; the figures of (e) are the final tree's own |
+| R27 | the extraction's joined fingers dropped pre_layout=0 | tests/test_merge_fingers.py (a joined line keeps every key; fingers whose keys differ are refused; the built netlists carry pre_layout=0 on every device); boot_loop at tt; every whole-circuit row in (e) | layout/merge_fingers.py carries every instance key; boot_loop at tt 66.79 deg at 171.98 MHz (signed off before: 61.1 deg at 157 MHz), the finger-by-finger netlist's 66.6 deg; the design note that blamed 5.5 deg on the join is corrected |
+| R29 | the controller's bench passed a controller without its reset synchroniser | tests/test_ctrl_mutants.py: tests/mutants/test_ctrl_no_reset_sync.patch on a copy, then benches/cmd/test_ctrl.sh; the real controller in (e) | 360 cases around reset's release (ten release phases; strobes before, between and near the first four falling edges; strobes held across the release): the mutant gives failures 2893 over 169290 checks, the controller 0 and reset_unknowns 0 (bash benches/cmd/test_ctrl.sh) |
+| R31 | CI ran every transistor sfdr run twice and landed only from an 8-core machine | .ci/run's wall and user time in (e); the bench-by-bench table in docs/design-notes.md | one transistor sfdr run a corner (the sfdr command bench, benches/cmd/sfdr.py, serving sfdr, sfdr_typical, its stretch, model_agreement and the 4096-point stretch); the model's own bench short (blocks and model, about 290 s of user time at tt), its fault in CI; the CMFB's refresh three times faster, so the transient benches wait fewer clocks |
