@@ -7,14 +7,14 @@ Ledsam cmfb_loop: the OTA's common-mode (CMFB) loop gain in the hold-phase loop
 * m -> Vinj -> the sinks' gates (load side, cmgl), and Iinj into m. Middlebrook's double injection
 * (ledsam/loop.py) gives the loop gain whatever the impedances at the break; post/cmfb_loop.py prints
 * pm_deg, ugf_mhz, gain_db, gm_db and the loop's sign (+1: negative feedback).
-* The SC CMFB by its continuous-time equivalent: the sense capacitors Cc (outputs to cmg) are the
-* cell's own (ota_cmfb with both phases held off, so its switches are open and its Cs float); each
-* switched Cs, charged to vcm - vbn in c1 and laid across out - cmg in c2 once a 50 ns period, moves a
-* charge Cs [(v(out) - v(cmg)) - (vcm - vbn)] a period: a resistor 1/(fs Cs) = 1/(20 MHz x 75 fF) =
-* 667 kohm from v(out) - (vcm - vbn) to cmg, a side. It gives the CMFB's DC equilibrium (cmg = vbn +
-* output common mode - vcm) and, below fs, its pole-zero (Req with Cc, 1.6 MHz); near the loop's
-* crossing (tens of MHz, above fs) the real Cs adds at most its 75 fF to Cc during c2, which the
-* resistor leaves out.
+* The SC CMFB in the hold phase, when the loop is closed (in track Sr holds the outputs at vcm): the
+* cell's own ota_cmfb with c2 on, so that each Cs (296 fF) lies across out - cmg beside Cc (150 fF),
+* as it does while a held sample settles. Its refresh, Cs charged to vcm - vbn in c1 and laid
+* across out - cmg in c2 once a 50 ns period, moves a charge Cs [(v(out) - v(cmg)) - (vcm - vbn)] a
+* period: a resistor 1/(fs Cs) = 1/(20 MHz x 296 fF) = 169 kohm from v(out) - (vcm - vbn) to cmg, a
+* side, gives the CMFB's DC equilibrium (cmg = vbn + output common mode - vcm) and its pole-zero
+* below fs. Near the crossing (tens of MHz) the loop senses through Cc + Cs; with both phases off
+* (c2on=0, Cs floating, as this deck stood when Cs was 75 fF) it senses through Cc alone.
 * The differential hold loop stays closed through Sf and Cs; the top plates get their DC paths as in
 * ota_loop (1 TH inductors to vcmi with the differential DC feedback from the outputs, R9). The deck
 * prints the operating point (output common mode within 10 mV of vcm) and the OTA devices' least
@@ -31,8 +31,9 @@ Ledsam cmfb_loop: the OTA's common-mode (CMFB) loop gain in the hold-phase loop
 * tester path with ten = 0).
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* the CMFB's clock and its sampling capacitor (cells/ota.spice, ota_cmfb: XCsp 7u x 7u cap_cmim)
-.param fs=20e6 ccs=75f
+* the CMFB's clock and its switched capacitor (cells/ota.spice, ota_cmfb: XCsp 14u x 14u cap_cmim,
+* 1.5 fF/um^2 and 40 aF/um of edge); c2on: the hold phase's c2 (1) or both phases off (0)
+.param fs=20e6 ccs=296f c2on=1
 
 Vvdd vdd 0 {vdd}
 Vvddh vddh 0 {vddh}
@@ -41,7 +42,7 @@ Iiref 0 iref 10u
 Vten ten 0 0
 Vts1 tsel1 0 0
 Vts0 tsel0 0 0
-* the clock phases, held in hold; the CMFB's phases both off (its CT equivalent is below)
+* the clock phases, held in hold; the CMFB's c2 on (c2on=1), c1 off; its refresh by the resistor below
 Vp1 p1 0 0
 Vp1e p1e 0 0
 Vp2 p2 0 {vddh}
@@ -50,7 +51,7 @@ Vtonb tonb 0 {vddh}
 Vtdum tdum 0 {vddh}
 Vtdumb tdumb 0 0
 Vc1 c1 0 0
-Vc2 c2 0 0
+Vc2 c2 0 {c2on*vddh}
 Vsp sp 0 0.6
 Vsn sn 0 0.6
 Rsp sp vinp 50

@@ -1,6 +1,6 @@
 Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
 * Rows: long_hold_cm_mv (<= 5 mV) and long_hold_tail_margin_mv (>= 0), at ss_hot and ff_hot.
-* The S/H samples a static input of common mode 0.55 V and +0.2 V differential for 20 clocks, then
+* The S/H samples a static input of common mode 0.55 V and +0.2 V differential for 12 clocks, then
 * hold goes high 5 ns after clk's fall (the controller changes it only while clk is low) and stays
 * high for 101 clocks (5.05 us) while clk keeps running: p1, p1e and p2 stay frozen, the CMFB's c1
 * and c2 keep refreshing (R8), and the top plates float, taking the gate leakage of the OTA's
@@ -23,7 +23,10 @@ Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
 
 .options method=gear reltol=1e-4
 
-.param per=50n th={20*per+5n} tend={121*per}
+* 12 clocks before the hold: from the start below the output common mode settles within 1 mV by the
+* 6th held sample at ss_hot and the 7th at ff_hot (the CMFB's Cs of 296 fF), so the three holds that
+* post/long_hold.py judges before it (the 9th to 11th) come 2 clocks after (20 with Cs at 75 fF)
+.param per=50n th={12*per+5n} tend={113*per}
 
 * power-up: the supplies ramp from 0 in 20 ns and the transient starts from .ic with no DC
 * operating point (uic), as in every whole-circuit bench (docs/design-notes.md)
@@ -53,9 +56,11 @@ Cln voutn 0 1p
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
-* start in hold (clk low) from the state the CMFB settles to: outputs at vcm, its gate node near vbn,
-* the top plates near vcmi
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
+* start in hold (clk low) from the state the CMFB settles to at tt (as benches/sfdr.sp): outputs at
+* vcm, its gate node near vbn, its switched capacitors as the hold phase (c2) lays them across
+* outputs and gate, vcmi and the top plates at their settled level
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.477 v(xdut.cs_top_n)=0.477
++ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.483
 
 .save v(clk) v(hold) v(voutp) v(voutn) v(xdut.cs_top_p) v(xdut.cs_top_n) v(xdut.vcmi)
 + @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vds] @n.xdut.xota.xcore.xm0.nsg13_lv_pmos[vdss]

@@ -11,10 +11,12 @@ Ledsam offset: output offset of the held differential output, before trim
 
 .options method=gear reltol=1e-4
 
-* 20 clocks: with mismatch the output common mode overshoots by up to 16 mV and settles at about
-* 0.75 a clock, so 13 clocks left 7 of 30 samples fewer than four settled held samples (docs/design-
-* notes.md); the start below brings the nominal one within 1 mV by the sixth held sample at tt
-.param per=50n nclk=20
+* 14 clocks: the CMFB (Cs of 296 fF) leaves about 0.3 of the common-mode error a clock, and from the
+* start below the nominal output common mode is within 1 mV by the sixth held sample at tt; with
+* mismatch it overshoots (up to 16 mV with Cs at 75 fF, which left 0.72 a clock, where 13 clocks left
+* 7 of 30 samples unsettled and 20 were needed), so the four settled samples may start as late as the
+* tenth (docs/design-notes.md)
+.param per=50n nclk=14
 * time step: at most 500 ps; the held offset is a settled value, and two mismatch samples at tt read
 * within 0.4 uV of their 50 ps runs (docs/design-notes.md)
 .param tmax=500p

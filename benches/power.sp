@@ -46,9 +46,11 @@ Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
-* start in hold (clk low) from the state the CMFB settles to: outputs at vcm, its gate node near vbn,
-* the top plates near vcmi
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
+* start in hold (clk low) from the state the CMFB settles to at tt (as benches/sfdr.sp): outputs at
+* vcm, its gate node near vbn, its switched capacitors as the hold phase (c2) lays them across
+* outputs and gate, vcmi and the top plates at their settled level
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.477 v(xdut.cs_top_n)=0.477
++ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.483
 
 * measures: the power drawn from the two supplies, in mW, as a voltage
 Bpvdd pvdd 0 V=-{vdd}*i(Vvdd)*1e3

@@ -20,9 +20,11 @@ Ledsam settle: hold settling of a 0.9 V differential step to 0.05 %
 
 .options method=gear reltol=1e-4
 
-* 10 clocks before the first step, at a 200 ps step: t_settle within 0.07 ns of 20 clocks and within
-* 0.003 ns of 50 ps at tt (docs/design-notes.md)
-.param per=50n nwait=10 tmax=200p
+* nwait: clocks before the first step, which is the nwait-th held sample. From the start below the
+* output common mode settles within 1 mV by the 6th held sample at tt, ss_hot and ss_cold and the 7th
+* at ff_hot (the CMFB's Cs of 296 fF), so 9 leaves 2 clocks at ff_hot (10 with Cs at 75 fF: t_settle
+* within 0.07 ns of 20 clocks); a 200 ps step, within 0.003 ns of 50 ps at tt (docs/design-notes.md)
+.param per=50n nwait=9 tmax=200p
 .param ts1={nwait*per}
 .param vcmin=0.6 vlo={vcmin-0.225} vhi={vcmin+0.225}
 
@@ -67,9 +69,11 @@ Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg
 
-* start in hold (clk low) from the state the CMFB settles to: outputs at vcm, its gate node near vbn,
-* the top plates near vcmi
-.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.45 v(xdut.cs_top_n)=0.45
+* start in hold (clk low) from the state the CMFB settles to at tt (as benches/sfdr.sp): outputs at
+* vcm, its gate node near vbn, its switched capacitors as the hold phase (c2) lays them across
+* outputs and gate, vcmi and the top plates at their settled level
+.ic v(voutp)=0.6 v(voutn)=0.6 v(xdut.xota.cmg)=0.34 v(xdut.cs_top_p)=0.477 v(xdut.cs_top_n)=0.477
++ v(xdut.xota.xcm.ap)=0.6 v(xdut.xota.xcm.an)=0.6 v(xdut.xota.xcm.bp)=0.34 v(xdut.xota.xcm.bn)=0.34 v(xdut.vcmi)=0.483
 
 .save v(voutp) v(voutn) v(clk) v(xdut.p2) v(xadc.cp) v(xadc.cn)
 .tran {tmax} {ts1+1060n} uic

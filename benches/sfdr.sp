@@ -18,7 +18,7 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 * ss_hot, ff_cold and ff_hot: tt's start misses their levels (cmg 0.309-0.397 V, vcmi 0.28-0.65 V)
 * and the CMFB's switched capacitor takes back about 0.3 of the error a clock. 16 leaves 3 clocks
 * of margin (20 left 4-5 from the former start; docs/design-notes.md)
-.param fs=20e6 cycles=31 npts=64 nwait=16
+.param fs=20e6 cycles=31 npts=64 nwait=9
 .param fin={cycles/npts*fs} amp=0.225 vcmin=0.6
 .param tstop={(nwait+npts+0.5)/fs+22n}
 * tstep: the step limit, 25 ps (R25, docs/design-notes.md, "the sfdr deck's step"): halving it moves the

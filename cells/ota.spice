@@ -229,34 +229,44 @@ Cw_nm nm vss 2f
 * SC CMFB: Cc senses the output CM onto cmg; Cs is charged to (vcm - vbref) in c1 and laid across
 *   (out - cmg) in c2, so in steady state cmg - vbref = out_cm - vcm. vbref = vbn (ib1 pin).
 .subckt ota_cmfb outp outn cmg vbref vcm c1 c2 vddh vss
-* Cc: 150 fF a side (10u x 10u cmim); against the cmg gate load (2 x 128u x 0.8u) it sets the CM loop:
-*   UGF about 30 MHz, PM about 100 deg at every corner (bench cmfb_loop)
+* Cc: 150 fF a side (10u x 10u cmim); against the cmg gate load (2 x 128u x 0.8u) it sets the CM loop
+*   with Cs beside it in the hold phase: UGF 62-82 MHz, PM 78-83 deg over the corners (bench cmfb_loop)
 XCcp outp cmg cap_cmim w=10u l=10u
 XCcn outn cmg cap_cmim w=10u l=10u
-* Cs: 75 fF a side (7u x 7u): refreshes 1/3 of the error per 50 ns cycle; 1/(20 MHz x 75 fF) = 667 kohm
-*   is its continuous-time equivalent in the cmfb_loop bench
-XCsp ap bp cap_cmim w=7u l=7u
-XCsn an bn cap_cmim w=7u l=7u
-* switches: minimum hv nMOS; they pass 0.3..0.8 V with a 3 V gate, R_on ~3 kohm (hv_nmos_ron ss_cold
-*   ~1.6-2.0 kohm*um), tau ~0.3 ns on 75 fF, far inside the 25 ns phase
+* Cs: 296 fF a side (14u x 14u): a clock leaves about Cc/(Cc + Cs) of the common-mode error, 0.3 as
+*   measured, so the output common mode comes out of a start within 1 mV by the 6th held sample (7th
+*   at ff_hot) against the 11th-17th with 75 fF, which left 0.72 a clock (the transient benches' waits
+*   and the S/H's wake-up). 1/(20 MHz x 296 fF) = 169 kohm is its refresh's continuous-time
+*   equivalent in the cmfb_loop bench. It loads each output by 296 fF in hold: hold settling 16.1 ns
+*   at ss_hot against 16.3 ns with 75 fF (settle), OTA loop PM 74-76 deg
+XCsp ap bp cap_cmim w=14u l=14u
+XCsn an bn cap_cmim w=14u l=14u
+* switches: hv nMOS on a 3 V gate, passing 0.3..0.8 V: R_on ~3 kohm at 0.5u (hv_nmos_ron ss_cold
+*   ~1.6-2.0 kohm*um). S1, S2 charge Cs in c1: tau ~2 ns on 296 fF in the 25 ns phase. S3 (to the
+*   output), at 1u: in hold S3 + S4 in series with Cs hang on the output, and with both at 0.5u
+*   that branch (tau ~4 ns at ss_hot) left a -93 uV tail 18 ns after the step and -59 uV at 22 ns
+*   (settle, ss_hot); with S3 at 1u it settles with the rest (+19 uV at 22 ns). S4 stays 0.5u: at 1u
+*   with its dummy at 2u the long hold's common mode moved 4.3 mV in c1 (long_hold, ss_hot; 2.2 mV
+*   at 0.5u): S4 gives about a tenth of its channel to Cs (cmg's 2.6 pF against 296 fF) and its
+*   dummy takes back the whole channel, so the dummy's excess grows with S4
 XS1p ap c1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS2p bp c1 vbref vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XS3p ap c2 outp vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XS3p ap c2 outp vss sg13_hv_nmos w=1u l=0.45u ng=1
 XS4p bp c2 cmg vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS1n an c1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS2n bn c1 vbref vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-XS3n an c2 outn vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XS3n an c2 outn vss sg13_hv_nmos w=1u l=0.45u ng=1
 XS4n bn c2 cmg vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * charge-cancelling dummies (R8). In a long hold (clock running, outputs not reset) the switches'
 *   charge reaches the held outputs: at c2's fall S4p/S4n release about 8.5 fC onto cmg (cmg's 2.6 pF
-*   against Cs's 75 fF: nearly all of the channel goes to cmg), which the CM loop turns into
+*   against Cs's 296 fF: about nine tenths of the channel goes to cmg), which the CM loop turns into
 *   Q/(2 Cc) = 28 mV of output common mode (ff_hot); at c1's rise S2p/S2n draw their channel from
 *   vbref (ib1), whose kick reaches the output common mode through the bias (10 mV more). Each dummy
-*   is an hv nMOS with source and drain on the node, on the complement of the switch's phase, as wide as the two
-*   switches together (1.0u: the whole channel, since the node takes nearly all of it), so it takes
-*   back at the same edge what they release and releases what they draw. Its phase is made here,
-*   one gate after the switch's (c1 itself comes 4.5 ns after c2's fall, far too late: a c1-gated
-*   dummy left 24 mV, docs/design-notes.md).
+*   is an hv nMOS with source and drain on the node, on the complement of the switch's phase, as wide
+*   as the two switches it cancels together (1.0u: the whole channel, sized to the switches and not
+*   to Cs; the node takes most of it), so it takes back at the same edge what they release and
+*   releases what they draw. Its phase is made here, one gate after the switch's (c1 itself comes
+*   4.5 ns after c2's fall, far too late: a c1-gated dummy left 24 mV, docs/design-notes.md).
 * local phase inverters: minimum hv devices (p:n 2:1), each drives one dummy gate (~2 fF)
 XIc2n c2b c2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XIc2p c2b c2 vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1

@@ -11,9 +11,9 @@ from ledsam.raw import read  # noqa: E402
 from ledsam.waveform import held_instants, sample_at  # noqa: E402
 
 DELAY, PER = 22e-9, 50e-9
-OVER = [13, 14, 15, 16]  # the over-range samples: clk's falls at m * 50 ns
-AFTER = [17, 18]  # the in-range samples after them: -0.45 V and +0.2 V differential
-LEVELS = {17: -0.45, 18: 0.2}
+OVER = [10, 11, 12, 13]  # the over-range samples, after nine zero ones: clk's falls at m * 50 ns
+AFTER = [14, 15]  # the in-range samples after them: -0.45 V and +0.2 V differential
+LEVELS = {14: -0.45, 15: 0.2}
 
 
 def held(plot, vdd):
