@@ -307,3 +307,23 @@ Figures (sfdr_db, dB; every spur is the third harmonic, bin 29):
 (tt at 50 ps from signoff sim signoff/ledsam.toml sfdr --corner tt --samples 0 on the sfdr command bench's first tree, the same circuit; the 50 ps runs at the other three corners ran out of their time-out on the loaded machine and were not repeated.) User time a run, sharing the cores: 25 ps 1840-1930 s, 12.5 ps 2680-2760 s, 6.25 ps about 4400 s.
 Cause: the slow corners' figures (82-84 dB, set by the next stage's kick, R13) converge at 25 ps (0.02-0.13 dB). The fast and typical figures (101-110 dB) sit on the deck's numeric floor: tt reads 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5 and 6.25 ps, a scatter of about 2 dB with no trend, and the ideal S/H through the same deck and post scatters the same way (96.9, 100.2, 97.1, 117.8 dB at the same steps; build/floor, the test's deck run by hand). At tt the third harmonic is already in the track phase: with the deck's nodes saved at 25 ps (a scratch copy with cs_bot, cs_top, p1e and the pins saved), the charge on the capacitors at p1e's fall reads -107.7 dBc and the input pins themselves -104.5 dBc, against the held output's -107.3.
 Fix: the signed-off step is 25 ps, the coarsest at which the slow corners, the only ones whose figures lie below the floor, hold 0.5 dB; at tt, ff_cold and ff_hot no affordable step resolves the figure to 0.5 dB (the 6.25 ps run costs about 2.3 times a 25 ps run's CPU, and CI's 60 minutes hold five 25 ps runs at most). Every one of those figures is more than 30 dB above its row (66, 72 dB). The floor test now asks the ideal's floor at the deck's step to stand 10 dB above the highest transistor figure it backs (107.3 dB at tt): it reads 100.2 dB, a listed miss (tests/test_bench_methods.py, xfail; signoff/pending sfdr-floor, sfdr-step).
+
+## 2026-12-21 CMFB: the common mode took 11-17 clocks to leave a start (R31)
+Failed: not a row, CI's time: from the transient decks' start the held output common mode came within 1 mV only by the 14th (ss_hot), 17th (ss_cold), 15th (ff_cold, ff_hot) held sample, so the sfdr deck waited 16 clocks, offset 20, long_hold 20, overrange 12, settle 10.    Run: a 24-clock record of the sfdr deck's start at each corner (a scratch deck of the start worker, build/h2 cm_before), the held common mode read with the ledsam package
+Cause: the SC CMFB's Cs (75 fF a side) against Cc (150 fF) leaves Cc/(Cc + Cs) = 0.72 of the common-mode error a clock, and no one start holds every corner's level (cmg 0.309-0.397 V, vcmi 0.28-0.65 V).
+Fix: Cs 296 fF a side (14u x 14u), about 0.3 of the error left a clock: within 1 mV by the 6th held sample at tt, ss_hot and ss_cold, the 4th at ff_cold, the 7th at ff_hot (cm_D, the same record). In hold Cs hangs on each output through S3 and S4: with both at 0.5u that branch (about 4 ns at ss_hot) left -93 uV 18 ns after the step and -59 uV at 22 ns (settle, ss_hot), so S3 is 1u (+19 uV at 22 ns); S4 stays 0.5u, since at 1u with its dummy at 2u the long hold's common mode moved 4.3 mV in c1 (2.2 mV at 0.5u, long_hold ss_hot). The CMFB loop, now sensed through Cc and Cs in hold (benches/cmfb_loop.sp with c2 on): PM 77.0-81.4 deg, UGF 58-79 MHz; the OTA loop 74.9-76.0 deg; noise 143.0-174.6 uV; hold settling 12.9-17.1 ns, R11's ends 12.0-17.5 ns (signoff sim signoff/ledsam.toml BENCH, every corner, on the merged tree). The S/H also wakes three times faster (R32, next issue).
+
+## 2026-12-21 CI time: each transient bench against its figure before (R31)
+Failed: make check took 5115 s of wall time and 36136 s of user time on 8 cores (bash .ci/run on a clean clone of 61f165f), against 45 minutes and 6 CPU-hours.    Run: as named in each line; "before" is the tree before the CMFB's Cs (75 fF) with the former wait
+Cause: every transistor sfdr run made twice (the sfdr bench and the model bench's own), and waits of 10-20 clocks for a common mode that took 11-17 clocks to settle.
+Fix, bench by bench (figure after against before, user seconds a run sharing the cores):
+| bench | wait before -> after | figure before -> after | user s before -> after |
+|---|---|---|---|
+| sfdr (command bench: the deck at 25 ps and the model) | 16 -> 9 clocks (80.5 -> 73.5) | ss_cold 82.43 (25 ps, the step study) -> 83.96 dB; ff_hot 101.28 -> 100.52 dB; first_sample 5 and 6 | a 25 ps deck run 1890 + the model bench's own transistor run (about 1700 at 50 ps) -> 1526-1563 with the model |
+| offset (30 samples, tt) | 20 -> 14 clocks | mean +- 3 sigma -5.82..+5.41 -> -5.83..+5.41 mV, every sample settled | 6939 -> 3936 (30 samples) |
+| settle | 10 -> 9 clocks | tt 14.69 -> 15.15 ns, ss_hot 16.49 -> 16.08 ns (the CMFB's Cs, not the wait) | about 243 a run |
+| overrange | 12 -> 9 clocks | ss_cold 86.2 -> 24.2 uV, ff_hot 5.4 -> 5.6 uV | - |
+| long_hold | 20 -> 12 clocks | common mode 2.77 -> 2.70 mV ss_hot, 2.36 -> 1.74 mV ff_hot | about 630 a run |
+| model (blocks and model only) | its own transistor run dropped | model_sfdr64 tt 115.09 dB | about 2000 -> 250-290 |
+| power, testpath | fuller start (power), unchanged waits | 4.742 mW, 0.01811 mV at tt | - |
+Settle, overrange and long_hold from signoff sim signoff/ledsam.toml settle overrange (every row's corners) and the start worker's long_hold runs; offset and sfdr from signoff sim ... offset --corner tt and sfdr --corner ss_cold, ff_hot on the merged tree (a scratch worktree of it). What the whole make check takes is in the README, from its own run.
