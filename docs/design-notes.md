@@ -321,7 +321,7 @@ Fix, bench by bench (figure after against before, user seconds a run sharing the
 |---|---|---|---|
 | sfdr (command bench: the deck at 25 ps and the model) | 16 -> 9 clocks (80.5 -> 73.5) | ss_cold 82.43 (25 ps, the step study) -> 83.96 dB; ff_hot 101.28 -> 100.52 dB; first_sample 5 and 6 | a 25 ps deck run 1890 + the model bench's own transistor run (about 1700 at 50 ps) -> 1526-1563 with the model |
 | offset (30 samples, tt) | 20 -> 14 clocks | mean +- 3 sigma -5.82..+5.41 -> -5.83..+5.41 mV, every sample settled | 6939 -> 3936 (30 samples) |
-| settle | 10 -> 9 clocks | tt 14.69 -> 15.15 ns, ss_hot 16.49 -> 16.08 ns (the CMFB's Cs, not the wait) | about 243 a run |
+| settle | 10 -> 9 clocks | tt 14.23 -> 15.15 ns, ss_hot 16.49 -> 16.08 ns (the sign-off of 61f165f against the merged tree; the CMFB's Cs moves it, not the wait) | about 243 a run |
 | overrange | 12 -> 9 clocks | ss_cold 86.2 -> 24.2 uV, ff_hot 5.4 -> 5.6 uV | - |
 | long_hold | 20 -> 12 clocks | common mode 2.77 -> 2.70 mV ss_hot, 2.36 -> 1.74 mV ff_hot | about 630 a run |
 | model (blocks and model only) | its own transistor run dropped | model_sfdr64 tt 115.09 dB | about 2000 -> 250-290 |
