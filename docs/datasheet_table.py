@@ -118,7 +118,14 @@ def limit_text(row):
     return f">= {lim(lo)} {unit}"
 
 
+# figures of the sfdr command bench that come from the model beside its transistor run (R31)
+FIGURE_SOURCE = {"sfdr.model_sfdr4096_db": "model",
+                 "sfdr.sfdr_gap_db": "model against the whole S/H at the same corner"}
+
+
 def source_of(row):
+    if row["figure"] in FIGURE_SOURCE:
+        return FIGURE_SOURCE[row["figure"]]
     bench = row["figure"].split(".")[0]
     if bench not in SOURCE:
         raise SystemExit(f"datasheet_table: no source known for bench {bench} (row {row['name']})")
