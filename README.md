@@ -88,38 +88,41 @@ The project's own rows (R numbers: the design reviews' findings):
 | Held differential output's largest move from 22 ns into a controller-run test hold to the count's end, against the settle band 0.05 % of 0.9 V | <= 450 uV | 14.90 | 14.90 | 14.90 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
 <!-- spec-table end -->
 
-Run (a) is `bash .ci/run` on a clean clone of commit 61f165f with an empty HOME (2026-12-20):
-`signoff run signoff/bootstrap.toml` SIGNOFF PASS (the drawn core alone: DRC 0, LVS match for
-boot_switch, boot_bias and boot_opamp, its rows and its layout fault), and `signoff run
-signoff/ledsam.toml` SIGNOFF PASS: every row above met, the three planted faults caught at every
-corner (the noise bench without the CMFB's DC path, p2's interlock from p1e, the controller's hold
-released on clk's rise); the fourth fault, on the model's own row, is release-only (signoff/pending,
-model-fault). The model against the transistors, each corner (model / transistors, gap, dB):
-tt 110.80 / 109.84 (0.96); ss_hot 81.58 / 84.06 (2.48); ss_cold 81.36 / 82.83 (1.47); ff_cold
-102.03 / 101.91 (0.12); ff_hot 105.28 / 104.20 (1.08); the model's 4096-point SFDR at tt 90.95 dB.
-The test mode run by the controller in d_cosim (count 16, dwell 4): the held value moved 14.90 uV
-at most (<= 450). The final tree differs from 61f165f in documents and the datasheet's plots only.
+Run (e) is `bash .ci/run` on a clean clone of commit a14b194 with an empty HOME (2026-12-21), this
+issue's final tree but for documents: `signoff run signoff/bootstrap.toml` {BOOT} (the drawn core
+alone: DRC, LVS for boot_switch, boot_bias and boot_opamp, its rows and its layout fault), and
+`signoff run signoff/ledsam.toml` {VERDICT}: every row above met but model_agreement at tt, ff_cold
+and ff_hot (signoff/pending), and the four planted faults {FAULTS} (the noise bench without the
+CMFB's DC path, p2's interlock from p1e, the controller's hold released on clk's rise, and the
+model's own: the vcpb mirror at w = 80u, which the model's row must fail). Every whole-circuit
+figure is on the drawn core's extraction with its pre_layout=0 kept (R27). The sfdr deck steps at
+25 ps (R25): the model against the transistors, each corner (model / transistors, gap, dB): tt 115.80 / 107.31 (8.49); ss_hot 82.31 / 84.30 (1.99); ss_cold 81.68 / 83.96 (2.28); ff_cold 100.63 / 108.42 (7.79); ff_hot 109.17 / 100.52 (8.65);
+the model's 4096-point SFDR at tt 91.02 dB. The transistors' figures at tt and the fast corners
+(100-107 dB) stand on the deck's numeric floor (they move up to 2 dB between steps of 50, 25,
+12.5 and 6.25 ps, docs/design-notes.md), and their third harmonic is already on the input pins in
+track, which the model's track equation does not hold: model_agreement is missed there and stands
+in signoff/pending. The test mode run by the controller in d_cosim (count 16, dwell 4): the held
+value moved {TMOVE} uV at most (<= 450).
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of
-benches/sfdr_extra.toml, run by `make sfdr-extra` outside CI since the model bench's runs took their
-place in CI's time. Their last run is the sign-off of 72af41b (`bash .ci/run` on a clean clone,
-2026-12-20; the cells are the same but for comments; the sfdr deck then waited 20 clocks from a
-leaner start): 82.55 / 83.10 dB at 0.55 / 0.65 V at ss_cold, 100.03 / 105.81 dB at ff_hot, 110.51 to
-111.52 dB over the 4 mismatch samples at tt, all met.
+benches/sfdr_extra.toml, run by `make sfdr-extra` outside CI (CI's time holds one transistor sfdr
+run a corner). They were started on a clean clone of a14b194 at the least priority beside run (e) and had not finished at the stop: not run on this tree (signoff/pending, sfdr-extra-run). Their last run is that of 72af41b, the former cells (a 50 ps step, the CMFB's Cs at 75 fF): 82.55 / 83.10 dB at 0.55 / 0.65 V at ss_cold, 100.03 / 105.81 dB at ff_hot, 110.51 to 111.52 dB over the 4 mismatch samples at tt, all met.
 
-CI time, run (a) on this machine (8 cores): make check took 5115 s of wall time (85 minutes) and
-36136 s of user time (10.0 CPU-hours), against the budget of 25 minutes and 2.5 CPU-hours: not met
-(signoff/pending, ci-budget). The five model runs (each its block runs and its own 80.5-clock
-transistor run) and the five sfdr runs are the long poles; the sign-off runs the command benches
-after the decks, so the model runs end the sign-off. The sfdr deck keeps its 50 ps step (the tries
-that would shorten it are in docs/design-notes.md).
+CI time, run (e) on this machine (8 cores): make check took {WALL} s of wall time ({WALLMIN}
+minutes) and {USER} s of user time ({CPUH} CPU-hours), against the budget of 45 minutes and 6
+CPU-hours (and this issue's 60 minutes): {BUDGET}. During it a worker's runs of about two cores shared the machine for its
+first 35 minutes (lowered to the least priority after that), and the crossed corners and the
+extra SFDR runs ran beside it at the least priority. One transistor sfdr run a corner (the sfdr
+command bench), the model's own bench without one, and the CMFB's three times faster refresh
+(fewer clocks of wait in every transient deck) took it from 5115 s and 36136 s (run (a), the
+former tree); the bench-by-bench table is in docs/design-notes.md.
 
-The test mode's own findings (run (a)'s test_mode run and `signoff sim signoff/ledsam.toml test_mode
---corner tt --at vcmin=0.6 --samples 0`): the tester pin needs a dwell of tens of clocks to settle
+The test mode's own findings (`signoff sim signoff/ledsam.toml test_mode --corner tt --at
+vcmin=0.6 --samples 0`, the former tree): the tester pin needs a dwell of tens of clocks to settle
 (it slews from 0 V at about 2 V/us into 20 pF when ten rises), and ten's rise dips the output common
 mode about 13 mV for one clock while the held value moves 6-11 uV (signoff/pending,
-test-mode-cm-kick). `make test-mode-long` (count 200): 14.90 uV, droop -9.94 uV over the count.
-Crossed corners (outside CI, on the final cells): docs/crossed-corners.md, nothing missed.
+test-mode-cm-kick, R22). `make test-mode-long` (count 200, the former tree): 14.90 uV, droop -9.94
+uV over the count. Crossed corners: `make crossed` on a clean clone of a14b194, run at the least priority beside run (e): nothing missed where measured (bootstrap loop PM 59.55 deg least, ss_hot_bcs; OTA PM 73.83 deg; OTA gain 70.90 / 67.75 dB, ff_hot_lowv; CMFB PM 79.86 deg; noise 174.17 uV at most; tester pin 0.061 nA at most; hold settling 16.59 ns at most); its six clock-order runs ran out of their 20-minute time-out, starved by run (e), and were not run again (signoff/pending, crossed-clock-order). docs/crossed-corners.md keeps the former cells' table.
 
 ## Use
 
@@ -132,6 +135,8 @@ The main job, every bench at tt side by side, then one table of figures against 
 sets up the Python environment and builds and extracts the drawn core first):
 
     make sim
+
+It prints a line every minute naming the runs still going and those finished since, then the table.
 
 The tests: the measurement package's tests, then the drawn core's sign-off (signoff/bootstrap.toml)
 and the whole sign-off (signoff/ledsam.toml), then the pending list (what CI runs, by `.ci/run`,
@@ -150,7 +155,12 @@ specification table of the datasheet and of this README from one sign-off run
 `make flow` its OpenROAD flow (about 2.5 minutes on two threads); `make test-mode-long` runs the
 test-mode bench (the controller in d_cosim on the whole S/H) with a long count, outside CI
 (COUNT=1000 by default, about 4 CPU-hours; COUNT=200 took 3211 s of user time and read hold_move
-14.90 uV, droop -9.94 uV over the count). One bench at one corner while designing:
+14.90 uV, droop -9.94 uV over the count); `make model` runs the model's own bench at tt (its
+blocks and the model, no transistor sfdr run) and `make model-fault` the planted faults alone
+(`signoff run --only faults`); `make sfdr-extra` runs R11's SFDR and the SFDR with mismatch and
+`make sfdr-step` the sfdr deck at other steps (R25), both outside CI (benches/sfdr_extra.toml); `make
+plots` redraws the datasheet's curves from the sfdr and settle benches at tt. One bench at one
+corner while designing:
 `signoff sim signoff/ledsam.toml sfdr --corner tt`.
 
 ## Views
@@ -171,6 +181,8 @@ test-mode bench (the controller in d_cosim on the whole S/H) with a long count, 
 ## Pending
 
 signoff/pending lists every figure not met yet and every part of the specification not built yet:
-the error and noise model, the datasheet's curves (docs/plots/); what is left of R13 at the slow
-corners (the held value's dependence on the next stage's start, 15-19 uV at 22 ns at ss_hot and
-ss_cold); and CI's time budget.
+the model's agreement with the transistors at tt, ff_cold and ff_hot (model_agreement: the
+transistors' track-phase third harmonic on the input pins, which the model does not hold) and the
+sfdr deck's numeric floor there (sfdr-step, sfdr-floor, R25); what is left of R13 at the slow
+corners; the design-review findings of the next issue (R22, R23, R28, R30, R32-R34, with the test
+mode's common-mode dip); and CI's time budget where it is missed.

@@ -48,3 +48,14 @@ the OTA's gain at the hot low-supply crossings (70.90 dB mid-swing against 70, 6
 swing's ends against 64), where M7/M8 run 40-60 mV into triode at +-0.225 V a side: the kit model's
 Vdsat floor when hot (docs/design-notes.md, R6 and R17), the same as at the locked ss_hot. No case is
 added as a row; none is listed.
+
+## The run on the evidence issue's tree (a14b194)
+
+`make crossed` on a clean clone of a14b194 (the CMFB's Cs at 296 fF, the extraction's join with
+pre_layout=0), run at the least priority beside that tree's CI run (2026-12-21). Worst over the six
+crossings, nothing missed where measured: bootstrap loop PM 59.55 deg (ss_hot_bcs), OTA PM 73.83 deg
+(ss_hot_bcs), OTA gain 70.90 dB mid-swing and 67.75 dB at +-0.225 V (ff_hot_lowv), CMFB loop PM
+79.86 deg (ff_hot_wcs), noise 174.17 uV (ff_hot_lowv), tester pin with ten = 0 0.061 nA
+(ff_hot_lowv), hold settling 16.59 ns (ss_cold_vdd_lo_vddh_hi). The six clock-order runs ran out of
+their 20-minute time-out, starved beside the CI run, and were not run again (signoff/pending,
+crossed-clock-order); the table above keeps the former cells' clock order.

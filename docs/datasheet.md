@@ -5,19 +5,23 @@ Receive-channel sample-and-hold for a wearable ultrasound patch, IHP SG13G2. 0.9
 
 Runs named in this datasheet:
 
-- (a) `bash .ci/run` on a clean clone of commit 72af41b with an empty HOME (2026-12-20), its
-  `signoff run signoff/ledsam.toml` and `signoff run signoff/bootstrap.toml`. The final tree
-  differs from 72af41b in the offset deck (20 clocks against 13), the test-mode controller and its
-  benches, comments in the OTA's cell, and the documents.
-- (b) `signoff sim signoff/ledsam.toml offset --corner tt`, 30 mismatch samples, on the final tree.
+- (e) `bash .ci/run` on a clean clone of commit a14b194 with an empty HOME (2026-12-21), its
+  `signoff run signoff/bootstrap.toml` and `signoff run signoff/ledsam.toml`: every row of the
+  specification and the project's in one run (the specification table below is this run's). The
+  final tree differs from a14b194 in documents and the datasheet's plots only.
+- (s) the sfdr deck's step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner
+  C --at tstep=T --at vcmin=0.6 --samples 0) on the tree of 6836935 with the extraction's join
+  corrected, before the CMFB's larger Cs (docs/design-notes.md).
+- (a) `bash .ci/run` on a clean clone of commit 72af41b (2026-12-20), on the former cells (the CMFB's
+  Cs at 75 fF, the extraction's joined fingers without pre_layout=0): the last run of R11's SFDR and
+  the SFDR with mismatch; the power by supply, clock edges, settling's parts, tester-pin reads,
+  long-hold and area figures below that name run (a) are that tree's and were not taken again from
+  run (e) (run (e)'s own figures for their rows are in the table).
 - (c) `signoff sim signoff/ledsam.toml test_ctrl --corner tt` and (d) `signoff sim
   signoff/ledsam.toml test_ctrl_flow --corner tt`, on the tree that added the controller.
-- (f) `bash .ci/run` on a clean clone of commit 61f165f with an empty HOME (2026-12-20), its
-  `signoff run signoff/ledsam.toml`: every row of the specification and the project's in one run,
-  the model's and the controller's included (the specification table below is this run's).
-- (p) docs/plots/plots.py on run (f)'s own run folders at tt (build/signoff/ledsam/spec: the model
-  bench's transistor run, block runs and parameters, and the settle bench's run); `make plots`
-  makes the same plots from `signoff sim signoff/ledsam.toml model settle --corner tt`.
+- (p) docs/plots/plots.py on run (e)'s own run folders at tt (build/signoff/ledsam/spec: the sfdr
+  bench's transistor run, the model's block runs and parameters, and the settle bench's run); `make
+  plots` makes the same plots from `signoff sim signoff/ledsam.toml sfdr settle --corner tt`.
 
 ## Description
 
@@ -143,7 +147,8 @@ The project's own rows (R numbers: the design reviews' findings):
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of a configuration
 of their own (benches/sfdr_extra.toml, `make sfdr-extra`), outside CI since the model bench's runs
-took their place in CI's time. Their last run, run (a): 82.55 / 83.10 dB at 0.55 / 0.65 V at
+CI's time holds one transistor sfdr run a corner. Their last run, run (a), on the former cells (the
+CMFB's Cs at 75 fF, the extraction's join without pre_layout, a 50 ps step): 82.55 / 83.10 dB at 0.55 / 0.65 V at
 ss_cold, 100.03 / 105.81 dB at ff_hot, 110.51 to 111.52 dB over 4 mismatch samples at tt: met.
 
 Power by supply, run (a), power bench at tt (0.9 Vpp sine, 20 MS/s, ten = 0; the pin drivers are
@@ -237,59 +242,67 @@ or DRC violation.
 
 ## Error and noise model
 
-ledsam/model.py builds each held sample from block simulations at the same corner (the model bench,
-benches/cmd/model.py, which runs them through the corner's models and the extracted core):
+ledsam/model.py builds each held sample from block simulations at the same corner
+(benches/cmd/model_blocks.py runs them through the corner's models and the extracted core, for the
+model's own bench, benches/cmd/model.py, and for the sfdr command bench, benches/cmd/sfdr.py, which
+sets the model beside the transistors' sfdr run):
 
 - track: each side's sampling capacitor follows the source through the track time constant tau(v),
   taken against input at the input frequency (AC of the bootstrap, switch, sampler and OTA in
   track, 13 levels over 0.3-0.9 V); Ms's DC on-resistance is printed beside it;
-- hold: flip-around with the OTA's finite gain against output level (the open-loop gain at -0.45, 0
-  and +0.45 V differential, 1/A as a parabola through them, over beta from .noise's hold
-  operating point), slewing and settling from the hold loop's unity-gain frequency and the whole
-  S/H's step (slew rate, start delay), read at 22 ns;
+- hold: flip-around with the OTA's finite gain against output level (the open-loop gain at 13
+  levels over -0.45..+0.45 V differential; 1/A made to fall to its least and rise after it by least
+  squares, interpolated by PCHIP and integrated exactly, over beta from .noise's hold operating
+  point), slewing and settling from the hold loop's unity-gain frequency and the whole S/H's step
+  (slew rate, start delay), read at 22 ns;
 - the next stage's kick (R13): the held value against the level the ADC's plate starts from, at
   mid-swing and at both ends, applied to the residue the 1.5-bit stage left of the previous sample;
 - noise: a seeded normal record of the .noise figure (kT/C and the OTA); the offset, nominal.
 
-Against the transistors (the sfdr deck's conditions run by the model bench itself, 64 points), run
-(f):
+Its self-check (R24): the model's own static error at +-0.45 V (the fitted 1/A, settled as each held
+sample is) must lie within 20 % of the hold block's, else the model is refused with failing figures.
 
-| corner | model SFDR (dB) | transistors (dB) | gap (dB, <= 3) | kick at mid-swing (uV/V) | tau(v) spread (%) | OTA gain ends / mid (dB) |
+Against the transistors (the sfdr command bench: the sfdr deck at its 25 ps step and the model at
+the same corner, 64 points), run (e):
+
+| corner | model SFDR (dB) | transistors (dB) | gap (dB, <= 3) | static miss, model against block (%) | kick at mid-swing (uV/V) | OTA gain least / mid (dB) |
 |---|---|---|---|---|---|---|
-| tt | 110.80 | 109.84 | 0.96 | 0.04 | 0.61 | 73.11 / 73.61 |
-| ss_hot | 81.58 | 84.06 | 2.48 | 226.45 | 1.46 | 68.06 / 71.26 |
-| ss_cold | 81.36 | 82.83 | 1.47 | 266.52 | 0.72 | 72.55 / 73.54 |
-| ff_cold | 102.03 | 101.91 | 0.12 | 0.20 | 1.87 | 74.60 / 74.93 |
-| ff_hot | 105.28 | 104.20 | 1.08 | 0.24 | 0.62 | 71.23 / 72.16 |
+| tt | 115.80 | 107.31 | 8.49 (missed) | 11.5 | 0.04 | 73.11 / 73.61 |
+| ss_hot | 82.31 | 84.30 | 1.99 (met) | 11.7 | 226.0 | 68.06 / 71.26 |
+| ss_cold | 81.68 | 83.96 | 2.28 (met) | 0.9 | 266.8 | 72.55 / 73.54 |
+| ff_cold | 100.63 | 108.42 | 7.79 (missed) | 12.8 | 0.19 | 74.60 / 74.93 |
+| ff_hot | 109.17 | 100.52 | 8.65 (missed) | 11.7 | 0.34 | 71.23 / 72.16 |
 
-The model's 4096-point spectrum (1983 cycles, 9.683 MHz, with its noise) at tt: 90.95 dB SFDR (the
-stretch row, >= 70 dB). What the model showed: at the slow corners the spur is the next stage's
-kick (about 230-270 uV per volt of the plate's start at mid-swing, against 0.04 uV at tt), the
-open part of R13; at ff_cold the track time constant's variation with input (1.9 %) that the DC
-on-resistance (0.5 %) does not show. docs/design-notes.md has each finding.
+The model's 4096-point spectrum (1983 cycles, 9.683 MHz, with its noise) at tt: 91.02 dB SFDR (the
+stretch row, >= 70 dB). What the model shows: at the slow corners the spur is the next stage's kick,
+the open part of R13, and the model agrees within 3 dB. At tt and the fast corners it does not: the
+transistors' figures there (100-107 dB) stand on the sfdr deck's numeric floor (they move up to 2 dB
+between steps of 50, 25, 12.5 and 6.25 ps), and their third harmonic is formed in track and is
+already on the input pins (-104.5 dBc at tt), which the model's quasi-static track table does not
+hold (signoff/pending, model_agreement). docs/design-notes.md has each finding.
 
 ## Curves
 
 ![64-point spectrum at tt, transistors and model](plots/spectrum64_tt.png)
 
 64-point coherent spectrum of the held output, 9.6875 MHz, 0.9 Vpp differential, at tt: the
-transistors and the error and noise model. Made by docs/plots/plots.py from run (f), run (p).
+transistors and the error and noise model. Made by docs/plots/plots.py from run (e), run (p).
 
 ![4096-point spectrum of the model at tt](plots/spectrum4096_model_tt.png)
 
-4096-point coherent spectrum of the error and noise model at tt. Made by docs/plots/plots.py from run (f), run (p).
+4096-point coherent spectrum of the error and noise model at tt. Made by docs/plots/plots.py from run (e), run (p).
 
 ![Hold settling at tt](plots/settling_tt.png)
 
-Hold settling of the 0.9 V differential step at tt. Made by docs/plots/plots.py from run (f), run (p).
+Hold settling of the 0.9 V differential step at tt. Made by docs/plots/plots.py from run (e), run (p).
 
 ![Ms's on-resistance against input at tt](plots/ron_tt.png)
 
-The sampling switch Ms's on-resistance against the input level at tt. Made by docs/plots/plots.py from run (f), run (p).
+The sampling switch Ms's on-resistance against the input level at tt. Made by docs/plots/plots.py from run (e), run (p).
 
 ![Output noise density at tt](plots/noise_tt.png)
 
-Differential output noise density at tt. Made by docs/plots/plots.py from run (f), run (p).
+Differential output noise density at tt. Made by docs/plots/plots.py from run (e), run (p).
 
 ## Layout
 
@@ -316,19 +329,25 @@ picture has no make target.
 
 ## Limitations
 
-From the pending list (signoff/pending), as of run (f):
+From the pending list (signoff/pending), as of run (e):
 
-- The next stage's memory (R13) at the slow corners: the held value at 22 ns moves by about 230-270
-  uV per volt of the ADC plate's start at ss_hot and ss_cold (the model bench's hold block), which
-  sets the SFDR there (about 83-84 dB, met with margin). Fixed at tt and the fast corners.
+- The model's agreement with the transistors (within 3 dB) is missed at tt, ff_cold and ff_hot,
+  where the transistors' figures sit on the sfdr deck's numeric floor and their third harmonic is
+  formed on the input pins in track, a mechanism the model's track part does not hold; met at
+  ss_hot and ss_cold, where the spur is the next stage's kick.
+- The sfdr deck's 25 ps step resolves the slow corners' figures to 0.13 dB; at tt and the fast
+  corners (100-107 dB) the figures scatter by up to 2 dB between steps, and the ideal S/H's floor
+  through the same deck (100.2 dB at 25 ps) does not stand 10 dB above them. Every such figure is
+  more than 28 dB above its row.
+- The next stage's memory (R13) at the slow corners: the held value at 22 ns moves with the ADC
+  plate's start (settle's held error at 22 ns 18.6 uV at ss_hot and 34.7 uV at ss_cold for a plate start of -0.45 V, against 4.7 uV at tt, run (e)), which sets the SFDR there (about
+  84 dB, met with margin). The next stage's join time is not yet stated (R34, the next issue).
 - Only one side's bootstrap is drawn; the sampling network, OTA, bias and clock generators, test
   path and the other bootstrap's placement are schematics with estimated wire loads.
-- The sign-off does not fit CI's time budget (25 minutes on 8 cores, 2.5 CPU-hours): run (f) took
-  85 minutes and 10.0 CPU-hours of make check on 8 cores. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra).
-- The fault on the model's own row is release-only and has not been run in a release run; on a
-  patched copy at ss_cold the model reads 61.81 dB (under 66), as it must.
+- CI's time: run (e)'s make check took {WALLMIN} minutes and {CPUH} CPU-hours on 8 cores, against the architecture's 45 minutes and 6 CPU-hours. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra).
 - In the test mode, ten's rise dips the output common mode by about 13 mV for one clock (the held
-  differential value moves 6-11 uV); a tester that reads the pin sets dwell to tens of clocks (the
-  pin slews at about 2 V/us into 20 pF).
+  differential value moves 6-11 uV, the former tree; R22, the next issue); a tester that reads the
+  pin sets dwell to tens of clocks (the pin slews at about 2 V/us into 20 pF).
 - Noise is an estimate from .noise, as the specification asks.
-- The long hold's tail margin is the 5 us drift projected linearly to 65535 clocks.
+- The long hold's tail margin is the 5 us drift projected linearly to 65535 clocks, at the hot
+  corners only (R33, the next issue).

@@ -64,7 +64,7 @@ next issue's and stand in signoff/pending.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R24 | the model's fault was caught because the model was wrong (a parabola of 1/A through three levels) | the model bench at every corner in (e), nominal and with the planted fault (tests/faults/ota_vcpb_mirror_w.patch, [[fault]] on model_sfdr64, run by CI); its self-check figures miss_gap_hi_pct and miss_gap_lo_pct | the OTA's gain at 13 levels, 1/A made to fall then rise and interpolated by PCHIP, integrated exactly; the model's static miss at +-0.45 V against the hold block's, refused beyond 20 %: tt 11.6 %, ss_hot 4.8 %, ss_cold 2.4 %, ff_cold 12.7 %, ff_hot 11.8 % (model bench at each corner on the merged tree). The fault (Mnp2 at w = 80u): model 58.50 dB at ss_cold with its self-check holding, the transistors 60.34 dB there (the deck's raw file read over samples 16-79: the sfdr post refuses that run, its common mode moving with the signal); at tt and ss_hot the self-check refuses the slip. The former patch (Mb2 at L = 5u) now reads 69.2 dB and is refused by the self-check: removed. The model against the transistors: see model_agreement in (e) and signoff/pending (missed at tt, ff_cold, ff_hot) |
+| R24 | the model's fault was caught because the model was wrong (a parabola of 1/A through three levels) | the model bench at every corner in (e), nominal and with the planted fault (tests/faults/ota_vcpb_mirror_w.patch, [[fault]] on model_sfdr64, run by CI); its self-check figures miss_gap_hi_pct and miss_gap_lo_pct | the OTA's gain at 13 levels, 1/A made to fall then rise and interpolated by PCHIP, integrated exactly; the model's static miss at +-0.45 V against the hold block's, refused beyond 20 %: tt 11.5 %, ss_hot 11.7 %, ss_cold 0.9 %, ff_cold 12.8 %, ff_hot 11.7 % apart (the high side; the model bench at each corner in (e)). The fault (Mnp2 at w = 80u): model 58.50 dB at ss_cold with its self-check holding, the transistors 60.34 dB there (the deck's raw file read over samples 16-79: the sfdr post refuses that run, its common mode moving with the signal); at tt and ss_hot the self-check refuses the slip. The former patch (Mb2 at L = 5u) now reads 69.2 dB and is refused by the self-check: removed. The model against the transistors in (e), gap: tt 8.49, ss_hot 1.99, ss_cold 2.28, ff_cold 7.79, ff_hot 8.65 dB: missed at tt and the fast corners, where the transistors' figures stand on the deck's numeric floor and their third harmonic is on the input pins in track (signoff/pending, model_agreement) |
 | R25 | the sfdr deck's step had not been shown to converge | (s): 25 ps at every corner, 12.5 ps at every corner, 6.25 ps at tt, 50 ps at tt and ss_hot; the table in docs/design-notes.md ("The sfdr deck's step"); the floor test tests/test_bench_methods.py | the deck steps at 25 ps: halved, the slow corners move 0.13 dB (ss_hot) and 0.02 dB (ss_cold); tt, ff_cold and ff_hot (101-110 dB) scatter up to 2 dB between steps with no trend (tt 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5, 6.25 ps), the deck's numeric floor. The ideal's floor at 25 ps, 100.2 dB, does not stand 10 dB above tt's 107.3: a listed miss (xfail). Open: signoff/pending sfdr-step, sfdr-floor, and model_agreement, judged at 25 ps |
 | R26 | a document said the final tree differed from the signed-off one in documents only | README, the datasheet and docs/review.md name run (e), a clean clone of the final tree | every figure names its run; the figures of (e) are the final tree's own |
 | R27 | the extraction's joined fingers dropped pre_layout=0 | tests/test_merge_fingers.py (a joined line keeps every key; fingers whose keys differ are refused; the built netlists carry pre_layout=0 on every device); boot_loop at tt; every whole-circuit row in (e) | layout/merge_fingers.py carries every instance key; boot_loop at tt 66.79 deg at 171.98 MHz (signed off before: 61.1 deg at 157 MHz), the finger-by-finger netlist's 66.6 deg; the design note that blamed 5.5 deg on the join is corrected |
