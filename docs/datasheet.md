@@ -8,7 +8,7 @@ Runs named in this datasheet:
 - (e) `bash .ci/run` on a clean clone of commit a14b194 with an empty HOME (2026-12-21), its
   `signoff run signoff/bootstrap.toml` and `signoff run signoff/ledsam.toml`: every row of the
   specification and the project's in one run (the specification table below is this run's). The
-  final tree differs from a14b194 in documents and the datasheet's plots only.
+  final tree differs from a14b194 in documents, the datasheet's plots and the source names of its table's generator (docs/datasheet_table.py) only.
 - (s) the sfdr deck's step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner
   C --at tstep=T --at vcmin=0.6 --samples 0) on the tree of 6836935 with the extraction's join
   corrected, before the CMFB's larger Cs (docs/design-notes.md).
