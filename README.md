@@ -89,7 +89,7 @@ The project's own rows (R numbers: the design reviews' findings):
 <!-- spec-table end -->
 
 Run (e) is `bash .ci/run` on a clean clone of commit a14b194 with an empty HOME (2026-12-21), this
-issue's final tree but for documents: `signoff run signoff/bootstrap.toml` SIGNOFF PASS (the drawn core
+issue's final tree but for documents, plots and the table generator's source names: `signoff run signoff/bootstrap.toml` SIGNOFF PASS (the drawn core
 alone: DRC, LVS for boot_switch, boot_bias and boot_opamp, its rows and its layout fault), and
 `signoff run signoff/ledsam.toml` SIGNOFF OPEN: every row above met but model_agreement at tt, ff_cold
 and ff_hot (signoff/pending), and the four planted faults caught (faults: 4 of 4) (the noise bench without the
