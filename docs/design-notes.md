@@ -327,3 +327,8 @@ Fix, bench by bench (figure after against before, user seconds a run sharing the
 | model (blocks and model only) | its own transistor run dropped | model_sfdr64 tt 115.09 dB | about 2000 -> 250-290 |
 | power, testpath | fuller start (power), unchanged waits | 4.742 mW, 0.01811 mV at tt | - |
 Settle, overrange and long_hold from signoff sim signoff/ledsam.toml settle overrange (every row's corners) and the start worker's long_hold runs; offset and sfdr from signoff sim ... offset --corner tt and sfdr --corner ss_cold, ff_hot on the merged tree (a scratch worktree of it). What the whole make check takes is in the README, from its own run.
+
+## 2026-12-21 CMFB's larger Cs: what it costs (the start worker's report)
+Failed (findings, no row missed): with S3 at 1u the long hold's output common mode at ff_hot reads 4.49 mV against the row's 5 (2.36 before); with S3 at 0.5u the Cs branch (about 4 ns at ss_hot) left -59 uV at 22 ns and carried the next stage's kick (overrange 38.8 uV at tt against 1.6). The start worker's sfdr run at tt read 106.52 dB at 50 ps against the old sign-off's 109.84.    Run: run (e) (long_hold_cm_mv 2.19 / 4.49 mV at ss_hot / ff_hot; overrange 24.2 / 5.6 uV at ss_cold / ff_hot); the start worker's runs in its tree (build/h2)
+Cause: in hold Cs hangs on each output through S3 and S4, a slow branch beside Cc; a wider S3 speeds it but its channel charge, which the dummies sized to S4 do not take back, kicks the long hold's common mode. The 3.3 dB at tt is the step, not Cs: at 25 ps tt reads 107.30 dB with Cs at 75 fF (the step study) and 107.31 dB with 296 fF (run (e)).
+Fix: none yet; S3 1u / S4 0.5u is signed off with the long-hold row at 90 % of its limit at ff_hot. Also stale from this change: the OTA cell's header still quotes the CMFB loop's former PM (102.8 deg, 31 MHz; run (e): 78.5-83.4 deg), and the model's hold block (benches/model/hold.sp) could wait 9 clocks instead of 12.
