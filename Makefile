@@ -121,7 +121,7 @@ sfdr-step: venv extracted
 	@mkdir -p build/signoff/sfdr_step; for cs in $(STEPS); do c=$${cs%%:*}; st=$${cs##*:}; \
 	  signoff sim benches/sfdr_extra.toml sfdr --corner $$c --at tstep=$$st --at vcmin=0.6 --samples 0 -j 1 \
 	  --out build/signoff/sfdr_step/$${c}_$$st > build/signoff/sfdr_step/$${c}_$$st.log 2>&1 & done; \
-	status=0; for j in $$(jobs -p); do wait $$j || status=1; done; \
+	wait; status=0; for f in build/signoff/sfdr_step/*.log; do grep -q 'sfdr_db=' $$f || { echo "no figure in $$f"; status=1; }; done; \
 	grep -h '^sfdr ' build/signoff/sfdr_step/*.log; exit $$status
 
 # the test mode with a long count (outside CI): the test_mode bench at tt with count COUNT (the CI run
