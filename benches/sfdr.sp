@@ -14,10 +14,10 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 .options method=gear reltol=1e-4
 
 * nwait: clocks of the record before the post's 64 samples; they only wait for the start to settle.
-* From the start below the held output common mode settles within 1 mV by sample 13 at ss_cold,
-* ss_hot, ff_cold and ff_hot: tt's start misses their levels (cmg 0.309-0.397 V, vcmi 0.28-0.65 V)
-* and the CMFB's switched capacitor takes back about 0.3 of the error a clock. 16 leaves 3 clocks
-* of margin (20 left 4-5 from the former start; docs/design-notes.md)
+* From the start below the held output common mode settles within 1 mV by the 4th (ff_cold) to 7th
+* (ff_hot) held sample: tt's start misses the other corners' levels (cmg 0.309-0.397 V, vcmi
+* 0.28-0.65 V) and the CMFB leaves about 0.3 of the error a clock. 9 leaves 2 clocks of margin, and the
+* post takes no sample before the common mode has settled (docs/design-notes.md, the CMFB's refresh)
 .param fs=20e6 cycles=31 npts=64 nwait=9
 .param fin={cycles/npts*fs} amp=0.225 vcmin=0.6
 .param tstop={(nwait+npts+0.5)/fs+22n}

@@ -19,7 +19,8 @@
 *   dB (ss_hot) at +-0.225 V a side; least saturation margin at +-0.225 V 17.7 mV at ss_cold, 12.0 mV over
 *   8 mismatch samples there (M7-M10; at 85 C and vdd 1.08 V M7/M8 sit 41 mV past the kit's Vdsat at
 *   +0.225 V, which the gain figure carries); hold-loop PM 75.6 / 75.1 deg (ff_cold), UGF 130 / 109 MHz
-*   (ss_hot); CMFB loop PM 102.8 deg tt, 101.0 ss_hot, UGF 31 MHz; booster loops PM 72 / 67 deg (nMOS,
+*   (ss_hot); CMFB loop PM 102.8 deg tt, 101.0 ss_hot, UGF 31 MHz with the first Cs (75 fF; 78.5-83.4 deg
+*   with 296 fF in the CI run of a14b194, R31); booster loops PM 72 / 67 deg (nMOS,
 *   ff_cold), UGF 163 / 123 MHz (ss_hot); 59 / 56 deg (pMOS, ff_cold), UGF 188 / 153 MHz (ss_hot), each
 *   above the hold loop (R13). These were read with the pair at L=0.2u and before R8's dummies; the
 *   figures of the cell as it stands are in README.md with their run. Failures met on the way:
