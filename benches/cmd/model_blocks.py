@@ -30,7 +30,7 @@ from ledsam.spicerun import run_deck
 from ledsam.waveform import cm_settled_from, crossings, held_instants, sample_at
 
 N4096, CYCLES4096 = 4096, 1983      # 1983 / 4096 of 20 MS/s = 9.683 MHz, coprime with 4096
-NCLK_HOLD = 22                      # benches/model/hold.sp: 12 clocks of wait, then 10 holds
+NCLK_HOLD = 19                      # benches/model/hold.sp: 9 clocks of wait, then 10 holds
 MISS_TOL = 0.20                     # the self-check: the model's static miss within 20 % of the block's
 
 
@@ -82,21 +82,21 @@ def hold_block(d):
         raise MeasurementError(f"hold.sp: {len(falls)} falling clock edges, {NCLK_HOLD} expected")
     inst = held_instants(t, clk, vdd / 2, T_READ)
     hp, hn = sample_at(t, vp, inst), sample_at(t, vn, inst)
-    # the wait: over the zero-input holds 1-17 the common mode must have settled within 1 mV by the
-    # 13th (the full-scale holds after them may move it: that is the circuit's, not the wait's)
-    if cm_settled_from(((hp + hn) / 2)[:17], 1e-3) > 12:
-        raise MeasurementError("hold.sp: the output common mode had not settled within 1 mV by sample 13")
+    # the wait: over the zero-input holds 1-14 the common mode must have settled within 1 mV by the
+    # 10th (the full-scale holds after them may move it: that is the circuit's, not the wait's)
+    if cm_settled_from(((hp + hn) / 2)[:14], 1e-3) > 9:
+        raise MeasurementError("hold.sp: the output common mode had not settled within 1 mV by sample 10")
     s = dict(zip(range(1, NCLK_HOLD + 1), hp - hn))      # sample k at the k-th falling edge
-    vos = (s[13] + s[15] + s[17]) / 3                    # input 0, r = 0
-    k_mid = (s[14] - s[16]) / 0.9                        # r = +0.45 against -0.45 at vo = 0
-    k_hi = (s[18] - s[19]) / 0.45                        # r = +0.45 against 0 at vo = +0.45
-    k_lo = (s[20] - s[21]) / -0.45                       # r = -0.45 against 0 at vo = -0.45
+    vos = (s[10] + s[12] + s[14]) / 3                    # input 0, r = 0
+    k_mid = (s[11] - s[13]) / 0.9                        # r = +0.45 against -0.45 at vo = 0
+    k_hi = (s[15] - s[16]) / 0.45                        # r = +0.45 against 0 at vo = +0.45
+    k_lo = (s[17] - s[18]) / -0.45                       # r = -0.45 against 0 at vo = -0.45
     # k(vo) = k0 + k1 vo + k2 vo^2 through vo = -0.45, 0, +0.45
     k1 = (k_hi - k_lo) / 0.9
     k2 = (k_hi + k_lo - 2 * k_mid) / (2 * 0.45 ** 2)
-    # slew and start delay from the full-scale holds with r = 0 (19: +0.45, 21: -0.45)
+    # slew and start delay from the full-scale holds with r = 0 (16: +0.45, 18: -0.45)
     srs, t0s = [], []
-    for k, level in ((19, 0.45), (21, -0.45)):
+    for k, level in ((16, 0.45), (18, -0.45)):
         t_f = falls[k - 1]
         m = (t >= t_f) & (t <= t_f + T_READ)
         tt, yy = t[m] - t_f, (vp - vn)[m] * np.sign(level)
@@ -106,14 +106,14 @@ def hold_block(d):
             raise MeasurementError(f"hold.sp: the output never moved in hold {k}")
         t0s.append(float(tt[moved[0]]))
     p2_rise = crossings(t, p2, float(p2.max()) / 2, "rise")
-    p2_rise = p2_rise[p2_rise > falls[18]][0] - falls[18]
+    p2_rise = p2_rise[p2_rise > falls[15]][0] - falls[15]
     return {"vos": vos, "kick": (k_mid, k1, k2), "slew": min(srs), "t0": max(t0s),
             "k_mid": k_mid, "k_hi": k_hi, "k_lo": k_lo, "p2_delay": p2_rise,
-            "miss_hi": s[19] - LEVEL - vos, "miss_lo": s[21] + LEVEL - vos}
+            "miss_hi": s[16] - LEVEL - vos, "miss_lo": s[18] + LEVEL - vos}
 
 
 def model_miss(p, level):
-    """The model's held error at a DC level with the next stage's plate at 0 (the hold deck's 19, 21):
+    """The model's held error at a DC level with the next stage's plate at 0 (the hold deck's 16, 18):
     the OTA's static error (the fitted 1/A integrated) and what settling leaves at T_READ."""
     return float(hold_out(p, np.array([level]))[1][0] - level)
 

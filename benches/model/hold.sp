@@ -7,12 +7,14 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 * the stage's sampling switch joins the 1 pF plate a side to the output from 0.5 ns after clk falls,
 * and its residue switch sets the plate to vcm +- r/2 during track (as benches/lib/adc_load.spice,
 * with r from a source here instead of from the stage's last sample).
-* Samples 1-12 wait for the output common mode (input 0, r = 0). Then (input, r) in V differential:
-*   13 (0, 0)  14 (0, +0.45)  15 (0, 0)  16 (0, -0.45)  17 (0, 0)
-*   18 (+0.45, +0.45)  19 (+0.45, 0)  20 (-0.45, -0.45)  21 (-0.45, 0)  22 (0, 0)
+* Samples 1-9 wait for the output common mode (input 0, r = 0): from the start below it settles within
+* 1 mV by the 6th-7th held sample (docs/design-notes.md, the CMFB's refresh), and the bench checks it by
+* the 10th. Then (input, r) in V differential:
+*   10 (0, 0)  11 (0, +0.45)  12 (0, 0)  13 (0, -0.45)  14 (0, 0)
+*   15 (+0.45, +0.45)  16 (+0.45, 0)  17 (-0.45, -0.45)  18 (-0.45, 0)  19 (0, 0)
 * Held samples are read 22 ns after each falling edge of clk (the sfdr deck's instant). The model
-* bench takes: the offset (input 0, r = 0), the kick per volt of r (14 against 16), the same at
-* full scale (18 against 19, 20 against 21), and from the steps 18-21 (the output
+* bench takes: the offset (input 0, r = 0), the kick per volt of r (11 against 13), the same at
+* full scale (15 against 16, 17 against 18), and from the steps 15-18 (the output
 * starts each hold from vcm, where Sr left it) the slew rate and the delay to the output's start.
 
 .include cells/bootstrap.spice
@@ -21,7 +23,7 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 
 .options method=gear reltol=1e-4
 
-.param per=50n nclk=22 tmax=50p
+.param per=50n nclk=19 tmax=50p
 
 * power-up and start as the transient benches (benches/sfdr.sp)
 Vvdd vdd 0 pwl(0 0 20n {vdd})
@@ -36,7 +38,7 @@ Xdte zero ten vdd 0 drv_ctl
 Xdt1 zero tsel1 vdd 0 drv_ctl
 Xdt0 zero tsel0 vdd 0 drv_ctl
 * the differential input level (V), behind 50 ohm a side at 0.6 V common mode
-Vdi di 0 pwl(0n 0 876n 0 877n 0.45 976n 0.45 977n -0.45 1076n -0.45 1077n 0)
+Vdi di 0 pwl(0n 0 726n 0 727n 0.45 826n 0.45 827n -0.45 926n -0.45 927n 0)
 Bsp sp 0 V = 0.6 + 0.5*V(di)
 Bsn sn 0 V = 0.6 - 0.5*V(di)
 Rsp sp vinp 50
@@ -45,7 +47,7 @@ Rsn sn vinn 50
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
 * the ADC's first stage: its 1 pF plates, sampling switch in hold (ps), residue switch in track (pr)
-Vr r 0 pwl(0n 0 676n 0 677n 0.45 726n 0.45 727n 0 776n 0 777n -0.45 826n -0.45 827n 0 876n 0 877n 0.45 926n 0.45 927n 0 976n 0 977n -0.45 1026n -0.45 1027n 0)
+Vr r 0 pwl(0n 0 526n 0 527n 0.45 576n 0.45 577n 0 626n 0 627n -0.45 676n -0.45 677n 0 726n 0 727n 0.45 776n 0.45 777n 0 826n 0 827n -0.45 876n -0.45 877n 0)
 Brp rp 0 V = V(vcm) + 0.5*V(r)
 Brn rn 0 V = V(vcm) - 0.5*V(r)
 Vps ps 0 pulse(0 1 0.5n 50p 50p {per/2-1.1n} {per})
