@@ -122,7 +122,7 @@ vcmin=0.6 --samples 0`, the former tree): the tester pin needs a dwell of tens o
 (it slews from 0 V at about 2 V/us into 20 pF when ten rises), and ten's rise dips the output common
 mode about 13 mV for one clock while the held value moves 6-11 uV (signoff/pending,
 test-mode-cm-kick, R22). `make test-mode-long` (count 200, the former tree): 14.90 uV, droop -9.94
-uV over the count. Crossed corners: `make crossed` on a clean clone of a14b194, run at the least priority beside run (e): nothing missed where measured (bootstrap loop PM 59.55 deg least, ss_hot_bcs; OTA PM 73.83 deg; OTA gain 70.90 / 67.75 dB, ff_hot_lowv; CMFB PM 79.86 deg; noise 174.17 uV at most; tester pin 0.061 nA at most; hold settling 16.59 ns at most); its six clock-order runs ran out of their 20-minute time-out, starved by run (e), and were not run again (signoff/pending, crossed-clock-order). docs/crossed-corners.md keeps the former cells' table.
+uV over the count. Crossed corners: `make crossed` on a clean clone of a14b194, run at the least priority beside run (e): nothing missed where measured (bootstrap loop PM 59.55 deg least, ss_hot_bcs; OTA PM 73.83 deg; OTA gain 70.90 / 67.75 dB, ff_hot_lowv; CMFB PM 79.86 deg; noise 174.17 uV at most; tester pin 0.061 nA at most; hold settling 16.59 ns at most); its six clock-order runs, starved by run (e), were run again alone on 1fde971 (the same cells): met, least non-overlap 229.14 ps at ff_hot_wcs (`signoff sim benches/crossed.toml clock_order`). docs/crossed-corners.md keeps the former cells' table and these runs.
 
 ## Use
 

@@ -57,5 +57,10 @@ crossings, nothing missed where measured: bootstrap loop PM 59.55 deg (ss_hot_bc
 (ss_hot_bcs), OTA gain 70.90 dB mid-swing and 67.75 dB at +-0.225 V (ff_hot_lowv), CMFB loop PM
 79.86 deg (ff_hot_wcs), noise 174.17 uV (ff_hot_lowv), tester pin with ten = 0 0.061 nA
 (ff_hot_lowv), hold settling 16.59 ns (ss_cold_vdd_lo_vddh_hi). The six clock-order runs ran out of
-their 20-minute time-out, starved beside the CI run, and were not run again (signoff/pending,
-crossed-clock-order); the table above keeps the former cells' clock order.
+their 20-minute time-out, starved beside the CI run; they were run again alone on 1fde971 (below).
+
+The six clock-order runs on 1fde971 (its cells and the clock-order deck are a14b194's): `signoff sim
+benches/crossed.toml clock_order -j 2` (2026-12-21, two runs at a time beside the working session's
+runs). Met at every crossing: least non-overlap 229.14 ps at ff_hot_wcs (limit 150 ps), then
+237.68 (ff_cold_vdd_hi_vddh_lo), 257.21 (ss_cold_vdd_lo_vddh_hi), 265.44 (ss_cold_highv), 270.66
+(ff_hot_lowv), 306.10 ps (ss_hot_bcs).
