@@ -2,11 +2,19 @@
 
 Each held sample y[k] of a differential input x(t) = 2 a sin(w t) (a a side, common mode vcm) is
 
-  track     dv/dt = (vs(t) - v) / tau(v)                      each side, up to the sampling instant
-            tau(v) the track time constant at each input level, taken at the input frequency: it is
-            (Rs + Ron(v)) C with the bootstrap's own tracking and the input side's junctions in it;
-            with the DC on-resistance alone, tau(v) = (Rs + Ron(v)) C
-            vh[k] = vp(tk) - vn(tk)                           the charge frozen on Cs_p, Cs_n
+  track     vh(t) = Re sum_{n=1..9} c_n exp(j n w t)          the charge on Cs_p, Cs_n (over C), differential
+            vh[k] = vh(tk)                                    frozen at the sampling instant
+            c_n the harmonics of the track phase's periodic response to the input (its own amplitude
+            a = 0.225 V a side, 9.6875 MHz; the 4096-point record's 9.683 MHz uses them as they are),
+            from a transient of the track-phase blocks (benches/model/track_sine.sp). Each side's
+            bottom plate lags the source by (Rs + Ron(v, Vgs(t))) C dv/dt, and Ms's Vgs(t) itself lags
+            through the replica loop's op amp by an amount that goes with dv/dt and the level: the
+            product of that Ron with the current C dv/dt is the third harmonic, which an AC table at
+            DC levels (linear at each level) cannot hold.
+            Without the block's harmonics (the fallback, and the tests' planted tables), each side
+            follows dv/dt = (vs(t) - v) / tau(v), tau(v) the AC track time constant against level
+            (benches/model/track.sp), or (Rs + Ron(v)) C from the DC on-resistance alone;
+            vh[k] = vp(tk) - vn(tk)
   OTA gain  vo = vh - vi(vo) / beta,  vi(v) = int_0^v g(v') dv'          (flip-around: gain 1 ideal)
             g(v) is the fit of 1/A(v), the OTA's inverse open-loop gain against its differential output
             level, to its measured values g_k = 1/A(v_k) at the levels v_1 < ... < v_n (n >= 3; the
@@ -26,8 +34,9 @@ Each held sample y[k] of a differential input x(t) = 2 a sin(w t) (a a side, com
             residue r of the previous sample, r = 2 y[k-1] - d vref, d = +1, 0, -1 at +-vref/4 (R13)
   y[k]      = vo - e_s + e_k + vos + n[k],  n a seeded normal record of the .noise rms
 
-Rs is the 50 ohm source, Ron(v) Ms's on-resistance against input and tau(v) the track time constant
-against input (the bootstrap's block simulation, DC and AC), C = tau(vcm) / (Rs + Ron(vcm)), tau the hold loop's 1 / (2 pi f_ugf),
+c_n from the track block's transient at the sfdr deck's input; Rs is the 50 ohm source, Ron(v) Ms's
+on-resistance against input and tau(v) the track time constant against input (the bootstrap's block
+simulation, DC and AC), C = tau(vcm) / (Rs + Ron(vcm)), tau the hold loop's 1 / (2 pi f_ugf),
 SR and t0 the slew and delay of the whole S/H's hold step, the kick's coefficients from holds with
 the next stage's plate started at +-0.45 V, vos the offset, and the noise rms from .noise (kT/C and
 the OTA). Every figure comes from a block simulation at the same corner (benches/cmd/model_blocks.py).
@@ -65,6 +74,9 @@ class Params:
     noise: float = 0.0                # output noise rms, differential (V)
     tau_v: np.ndarray = None          # input levels (V, a side) of the track time-constant table
     tau_t: np.ndarray = None          # the track time constant there (s), at the input frequency
+    track_h: np.ndarray = None        # c_1..c_n: the track's periodic response to the input, its harmonics
+                                      # (V differential, complex, phase referred to the source's sine)
+    track_a: float = 0.225            # the input amplitude a side (V) at which track_h was measured
 
     @property
     def c_track(self):
@@ -95,6 +107,16 @@ def track(p, t, a, sign, fin):
     if not sol.success:
         raise MeasurementError(f"track integration failed: {sol.message}")
     return sol.y[:, -1]
+
+
+def track_response(p, t, a, fin):
+    """The differential charge on the sampling capacitors at the instants t (V, over C), from the track
+    block's harmonics: vh(t) = Re sum_n c_n exp(j n w t). Holds at the block's amplitude only."""
+    if abs(a - p.track_a) > 1e-9:
+        raise MeasurementError(f"the track block's harmonics hold at {p.track_a} V a side, not {a}")
+    w = 2 * np.pi * fin
+    n = np.arange(1, len(p.track_h) + 1)
+    return np.real(np.exp(1j * w * np.outer(t, n)) @ np.asarray(p.track_h))
 
 
 def unimodal(g):
@@ -185,7 +207,10 @@ def held(p, n, cycles, a=0.225, noise=True, seed=1):
     """n held samples of a coherent input (cycles in n samples) of a a side; returns y (V diff)."""
     fin = cycles / n * FS
     t = np.arange(n) / FS
-    vh = track(p, t, a, +1, fin) - track(p, t, a, -1, fin)
+    if p.track_h is not None:
+        vh = track_response(p, t, a, fin)
+    else:
+        vh = track(p, t, a, +1, fin) - track(p, t, a, -1, fin)
     vo, y0 = hold_out(p, vh)
     k0, k1, k2 = p.kick
     y = np.empty(n)

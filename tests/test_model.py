@@ -57,6 +57,23 @@ def test_gain_against_level_gives_the_predicted_hd3():
     assert abs(sfdr_db(p)["hd3_db"] - predicted) < 0.5
 
 
+def test_track_harmonics_give_their_own_third_harmonic():
+    # the track block's harmonics: a sine of 2A lagging by 100 ps and a third harmonic 100 dB below
+    # it; the held record's HD3 is -100 dBc (no OTA, no kick), whatever the phases
+    c1 = -1j * 2 * A * np.exp(-1j * W * 100e-12)
+    for ph in (0.0, 1.0, 2.5):
+        h = np.array([c1, 0.0, abs(c1) * 1e-5 * np.exp(1j * ph)])
+        got = sfdr_db(params(np.full_like(V, 39.5), track_h=h))
+        assert got["hd3_db"] == pytest.approx(-100.0, abs=0.01)
+        assert got["hd2_db"] < -200
+
+
+def test_track_harmonics_refuse_another_amplitude():
+    p = params(np.full_like(V, 39.5), track_h=np.array([-1j * 2 * A]))
+    with pytest.raises(MeasurementError):
+        held(p, 64, 31, a=0.2, noise=False)
+
+
 def test_unimodal_leaves_a_record_that_falls_then_rises_alone():
     g = np.array([9.0, 4.0, 2.0, 1.0, 1.5, 3.0, 8.0])
     assert np.array_equal(unimodal(g), g)

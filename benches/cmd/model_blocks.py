@@ -5,6 +5,8 @@ model's own short bench, and benches/cmd/sfdr.py, which sets it beside the trans
 Each block runs here, through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (ledsam/spicerun.py),
 in a folder of its own under the bench's $SIGNOFF_DIR; ledsam/model.py has the equations.
   benches/model/track.sp   Ms's on-resistance against input, the track time constant against input
+  benches/model/track_sine.sp  the track phase's periodic response to the sfdr deck's sine: the
+                           harmonics of the charge on the sampling capacitors (the model's track)
   benches/ota_gain.sp      the OTA's open-loop gain at 13 output levels, -0.45..+0.45 V differential
   benches/ota_loop.sp      the hold loop's unity-gain frequency: tau = 1 / (2 pi f_ugf)
   benches/noise.sp         the output noise (.noise: kT/C and the OTA) and the hold loop's beta
@@ -52,6 +54,37 @@ def track_block(d):
         raise MeasurementError("track.sp: a track time constant is not positive")
     return {"ron_v": tab[:, 1], "ron": tab[:, 3], "tau_track": need(f, "tau_track_ps", "track.sp") * 1e-12,
             "tau_v": tau_v, "tau_t": tau_t, "vs_err_mv": need(f, "vs_err_mv", "track.sp")}
+
+
+TRACK_FIN, TRACK_A = 31 / 64 * 20e6, 0.225     # benches/model/track_sine.sp's input: the sfdr deck's
+TRACK_HARMONICS = 9                              # c_1..c_9 of the track's response
+
+
+def track_sine_block(d):
+    """The track phase's periodic response to the sfdr deck's sine (benches/model/track_sine.sp): the
+    harmonics c_n of the differential charge on the sampling capacitors over the record's last period,
+    phase referred to the source's sine (t = 0)."""
+    folder = os.path.join(d, "track_sine")
+    run_deck("benches/model/track_sine.sp", folder)
+    p = read(os.path.join(folder, "track_sine.raw")).plot("tran")
+    t = p.vec("time")
+    q = (p.vec("v(cs_bot_p)") - p.vec("v(cs_top_p)")) - (p.vec("v(cs_bot_n)") - p.vec("v(cs_top_n)"))
+    period = 1 / TRACK_FIN
+    if t[-1] < 1.2 * period:
+        raise MeasurementError(f"track_sine.sp: the record is {t[-1] * 1e9:.1f} ns, 1.25 periods needed")
+    n = 4096
+    tu = t[-1] - period + np.arange(n) / n * period           # the last period, uniform
+    c = np.fft.rfft(np.interp(tu, t, q)) / n * 2
+    k = np.arange(len(c))
+    c = c * np.exp(-1j * k * 2 * np.pi * TRACK_FIN * tu[0])   # refer the phase to t = 0
+    h = c[1:TRACK_HARMONICS + 1]
+    amp = abs(h[0])
+    if abs(amp / (2 * TRACK_A) - 1) > 0.02:
+        raise MeasurementError(f"track_sine.sp: the fundamental is {amp:.4f} V, more than 2 % off {2 * TRACK_A} V")
+    # the fundamental's lag behind the source's sine (-j 2a: sin), as a time
+    lag = -np.angle(h[0] / (-1j * 2 * TRACK_A)) / (2 * np.pi * TRACK_FIN)
+    return {"track_h": h, "track_a": TRACK_A, "lag_ps": lag * 1e12,
+            "hd2_db": 20 * np.log10(abs(h[1]) / amp), "hd3_db": 20 * np.log10(abs(h[2]) / amp)}
 
 
 def gain_block(d):
@@ -134,6 +167,8 @@ def miss_check(block, model, side):
 def write_params(d, p):
     """The model's parameters, for the datasheet's plots (docs/plots/plots.py reads this run's folder)."""
     out = {k: (np.asarray(v).tolist() if isinstance(v, (np.ndarray, tuple)) else v) for k, v in vars(p).items()}
+    if p.track_h is not None:                            # complex: [re, im] pairs
+        out["track_h"] = [[float(c.real), float(c.imag)] for c in p.track_h]
     with open(os.path.join(d, "model_params.json"), "w") as f:
         json.dump(out, f, indent=1)
 
@@ -143,6 +178,7 @@ def build(d):
     SFDR over 64 and 4096 points, noise, offset, parameters, the self-check's misses) and '' when
     the self-check holds, else why the model does not hold this circuit."""
     tr = track_block(d)
+    ts = track_sine_block(d)
     gb = gain_block(d)
     lp = run_deck("benches/ota_loop.sp", os.path.join(d, "ota_loop"), post="benches/post/ota_loop.py")
     tau = 1 / (2 * np.pi * need(lp, "ugf_mhz", "ota_loop") * 1e6)
@@ -153,6 +189,7 @@ def build(d):
     h = hold_block(d)
     vcmin = float(os.environ.get("SIGNOFF_VCMIN", 0.6))
     p = Params(ron_v=tr["ron_v"], ron=tr["ron"], tau_track=tr["tau_track"], tau_v=tr["tau_v"], tau_t=tr["tau_t"],
+               track_h=ts["track_h"], track_a=ts["track_a"],
                vcm=vcmin, gain=tuple(10 ** (gb["gains_db"] / 20)), gain_v=tuple(gb["levels"]), beta=beta, tau=tau,
                slew=h["slew"], t0=h["t0"], kick=h["kick"], vos=h["vos"], noise=vn_uv * 1e-6)
     write_params(d, p)
@@ -169,6 +206,7 @@ def build(d):
         "noise_uv": float(np.std(y) * 1e6), "noise_bench_uv": vn_uv, "vos_mv": h["vos"] * 1e3,
         "ron_ohm": float(np.interp(vcmin, ron_v, ron)),
         "ron_spread_pct": float(100 * (ron.max() - ron.min()) / ron.min()), "vs_err_mv": tr["vs_err_mv"],
+        "track_lag_ps": ts["lag_ps"], "track_hd2_db": ts["hd2_db"], "track_hd3_db": ts["hd3_db"],
         "tau_track_spread_pct": float(100 * (tr["tau_t"].max() - tr["tau_t"].min()) / tr["tau_t"].min()),
         "c_track_pf": p.c_track * 1e12, "tau_hold_ns": tau * 1e9, "beta": beta,
         "gain_lo_db": gb["gain_lo_db"], "gain_mid_db": gb["gain_mid_db"], "gain_hi_db": gb["gain_hi_db"],

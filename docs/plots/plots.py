@@ -47,6 +47,8 @@ def model_params(folder):
     raw["gain"], raw["gain_v"], raw["kick"] = tuple(raw["gain"]), tuple(raw["gain_v"]), tuple(raw["kick"])
     if raw.get("tau_v") is not None:
         raw["tau_v"], raw["tau_t"] = np.array(raw["tau_v"]), np.array(raw["tau_t"])
+    if raw.get("track_h") is not None:
+        raw["track_h"] = np.array([complex(re, im) for re, im in raw["track_h"]])
     return Params(**raw)
 
 
