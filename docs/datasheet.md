@@ -247,9 +247,14 @@ ledsam/model.py builds each held sample from block simulations at the same corne
 model's own bench, benches/cmd/model.py, and for the sfdr command bench, benches/cmd/sfdr.py, which
 sets the model beside the transistors' sfdr run):
 
-- track: each side's sampling capacitor follows the source through the track time constant tau(v),
-  taken against input at the input frequency (AC of the bootstrap, switch, sampler and OTA in
-  track, 13 levels over 0.3-0.9 V); Ms's DC on-resistance is printed beside it;
+- track: the charge on the sampling capacitors is the track phase's periodic response to the sfdr
+  deck's sine, its first nine harmonics from a transient of the bootstrap, switch, sampler and OTA
+  held in track (benches/model/track_sine.sp, 1.25 input periods, about 60 s of one core at tt): Ms's
+  gate lags the input through the replica loop's op amp, and that lag's on-resistance times the
+  current C dv/dt is a third harmonic that the former AC table at DC levels could not hold. The
+  AC track time constant against level and Ms's DC on-resistance are printed beside it. The
+  per-clock track start, which adds a third harmonic of its own, is not in the model yet
+  (docs/design-notes.md);
 - hold: flip-around with the OTA's finite gain against output level (the open-loop gain at 13
   levels over -0.45..+0.45 V differential; 1/A made to fall to its least and rise after it by least
   squares, interpolated by PCHIP and integrated exactly, over beta from .noise's hold operating
@@ -279,7 +284,10 @@ the open part of R13, and the model agrees within 3 dB. At tt and the fast corne
 transistors' figures there (100-107 dB) stand on the sfdr deck's numeric floor (they move up to 2 dB
 between steps of 50, 25, 12.5 and 6.25 ps), and their third harmonic is formed in track and is
 already on the input pins (-104.5 dBc at tt), which the model's quasi-static track table does not
-hold (signoff/pending, model_agreement). docs/design-notes.md has each finding.
+hold (signoff/pending, model_agreement). docs/design-notes.md has each finding. Since run (e) the
+model's track is the transient block above; its figures from the model bench at each corner are in
+the design notes (2026-12-21, "the track's third harmonic"), and the agreement awaits the next
+sign-off run.
 
 ## Curves
 
