@@ -8,12 +8,13 @@ Ledsam model block: the track phase's large-signal response to the sfdr deck's s
 * Why a transient: Ms's gate lags the input through the replica loop's op amp (about 41 mV of Vgs at
 * 9.69 MHz at tt, in quadrature with the input), so Ms's on-resistance moves with dv/dt while the
 * current through it is C dv/dt; their product, weighted by the level (the op amp's gain and Ms's
-* body effect along the swing), is a third harmonic that no small-signal AC at a DC level can hold
+* body effect along the swing), is a third harmonic (the likely carrier, not measured apart) that no
+* small-signal AC at a DC level can hold
 * (benches/model/track.sp's tau(v) table is linear at each level). docs/design-notes.md, 2026-12-21.
 * What it leaves out: the per-clock track start. Measured over 64 clocks of these blocks clocked by the
 * clock generator, with an ideal hold side (design notes, 2026-12-21), the start adds a third harmonic
-* of its own (tt: -114.1 dBc continuous, -111.9 dBc clocked): Md's floating gate is frozen at each
-* track start at a level set by the charge Ms's gate takes from gb, and loads the pin through 50 ohm.
+* of its own, already on the pins (tt, reltol 1e-5: -114.9 dBc continuous, -107.9 dBc clocked), not
+* carried by the dummy Md (it stays with Md taken out); its carrier is not found yet.
 * The response is periodic within a quarter of the input period from the operating point at 0.6 V
 * (the loops settle in a few ns; the RC in 160 ps): the run is 1.25 periods and the record is the last
 * period, from which model_blocks.py takes the harmonics of the charge on the sampling capacitors,

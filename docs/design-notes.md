@@ -336,6 +336,6 @@ Fix: none yet; S3 1u / S4 0.5u is signed off with the long-hold row at 90 % of i
 ## 2026-12-21 Model: the track's third harmonic (model_agreement at tt and the fast corners)
 Failed: model_agreement at tt, ff_cold and ff_hot: the model read 115.80, 100.63 and 109.17 dB against the transistors' 107.31, 108.42 and 100.52 (gaps 8.49, 7.79, 8.65 dB > 3); at tt the model's track part alone read -124.5 dBc of third harmonic, the transistors' charge on the capacitors at p1e's fall -107.7 dBc.    Run: signoff sim signoff/ledsam.toml model --corner tt --samples 0 (/work/runs/track/base_tt), and scratch decks of the track-phase blocks at tt (/work/runs/track/scratch, not project files): continuous, the blocks of benches/model/track.sp held in track and driven by the sfdr deck's sine over 4 input periods; clocked, the same blocks with the clock generator and an ideal hold side (gm 4 mS a side into 1 Mohm and 1 pF, ideal CMFB) over 66 clocks, 64 samples
 Cause: two mechanisms, both beyond a small-signal table at DC levels.
-(1) Continuous: Ms's gate lags the input through the replica loop's op amp, 41.4 mV of Vgs at 9.69 MHz in quadrature with the input (second harmonic 0.46 mV), so Ms's on-resistance moves with dv/dt while the current through it is C dv/dt; their product, weighted by the level, is a third harmonic. An AC analysis at each DC level is linear there and holds none of it. The continuous block reads -114.5 dBc on the capacitors' charge (-116.3 on the bottom plates, -128.5 on the pins), the same at reltol 1e-5 (-114.52) and from a quarter period on; the AC table's model -124.5. The differential drive also differs from the table's single-sided one: the fundamental lags 560 ps (the Sx drop between the tops included), the table's tau 160 ps.
-(2) The per-clock track start: the clocked block's charge at p1e's fall reads -111.4 dBc at the deck's reltol 1e-4 and -107.9 at 1e-5 (held output at 22 ns -111.9 and -108.5; the deck's -107.7 and -107.3), against -114.1 for the continuous block at the same instants. Clocked minus continuous at the sampling instants: 1.49 uV at the third harmonic's bin on the charge, 2.69 uV on the pins (1e-4). Ms's gate at the sampling instant sits 4.09 mV below the continuous one with only 0.13 mV rms of it varying with level, too little to carry that (about 0.1 uV); the dummy Md's gate, which floats in track, sits 709-833 mV above the input at the sampling instants, alternating with the level of the track start (constant in the continuous block): it is frozen at each track start after gb has shared its charge with Ms's gate, so Md's channel loads the pin through 50 ohm with a memory of each start. The clocked track start is also sensitive to the integrator's tolerance (3.5 dB between reltol 1e-4 and 1e-5), which the transistors' deck at 1e-4 shares.
-Fix (first cut): the model's track is the continuous block's periodic response (benches/model/track_sine.sp: 1.25 input periods at the deck's sine, 50-57 user seconds at tt, 4 % of a sfdr deck run; its first nine harmonics; ledsam/model.py), for mechanism (1). Model bench at each corner, model (transistors, gap): tt 113.02 (107.31, 5.71), ss_hot 83.28 (84.30, 1.02), ss_cold 81.66 (83.96, 2.30), ff_cold 117.29 (108.42, 8.87), ff_hot 106.82 (100.52, 6.30); the block's own third harmonic -114.52, -107.35, -113.31, -124.00, -111.98 dBc. ff_cold's former 100.63 came from the AC table's 1.87 % step with level, which the large-signal transient does not show. Open: mechanism (2) is not in the model, and tt and the fast corners stay more than 3 dB optimistic. The clocked block that holds it costs 1080 user seconds (1e-4) to 1620 (1e-5) for 64 samples, over the 10 % a corner's block may take; the next step is an equation for Md's frozen gate (its level at each track start against the input there, and the pin charge of Md's channel with its gate floating) from cheap DC and AC blocks, checked against that clocked block.
+(1) Continuous: Ms's gate lags the input through the replica loop's op amp, 41.4 mV of Vgs at 9.69 MHz in quadrature with the input (second harmonic 0.46 mV), so Ms's on-resistance moves with dv/dt while the current through it is C dv/dt; their product, weighted by the level, is a third harmonic (the likely carrier: the block holds it with the rest of the track, and it was not measured apart). An AC analysis at each DC level is linear there and holds none of it. The continuous block reads -114.5 dBc on the capacitors' charge (-116.3 on the bottom plates, -128.5 on the pins), the same at reltol 1e-5 (-114.52) and from a quarter period on; the AC table's model -124.5. The differential drive also differs from the table's single-sided one: the fundamental lags 560 ps (the Sx drop between the tops included), the table's tau 160 ps.
+(2) The per-clock track start: the clocked block's charge at p1e's fall reads -111.4 dBc at the deck's reltol 1e-4 and -107.9 at 1e-5 (held output at 22 ns -111.9 and -108.5; the deck's -107.7 and -107.3), against -114.1 and -114.9 for the continuous block at the same instants. Clocked minus continuous at the sampling instants: 1.49 uV (1e-4) and 1.36 uV (1e-5) at the third harmonic's bin on the charge, 2.69 uV on the pins (1e-4), so it is formed on the input side. Not its carrier: Ms's gate at the sampling instant sits 4.09 mV below the continuous one with only 0.13 mV rms of it varying with level (about 0.1 uV of third harmonic); the dummy Md, whose floating gate is frozen at each track start (0.727 V above the input 1 ns after ton rises, then following the input by 0.73 V/V, 709-833 mV at the sampling instants): with Md taken out of the extracted netlist (a scratch copy) the clocked block still reads 1.49 uV clocked minus continuous, and -105.4 dBc on the charge (-113.2 continuous). The carrier is not found yet; left to measure: the op amp's input pair and tail, Sx's resistance against the tops' common mode after each start, the bias lines. The clocked track start is also sensitive to the integrator's tolerance (3.5 dB between reltol 1e-4 and 1e-5), which the transistors' deck at 1e-4 shares.
+Fix (first cut): the model's track is the continuous block's periodic response (benches/model/track_sine.sp: 1.25 input periods at the deck's sine, 50-57 user seconds at tt, 4 % of a sfdr deck run; its first nine harmonics; ledsam/model.py), for mechanism (1). Model bench at each corner, model (transistors, gap): tt 113.02 (107.31, 5.71), ss_hot 83.28 (84.30, 1.02), ss_cold 81.66 (83.96, 2.30), ff_cold 117.29 (108.42, 8.87), ff_hot 106.82 (100.52, 6.30); the block's own third harmonic -114.52, -107.35, -113.31, -124.00, -111.98 dBc. ff_cold's former 100.63 came from the AC table's 1.87 % step with level, which the large-signal transient does not show. Open: mechanism (2) is not in the model, and tt and the fast corners stay more than 3 dB optimistic. The clocked block that holds it costs 1080 user seconds (1e-4) to 1620 (1e-5) for 64 samples, over the 10 % a corner's block may take; the next step is to find its carrier with that clocked block (one element at a time, as Md was) and then write it as an equation fed by a cheap block, checked against the clocked one.
