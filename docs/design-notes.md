@@ -309,7 +309,7 @@ Cause: the slow corners' figures (82-84 dB, set by the next stage's kick, R13) c
 Fix: the signed-off step is 25 ps, the coarsest at which the slow corners, the only ones whose figures lie below the floor, hold 0.5 dB; at tt, ff_cold and ff_hot no affordable step resolves the figure to 0.5 dB (the 6.25 ps run costs about 2.3 times a 25 ps run's CPU, and CI's 60 minutes hold five 25 ps runs at most). Every one of those figures is more than 30 dB above its row (66, 72 dB). The floor test now asks the ideal's floor at the deck's step to stand 10 dB above the highest transistor figure it backs (107.3 dB at tt): it reads 100.2 dB, a listed miss (tests/test_bench_methods.py, xfail; signoff/pending sfdr-floor, sfdr-step).
 
 ## 2026-12-21 The sfdr deck's edge grid: the ideal's floor found, tt still moves 0.61 dB (R25)
-Failed: R25's two asks on the sfdr deck: the ideal S/H's floor 10 dB above the transistor figures (100.2 dB at 25 ps against 117.3-118.4), and tt's figure within 0.5 dB when the step is halved.    Run: the ideal, the test's run_deck by hand (gear, the deck's post), user s of one core each; the transistors, signoff sim benches/sfdr_extra.toml sfdr --corner tt --at vcmin=0.6 --at tstep=T --samples 0 -j 1, 6-8 other ngspice on the 8 cores (runs in /work/runs/num; the grid is the one in the next commit's benches/sfdr.sp)
+Failed: R25's two asks on the sfdr deck: the ideal S/H's floor 10 dB above the transistor figures (100.2 dB at 25 ps against 117.3-118.4), and tt's figure within 0.5 dB when the step is halved.    Run: the ideal, the test's run_deck by hand (gear, the deck's post), user s of one core each; the transistors, signoff sim benches/sfdr_extra.toml sfdr --corner tt --at vcmin=0.6 --at tstep=T --samples 0 -j 1, 6-8 other ngspice on the 8 cores (a worker's runs in its own folder; the grid was a Vgrid source's breakpoints in a copy of benches/sfdr.sp, not taken)
 | setting | step | ideal floor (dB) | tt sfdr / hd3 (dB) | user s (ideal / tt) |
 |---|---|---|---|---|
 | reltol 1e-4 | 50, 25, 12.5 ps | 96.9, 100.2, 97.1 | - / 107.30 (25), 106.11 (12.5), step study | 7, 12, 22 / - |
@@ -320,7 +320,7 @@ Failed: R25's two asks on the sfdr deck: the ideal S/H's floor 10 dB above the t
 | reltol 1e-4, edge grid (1 ps over 0-100 ps, 5 ps to 1 ns after Vck's fall) | 50, 25, 12.5 ps | 152.7, 152.8, 152.8 (152.7 with the grid moved 0.5 ps) | - / 107.34 / -107.34 (25), 106.73 / -106.73 (12.5) | 12, 19, 28 / 3464 (25), 4909 (12.5) |
 Breakpoints near the ideal's own edge alone: every 1 ps over 30-75 ps 168.9-171.2 dB at 50, 25, 12.5 ps; every 5 ps over 0-1000 ps 122.9, 148.3, 150.9 dB (25, 50, 12.5 ps; 118.6 with the corners' times written otherwise), over 100-1000 ps (past the ideal's edge) 100.2 dB, unchanged.
 Cause: the ideal's floor is the instant its switches open. A resistive switch holds no charge, so the truncation error does not see it open; it opens (about 1 ps from on to off) between time points that the truncation error of the other nodes places, and these move with the signal: a signal-dependent sampling instant, the third harmonic. A tighter reltol moves the floor (95-115 dB) but does not settle it; time points pinned to the same places in every clock (breakpoints) settle it at 152.8 dB, step by step. On the transistors the same grid over p1e and ton moves tt little (107.34 against 107.30 at 25 ps) and halves the move on halving the step (0.61 dB against 1.19), still over 0.5: what is left there is not the sampling instant's placement alone; not found.
-Fix: none signed off. The edge grid (next commit) meets the floor ask (152.8 dB against the highest transistor figure, ff_cold's 108.42, plus 10) at 2.3-2.9 times a run's CPU (tt 25 ps 3464 s against about 1200-1500 s); it misses the step rule at tt by 0.11 dB. Not run: the grid with reltol 1e-5 on the transistors, a cheaper grid (p1e's window only), ff_cold, ff_hot and the slow corners with the grid.
+Fix: none signed off; the deck keeps no grid. The edge grid meets the floor ask (152.8 dB against the highest transistor figure, ff_cold's 108.42, plus 10) at 2.3-2.9 times a run's CPU (tt 25 ps 3464 s against about 1200-1500 s); it misses the step rule at tt by 0.11 dB, and five such runs do not fit CI's time (ci-budget). With the step study and the reltol map above, the third recorded attempt on sfdr-floor and sfdr-step (signoff/pending). A grid only over the ideal's own switching edge would meet the floor test without touching the transistors' sampling instant, so it would test nothing of theirs: not taken. Not run: the grid with reltol 1e-5 on the transistors, a cheaper grid (p1e's window only), ff_cold, ff_hot and the slow corners with the grid.
 
 ## 2026-12-21 CMFB: the common mode took 11-17 clocks to leave a start (R31)
 Failed: not a row, CI's time: from the transient decks' start the held output common mode came within 1 mV only by the 14th (ss_hot), 17th (ss_cold), 15th (ff_cold, ff_hot) held sample, so the sfdr deck waited 16 clocks, offset 20, long_hold 20, overrange 12, settle 10.    Run: a 24-clock record of the sfdr deck's start at each corner (a scratch deck of the start worker, build/h2 cm_before), the held common mode read with the ledsam package
