@@ -345,10 +345,10 @@ Settle, overrange and long_hold from signoff sim signoff/ledsam.toml settle over
 ## 2026-12-21 CMFB's larger Cs: what it costs (the start worker's report)
 Failed (findings, no row missed): with S3 at 1u the long hold's output common mode at ff_hot reads 4.49 mV against the row's 5 (2.36 before); with S3 at 0.5u the Cs branch (about 4 ns at ss_hot) left -59 uV at 22 ns and carried the next stage's kick (overrange 38.8 uV at tt against 1.6). The start worker's sfdr run at tt read 106.52 dB at 50 ps against the old sign-off's 109.84.    Run: run (e) (long_hold_cm_mv 2.19 / 4.49 mV at ss_hot / ff_hot; overrange 24.2 / 5.6 uV at ss_cold / ff_hot); the start worker's runs in its tree (build/h2)
 Cause: in hold Cs hangs on each output through S3 and S4, a slow branch beside Cc; a wider S3 speeds it but its channel charge, which the dummies sized to S4 do not take back, kicks the long hold's common mode. The 3.3 dB at tt is the step, not Cs: at 25 ps tt reads 107.30 dB with Cs at 75 fF (the step study) and 107.31 dB with 296 fF (run (e)).
-Fix: none yet; S3 1u / S4 0.5u is signed off with the long-hold row at 90 % of its limit at ff_hot. Also stale from this change: the OTA cell's header still quotes the CMFB loop's former PM (102.8 deg, 31 MHz; run (e): 78.5-83.4 deg), and the model's hold block (benches/model/hold.sp) could wait 9 clocks instead of 12.
+Fix: none yet; S3 1u / S4 0.5u is signed off with the long-hold row at 90 % of its limit at ff_hot. Left stale by this change and mended since (273007c, 77d70e6): the OTA cell's header quoted the CMFB loop's former PM alone (102.8 deg, 31 MHz; run (e): 78.5-83.4 deg), and the model's hold block (benches/model/hold.sp) waited 12 clocks where 9 do (model_sfdr64 unchanged: tt 115.80, ff_hot 109.17 dB, signoff sim signoff/ledsam.toml model --corner tt, ff_hot --samples 0).
 
 ## 2026-12-21 Model: the track's third harmonic (model_agreement at tt and the fast corners)
-Failed: model_agreement at tt, ff_cold and ff_hot: the model read 115.80, 100.63 and 109.17 dB against the transistors' 107.31, 108.42 and 100.52 (gaps 8.49, 7.79, 8.65 dB > 3); at tt the model's track part alone read -124.5 dBc of third harmonic, the transistors' charge on the capacitors at p1e's fall -107.7 dBc.    Run: signoff sim signoff/ledsam.toml model --corner tt --samples 0 (/work/runs/track/base_tt), and scratch decks of the track-phase blocks at tt (/work/runs/track/scratch, not project files): continuous, the blocks of benches/model/track.sp held in track and driven by the sfdr deck's sine over 4 input periods; clocked, the same blocks with the clock generator and an ideal hold side (gm 4 mS a side into 1 Mohm and 1 pF, ideal CMFB) over 66 clocks, 64 samples
+Failed: model_agreement at tt, ff_cold and ff_hot: the model read 115.80, 100.63 and 109.17 dB against the transistors' 107.31, 108.42 and 100.52 (gaps 8.49, 7.79, 8.65 dB > 3); at tt the model's track part alone read -124.5 dBc of third harmonic, the transistors' charge on the capacitors at p1e's fall -107.7 dBc.    Run: signoff sim signoff/ledsam.toml model --corner tt --samples 0 (in a worker's run folder), and scratch decks of the track-phase blocks at tt (a worker's scratch decks, not kept in the project): continuous, the blocks of benches/model/track.sp held in track and driven by the sfdr deck's sine over 4 input periods; clocked, the same blocks with the clock generator and an ideal hold side (gm 4 mS a side into 1 Mohm and 1 pF, ideal CMFB) over 66 clocks, 64 samples
 Cause: two mechanisms, both beyond a small-signal table at DC levels.
 (1) Continuous: Ms's gate lags the input through the replica loop's op amp, 41.4 mV of Vgs at 9.69 MHz in quadrature with the input (second harmonic 0.46 mV), so Ms's on-resistance moves with dv/dt while the current through it is C dv/dt; their product, weighted by the level, is a third harmonic (the likely carrier: the block holds it with the rest of the track, and it was not measured apart). An AC analysis at each DC level is linear there and holds none of it. The continuous block reads -114.5 dBc on the capacitors' charge (-116.3 on the bottom plates, -128.5 on the pins), the same at reltol 1e-5 (-114.52) and from a quarter period on; the AC table's model -124.5. The differential drive also differs from the table's single-sided one: the fundamental lags 560 ps (the Sx drop between the tops included), the table's tau 160 ps.
 (2) The per-clock track start: the clocked block's charge at p1e's fall reads -111.4 dBc at the deck's reltol 1e-4 and -107.9 at 1e-5 (held output at 22 ns -111.9 and -108.5; the deck's -107.7 and -107.3), against -114.1 and -114.9 for the continuous block at the same instants. Clocked minus continuous at the sampling instants: 1.49 uV (1e-4) and 1.36 uV (1e-5) at the third harmonic's bin on the charge, 2.69 uV on the pins (1e-4), so it is formed on the input side. Not its carrier: Ms's gate at the sampling instant sits 4.09 mV below the continuous one with only 0.13 mV rms of it varying with level (about 0.1 uV of third harmonic); the dummy Md, whose floating gate is frozen at each track start (0.727 V above the input 1 ns after ton rises, then following the input by 0.73 V/V, 709-833 mV at the sampling instants): with Md taken out of the extracted netlist (a scratch copy) the clocked block still reads 1.49 uV clocked minus continuous, and -105.4 dBc on the charge (-113.2 continuous). The carrier is not found yet; left to measure: the op amp's input pair and tail, Sx's resistance against the tops' common mode after each start, the bias lines. The clocked track start is also sensitive to the integrator's tolerance (3.5 dB between reltol 1e-4 and 1e-5), which the transistors' deck at 1e-4 shares.
