@@ -23,7 +23,11 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 
 .options method=gear reltol=1e-4
 
-.param per=50n nclk=19 tmax=50p
+* tmax: the step limit, 200 ps, the coarsest tried at which the model's figure holds when it is halved
+* (model_sfdr64 at 50, 100, 200 ps: ss_hot 83.275, 83.268, 83.296 dB; ff_hot 106.82, 106.86, 106.68 dB;
+* signoff sim signoff/ledsam.toml model --corner C --samples 0 --at tmax=T). The clock's edges set the
+* time points: the run is no shorter at 200 ps than at 100 ps
+.param per=50n nclk=19 tmax=200p
 
 * power-up and start as the transient benches (benches/sfdr.sp)
 Vvdd vdd 0 pwl(0 0 20n {vdd})
