@@ -106,7 +106,7 @@ value moved 12.50 uV at most (<= 450).
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of
 benches/sfdr_extra.toml, run by `make sfdr-extra` outside CI (CI's time holds one transistor sfdr
-run a corner). They were started on a clean clone of a14b194 at the least priority beside run (e) and had not finished at the stop: not run on this tree (signoff/pending, sfdr-extra-run). Their last run is that of 72af41b, the former cells (a 50 ps step, the CMFB's Cs at 75 fF): 82.55 / 83.10 dB at 0.55 / 0.65 V at ss_cold, 100.03 / 105.81 dB at ff_hot, 110.51 to 111.52 dB over the 4 mismatch samples at tt, all met.
+run a corner). Their run on this tree: `make sfdr-extra` on 273007c (the cells and the sfdr deck of a14b194 and of the final tree; the eight runs split in two, `signoff sim benches/sfdr_extra.toml sfdr -j 2` for the input common mode's ends and the mismatch row alone beside it, 2026-12-21): 83.20 / 84.64 dB at 0.55 / 0.65 V at ss_cold, 96.89 / 102.52 dB at ff_hot, 105.52 to 107.51 dB over the 4 mismatch samples at tt (107.11, 107.17, 107.51, 105.52), all met (>= 66).
 
 CI time, run (e) on this machine (8 cores): make check took 5183 s of wall time (86.4
 minutes) and 24611 s of user time (6.84 CPU-hours), against the budget of 45 minutes and 6

@@ -146,10 +146,8 @@ The project's own rows (R numbers: the design reviews' findings):
 <!-- spec-table end -->
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of a configuration
-of their own (benches/sfdr_extra.toml, `make sfdr-extra`), outside CI since the model bench's runs
-CI's time holds one transistor sfdr run a corner. Their last run, run (a), on the former cells (the
-CMFB's Cs at 75 fF, the extraction's join without pre_layout, a 50 ps step): 82.55 / 83.10 dB at 0.55 / 0.65 V at
-ss_cold, 100.03 / 105.81 dB at ff_hot, 110.51 to 111.52 dB over 4 mismatch samples at tt: met.
+of their own (benches/sfdr_extra.toml, `make sfdr-extra`), outside CI, since
+CI's time holds one transistor sfdr run a corner. Their run: `make sfdr-extra` on 273007c (the cells and the sfdr deck of a14b194 and of the final tree; the eight runs split in two, `signoff sim benches/sfdr_extra.toml sfdr -j 2` for the input common mode's ends and the mismatch row alone beside it, 2026-12-21): 83.20 / 84.64 dB at 0.55 / 0.65 V at ss_cold, 96.89 / 102.52 dB at ff_hot, 105.52 to 107.51 dB over the 4 mismatch samples at tt (107.11, 107.17, 107.51, 105.52), all met (>= 66).
 
 Power by supply, run (a), power bench at tt (0.9 Vpp sine, 20 MS/s, ten = 0; the pin drivers are
 fed apart and not counted): vdd 1.60 mW, vddh 3.15 mW, total 4.75 mW.
