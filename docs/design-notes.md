@@ -353,3 +353,16 @@ Cause: two mechanisms, both beyond a small-signal table at DC levels.
 (1) Continuous: Ms's gate lags the input through the replica loop's op amp, 41.4 mV of Vgs at 9.69 MHz in quadrature with the input (second harmonic 0.46 mV), so Ms's on-resistance moves with dv/dt while the current through it is C dv/dt; their product, weighted by the level, is a third harmonic (the likely carrier: the block holds it with the rest of the track, and it was not measured apart). An AC analysis at each DC level is linear there and holds none of it. The continuous block reads -114.5 dBc on the capacitors' charge (-116.3 on the bottom plates, -128.5 on the pins), the same at reltol 1e-5 (-114.52) and from a quarter period on; the AC table's model -124.5. The differential drive also differs from the table's single-sided one: the fundamental lags 560 ps (the Sx drop between the tops included), the table's tau 160 ps.
 (2) The per-clock track start: the clocked block's charge at p1e's fall reads -111.4 dBc at the deck's reltol 1e-4 and -107.9 at 1e-5 (held output at 22 ns -111.9 and -108.5; the deck's -107.7 and -107.3), against -114.1 and -114.9 for the continuous block at the same instants. Clocked minus continuous at the sampling instants: 1.49 uV (1e-4) and 1.36 uV (1e-5) at the third harmonic's bin on the charge, 2.69 uV on the pins (1e-4), so it is formed on the input side. Not its carrier: Ms's gate at the sampling instant sits 4.09 mV below the continuous one with only 0.13 mV rms of it varying with level (about 0.1 uV of third harmonic); the dummy Md, whose floating gate is frozen at each track start (0.727 V above the input 1 ns after ton rises, then following the input by 0.73 V/V, 709-833 mV at the sampling instants): with Md taken out of the extracted netlist (a scratch copy) the clocked block still reads 1.49 uV clocked minus continuous, and -105.4 dBc on the charge (-113.2 continuous). The carrier is not found yet; left to measure: the op amp's input pair and tail, Sx's resistance against the tops' common mode after each start, the bias lines. The clocked track start is also sensitive to the integrator's tolerance (3.5 dB between reltol 1e-4 and 1e-5), which the transistors' deck at 1e-4 shares.
 Fix (first cut): the model's track is the continuous block's periodic response (benches/model/track_sine.sp: 1.25 input periods at the deck's sine, 50-57 user seconds at tt, 4 % of a sfdr deck run; its first nine harmonics; ledsam/model.py), for mechanism (1). Model bench at each corner, model (transistors, gap): tt 113.02 (107.31, 5.71), ss_hot 83.28 (84.30, 1.02), ss_cold 81.66 (83.96, 2.30), ff_cold 117.29 (108.42, 8.87), ff_hot 106.82 (100.52, 6.30); the block's own third harmonic -114.52, -107.35, -113.31, -124.00, -111.98 dBc. ff_cold's former 100.63 came from the AC table's 1.87 % step with level, which the large-signal transient does not show. Open: mechanism (2) is not in the model, and tt and the fast corners stay more than 3 dB optimistic. The clocked block that holds it costs 1080 user seconds (1e-4) to 1620 (1e-5) for 64 samples, over the 10 % a corner's block may take; the next step is to find its carrier with that clocked block (one element at a time, as Md was) and then write it as an equation fed by a cheap block, checked against the clocked one.
+
+The track start's carrier, found afterwards (a third worker's scratch decks at tt: copies of the clocked block at reltol 1e-5, each with one part made ideal, against a continuous block with the same change; the third harmonic's bin of the charge at p1e's fall, 64 samples; about 1200-1600 user seconds a run):
+| made ideal | HD3 on the charge, clocked / continuous (dBc) | clocked minus continuous, charge / pins (uV) |
+|---|---|---|
+| nothing (the block as above) | -107.91 / -114.95 | 1.360 / 2.862 |
+| the bootstraps' bias currents and vcmi (ideal sources at the operating point) | -108.66 / -114.75 | 1.794 / 2.269 |
+| the source: Rs = 0 | -106.91 / -113.84 | 1.118 / 0.005 |
+| the top plates: vcmi a source, Sx and its side switches 10 ohm on p1e | -110.43 / -116.08 | 1.462 / 3.219 |
+| each bootstrap's own bias block (the replica's 60.1 uA sink, the op amp's 20.2 uA) | -108.66 / -116.49 | 1.465 / 2.593 |
+| the gate drive: the op amp's output a source at vin + 1.3007 V (no op amp, no replica loop) | -108.21 / -108.39 | 0.157 / 0.072 |
+| Ms: a linear 39.5 ohm switch on its gate, the op amp and loop kept | -118.43 / -137.96 | 0.499 / 0.803 |
+Only the ideal gate drive removes the start's part (clocked equal to continuous); the 50 ohm only shows it on the pins (with Rs = 0 the charge keeps 1.12 uV); the shared bias, the top plates and the bootstrap's bias block are not it. So each bootstrap's op amp and replica loop recover after every track start (ton's edge charging Ms's gate, the bottom plate's step from the last held output), and Ms's on-resistance turns what is left of that recovery at the sampling instant into most of the third harmonic. The constant-Vgs drive is a probe only: without the body effect's tracking its continuous third harmonic is far worse (-108.4 dBc). Not yet split: the op amp's recovery from Ms's gate charge at ton against its input's step on vin, and the replica node; not run at other corners.
+Next: in the model, a per-clock gate-recovery term fed by a cheap clocked block of one bootstrap and its switch (Ms's Vgs at the sampling instant against the input level and the step from the last held output), checked against the clocked block; in the circuit, if the margin is wanted, a faster op amp at ton's edge or a precharge of Ms's gate before ton. Three recorded attempts on model_agreement: the AC table (2026-12-20), the continuous track block (above), and this search for the start's carrier.
