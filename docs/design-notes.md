@@ -366,3 +366,8 @@ The track start's carrier, found afterwards (a third worker's scratch decks at t
 | Ms: a linear 39.5 ohm switch on its gate, the op amp and loop kept | -118.43 / -137.96 | 0.499 / 0.803 |
 Only the ideal gate drive removes the start's part (clocked equal to continuous); the 50 ohm only shows it on the pins (with Rs = 0 the charge keeps 1.12 uV); the shared bias, the top plates and the bootstrap's bias block are not it. So each bootstrap's op amp and replica loop recover after every track start (ton's edge charging Ms's gate, the bottom plate's step from the last held output), and Ms's on-resistance turns what is left of that recovery at the sampling instant into most of the third harmonic. The constant-Vgs drive is a probe only: without the body effect's tracking its continuous third harmonic is far worse (-108.4 dBc). Not yet split: the op amp's recovery from Ms's gate charge at ton against its input's step on vin, and the replica node; not run at other corners.
 Next: in the model, a per-clock gate-recovery term fed by a cheap clocked block of one bootstrap and its switch (Ms's Vgs at the sampling instant against the input level and the step from the last held output), checked against the clocked block; in the circuit, if the margin is wanted, a faster op amp at ton's edge or a precharge of Ms's gate before ton. Three recorded attempts on model_agreement: the AC table (2026-12-20), the continuous track block (above), and this search for the start's carrier.
+
+## 2026-12-21 CI time: the project's long rows first, and what run (f) shows of the order
+Failed: ci-budget: make check took 6191 s of wall time and 39332 s of user time in run (f) (bash .ci/run on a clean clone of ed96410, 8 cores, nothing else running), against this issue's 60 minutes and the architecture's 45 minutes and 6 CPU-hours; run (e) took 5183 s and 24611 s. The specification check alone took 4748 s (4155 s in (e)), the faults 1347 s.    Run: run (f); each run's wall time from its run folder's files (build/signoff/ledsam/spec, the first file written to the last)
+Cause: signoff starts every row's runs side by side in the order the rows stand, the locked specification's first. The five sfdr command benches (the deck at 25 ps, then the model) took 2867-3091 s of wall time each with eight runs on the eight cores (a deck run alone takes about 1200-1500 s), and beside them the offset's thirty samples (7105 s in all, at most 269 s each) and the locked rows' other runs held the other three cores, so the project's longest runs started only after 52-60 minutes: the test mode at 3107 s (1064 s long), the model bench's five at 3409-3574 s (531-581 s), the long holds at 3294 and 3347 s (1376 and 1365 s, the last to end at 4711 s) and the over-range runs at 4131-4171 s (606 s). Moving the project's long rows first in ledsam.toml put them ahead of the project's short rows but not of the specification's, which signoff always places first. The model's track block (benches/model/track_sine.sp) adds about 60 s of one core to each of its fifteen runs. The user time rose 60 % over (e) (39332 against 24611 s) on a tree that adds only that block and cuts the hold block's clocks: every run's CPU time grew with the cores' load (an sfdr deck run 2400-2580 s of wall time here, about 1200-1500 s alone); the cause of the difference from (e) is not measured.
+Fix: none that meets the budget. Taken: the project's longest rows first (test mode, long hold, model); the model's hold block waits 9 clocks where it waited 12 and steps at 200 ps (converged: model_sfdr64 within 0.2 dB of 100 ps at ss_hot and ff_hot), model_sfdr64 unchanged. What would: the sfdr deck's own cost (73.5 clocks at 25 ps, about half of every core's time while it runs), which R25 does not let coarsen; a shorter offset record (thirty samples of 14 clocks); and a model that runs beside the deck rather than after it inside the sfdr bench. Bench by bench in run (f), wall seconds summed over each bench's runs with eight on the cores: sfdr 14946 (5 runs), offset 7105 (30), testpath 3070 (5), model 2777 (5), long_hold 2741 (2), settle 2324 (9), overrange 1180 (2), test_mode 1064, clock_order 786 (5), power 566, ota_gain 254 (9), test_ctrl_flow 187, and under 100 each for booster_loop, noise, cmfb_loop, ota_loop, tpin_off, boot_loop and test_ctrl.

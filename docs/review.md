@@ -56,17 +56,17 @@ What is open stands in signoff/pending too.
 
 ## Review of the landed design (the evidence issue: R24-R27, R29, R31)
 
-Runs named here: (e) `bash .ci/run` on a clean clone of the final tree of this issue (its commit and figures in README.md);
+Runs named here: (e) `bash .ci/run` on a clean clone of a14b194, and (f) the same on ed96410, the final tree of this issue but for documents (its figures in README.md);
 (s) the step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner C --at tstep=T --at
 vcmin=0.6 --samples 0, each corner and step on its own), on the tree of 6836935 with R27's join; "tt" or a named
-corner is `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`. R22, R23, R28, R30 and R32-R34 are the
+corner is `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`; (n) the numeric study of the sfdr deck, the ideal S/H through the test's deck by hand and `signoff sim benches/sfdr_extra.toml sfdr --corner tt --at tstep=T` on a copy of the deck with the grid (1fde971's cells). R22, R23, R28, R30 and R32-R34 are the
 next issue's and stand in signoff/pending.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R24 | the model's fault was caught because the model was wrong (a parabola of 1/A through three levels) | the model bench at every corner in (e), nominal and with the planted fault (tests/faults/ota_vcpb_mirror_w.patch, [[fault]] on model_sfdr64, run by CI); its self-check figures miss_gap_hi_pct and miss_gap_lo_pct | the OTA's gain at 13 levels, 1/A made to fall then rise and interpolated by PCHIP, integrated exactly; the model's static miss at +-0.45 V against the hold block's, refused beyond 20 %: tt 11.5 %, ss_hot 11.7 %, ss_cold 0.9 %, ff_cold 12.8 %, ff_hot 11.7 % apart (the high side; the model bench at each corner in (e)). The fault (Mnp2 at w = 80u): model 58.50 dB at ss_cold with its self-check holding, the transistors 60.34 dB there (the deck's raw file read over samples 16-79: the sfdr post refuses that run, its common mode moving with the signal); at tt and ss_hot the self-check refuses the slip. The former patch (Mb2 at L = 5u) now reads 69.2 dB and is refused by the self-check: removed. The model against the transistors in (e), gap: tt 8.49, ss_hot 1.99, ss_cold 2.28, ff_cold 7.79, ff_hot 8.65 dB: missed at tt and the fast corners, where the transistors' figures stand on the deck's numeric floor and their third harmonic is on the input pins in track (signoff/pending, model_agreement) |
-| R25 | the sfdr deck's step had not been shown to converge | (s): 25 ps at every corner, 12.5 ps at every corner, 6.25 ps at tt, 50 ps at tt and ss_hot; the table in docs/design-notes.md ("The sfdr deck's step"); the floor test tests/test_bench_methods.py | the deck steps at 25 ps: halved, the slow corners move 0.13 dB (ss_hot) and 0.02 dB (ss_cold); tt, ff_cold and ff_hot (101-110 dB) scatter up to 2 dB between steps with no trend (tt 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5, 6.25 ps), the deck's numeric floor. The ideal's floor at 25 ps, 100.2 dB, does not stand 10 dB above tt's 107.3: a listed miss (xfail). Open: signoff/pending sfdr-step, sfdr-floor, and model_agreement, judged at 25 ps |
+| R24 | the model's fault was caught because the model was wrong (a parabola of 1/A through three levels) | the model bench at every corner in (e), nominal and with the planted fault (tests/faults/ota_vcpb_mirror_w.patch, [[fault]] on model_sfdr64, run by CI); its self-check figures miss_gap_hi_pct and miss_gap_lo_pct | the OTA's gain at 13 levels, 1/A made to fall then rise and interpolated by PCHIP, integrated exactly; the model's static miss at +-0.45 V against the hold block's, refused beyond 20 %: tt 11.5 %, ss_hot 11.7 %, ss_cold 0.9 %, ff_cold 12.8 %, ff_hot 11.7 % apart (the high side; the model bench at each corner in (e)). The fault (Mnp2 at w = 80u): model 58.50 dB at ss_cold with its self-check holding, the transistors 60.34 dB there (the deck's raw file read over samples 16-79: the sfdr post refuses that run, its common mode moving with the signal); at tt and ss_hot the self-check refuses the slip. The former patch (Mb2 at L = 5u) now reads 69.2 dB and is refused by the self-check: removed. The model against the transistors in (e), gap: tt 8.49, ss_hot 1.99, ss_cold 2.28, ff_cold 7.79, ff_hot 8.65 dB; with the model's track from a transient of the track-phase blocks (benches/model/track_sine.sp) in (f): tt 5.44, ss_hot 1.00, ss_cold 2.34, ff_cold 7.92, ff_hot 6.16 dB: missed at tt and the fast corners. What is left is the per-clock track start's third harmonic, traced to each bootstrap's gate drive recovering after every track start (scratch ablations at tt, docs/design-notes.md), not yet in the model; three recorded attempts (signoff/pending, model_agreement) |
+| R25 | the sfdr deck's step had not been shown to converge | (s): 25 ps at every corner, 12.5 ps at every corner, 6.25 ps at tt, 50 ps at tt and ss_hot; the table in docs/design-notes.md ("The sfdr deck's step"); (n): the ideal S/H through the deck at reltol 1e-4, 1e-5, 1e-6, trtol 1, trap and an edge grid of breakpoints, each at 50, 25 and 12.5 ps, and tt with the grid at 25 and 12.5 ps ("The sfdr deck's edge grid"); the floor test tests/test_bench_methods.py | the deck steps at 25 ps: halved, the slow corners move 0.13 dB (ss_hot) and 0.02 dB (ss_cold); tt, ff_cold and ff_hot (101-110 dB) scatter up to 2 dB between steps with no trend (tt 110.00, 107.30, 106.11, 107.39 dB at 50, 25, 12.5, 6.25 ps). The ideal's floor is its switches' opening instant, placed by the other nodes' truncation error: reltol, trtol and trap move it (95.4-115.1 dB) without settling it; the edge grid settles it at 152.8 dB and takes tt's move on halving from 1.19 to 0.61 dB, at 2.3-2.9 times each run's CPU, which CI cannot carry: not taken. The ideal's floor at 25 ps, 100.2 dB, does not stand 10 dB above tt's 107.3: a listed miss (xfail). Three recorded attempts; open: signoff/pending sfdr-step, sfdr-floor, and model_agreement, judged at 25 ps |
 | R26 | a document said the final tree differed from the signed-off one in documents only | README, the datasheet and docs/review.md name run (e), a clean clone of the final tree | every figure names its run; the figures of (e) are the final tree's own |
 | R27 | the extraction's joined fingers dropped pre_layout=0 | tests/test_merge_fingers.py (a joined line keeps every key; fingers whose keys differ are refused; the built netlists carry pre_layout=0 on every device); boot_loop at tt; every whole-circuit row in (e) | layout/merge_fingers.py carries every instance key; boot_loop at tt 66.79 deg at 171.98 MHz (signed off before: 61.1 deg at 157 MHz), the finger-by-finger netlist's 66.6 deg; the design note that blamed 5.5 deg on the join is corrected |
 | R29 | the controller's bench passed a controller without its reset synchroniser | tests/test_ctrl_mutants.py: tests/mutants/test_ctrl_no_reset_sync.patch on a copy, then benches/cmd/test_ctrl.sh; the real controller in (e) | 360 cases around reset's release (ten release phases; strobes before, between and near the first four falling edges; strobes held across the release): the mutant gives failures 2893 over 169290 checks, the controller 0 and reset_unknowns 0 (bash benches/cmd/test_ctrl.sh) |
-| R31 | CI ran every transistor sfdr run twice and landed only from an 8-core machine | .ci/run's wall and user time in (e); the bench-by-bench table in docs/design-notes.md | one transistor sfdr run a corner (the sfdr command bench, benches/cmd/sfdr.py, serving sfdr, sfdr_typical, its stretch, model_agreement and the 4096-point stretch); the model's own bench short (blocks and model, about 290 s of user time at tt), its fault in CI; the CMFB's refresh three times faster, so the transient benches wait fewer clocks |
+| R31 | CI ran every transistor sfdr run twice and landed only from an 8-core machine | .ci/run's wall and user time in (e) and (f); the bench-by-bench table in docs/design-notes.md | one transistor sfdr run a corner (the sfdr command bench, benches/cmd/sfdr.py, serving sfdr, sfdr_typical, its stretch, model_agreement and the 4096-point stretch); the model's own bench short (blocks and model), its fault in CI; the CMFB's refresh three times faster, so the transient benches wait fewer clocks; the project's long rows first. make check: (e) 5183 s wall, 24611 s user; (f) 6191 s wall, 39332 s user (10.93 CPU-hours): not met (ci-budget), the five sfdr benches 48-52 minutes each with the cores full |
