@@ -180,8 +180,9 @@ corner while designing:
 ## Pending
 
 signoff/pending lists every figure not met yet and every part of the specification not built yet:
-the model's agreement with the transistors at tt, ff_cold and ff_hot (model_agreement: the
-transistors' track-phase third harmonic on the input pins, which the model does not hold) and the
-sfdr deck's numeric floor there (sfdr-step, sfdr-floor, R25); what is left of R13 at the slow
+the model's agreement with the transistors at tt, ff_cold and ff_hot (model_agreement: the third
+harmonic of the bootstraps' gate drive recovering after each track start, which the model's track
+block does not hold; three recorded attempts) and the sfdr deck's numeric floor there (sfdr-step,
+sfdr-floor, R25, three recorded attempts each); what is left of R13 at the slow
 corners; the design-review findings of the next issue (R22, R23, R28, R30, R32-R34, with the test
 mode's common-mode dip); and CI's time budget where it is missed.
