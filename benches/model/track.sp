@@ -21,40 +21,10 @@ Ledsam model block: the track phase, Ms's on-resistance against input and the tr
 .include cells/ledsam.spice
 .options method=gear reltol=1e-4 rshunt=1e12
 
-Vvdd vdd 0 {vdd}
-Vvddh vddh 0 {vddh}
-Vvcm vcm 0 0.6
-Iiref 0 iref 10u
-Vten ten 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
-* the clock phases, held in track
-Vp1 p1 0 {vddh}
-Vp1e p1e 0 {vddh}
-Vp2 p2 0 0
-Vton ton 0 {vddh}
-Vtonb tonb 0 0
-Vtdum tdum 0 0
-Vtdumb tdumb 0 {vddh}
-Vc1 c1 0 {vddh}
-Vc2 c2 0 0
 Vsp sp 0 dc 0.6 ac 1
 Vsn sn 0 0.6
-Rsp sp vinp 50
-Rsn sn vinn 50
-
-XBIAS iref ten ibp_boot ibn_boot ib_ota1 ib_ota2 ib_tp vcmi vdd vddh 0 biasgen
-XBP vinp cs_bot_p gp gp ton tonb tdum tdumb ibp_boot vddh 0 bootstrap
-XBN vinn cs_bot_n gn gn ton tonb tdum tdumb ibn_boot vddh 0 bootstrap
-XS cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn vcm vcmi p1 p1e p2 0 sampler
-XOTA cs_top_n cs_top_p voutp voutn vcm c1 c2 ib_ota1 ib_ota2 vdd vddh 0 ota
-XTP voutp voutn vcm ten tsel0 tsel1 tpin ib_tp vdd vddh 0 testpath
-XW cs_bot_p cs_bot_n cs_top_p cs_top_n voutp voutn p1 p1e p2 ton tonb tdum tdumb c1 c2 vcmi 0 ledsam_wires
-Clp voutp 0 1p
-Cln voutn 0 1p
-Ctp tpin 0 20p
-* the CMFB's DC equivalent (R9; as benches/ota_loop.sp)
-Bcm cmdc 0 V=V(ib_ota1) + 0.5*(V(voutp)+V(voutn)) - V(vcm)
+.include benches/model/track_side.spice
+* the CMFB's DC equivalent's gate (cmdc, benches/model/track_side.spice), as benches/ota_loop.sp
 Lcm cmdc xota.cmg 1e12
 
 * the probe on the p side's bottom plate: 1 mV below vinp, through the ammeter Vm (DC run only)
