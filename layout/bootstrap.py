@@ -8,19 +8,24 @@ rppd and cmim PCells (through the klayout module, one at a time). Every cell has
 
 boot_switch, floor plan (x along the rows, y up; um):
   y 11.7      ptap guard ring (vss) around everything, 1.5 um out
-  y 8.3-10.1  Metal2 tracks from the replica: vddh, vs, gb (gb drops to the transfer gates on Metal3)
+  y 8.3-10.1  Metal2 tracks: vddh (left of the replica; vs's stub right of it), vdr, gb (gb drops to
+              the transfer gates on Metal3)
   y 4.9-7.9   vsw bus, Metal2 + Metal3, over the whole row      (the signal: wide, strapped)
   y 1.5-4.5   vin bus, Metal2 + Metal3, over the whole row (vin's sources/drains rise to it on Metal2)
-  y 0-1       row S: dummy | 60 Ms | dummy  ||  dummy | Mrep | dummy  ||  dummy | 60 Ms | dummy
+  y 0-1       row S, one diffusion: dummy | 60 Ms | off | Mrep | off | 60 Ms | dummy
   y -0.3      gs bus (Metal1): every Ms gate, contacted below the row
   y -0.8      gd bus (Metal1): every Md gate, contacted above row D
   y -2.1--1.1 row D: dummy | 120 Md | dummy (every source and drain at vin)
   y -3.1--1.2 vin bus over and under row D (Metal2), joined to the vin bus at the row's right end
-  left of the rows: XTND XTPD | XTPS XPD XTNS (gates on top, sources and drains down to gd, gs, gb)
+  left of the rows: RD (rhigh, upright, between the vddh and vdr tracks) | XTND XTPD | XTPS XPD XTNS
+  (gates on top, sources and drains down to gd, gs, gb)
 Every finger is 1 um wide (Ms, Mrep, Md) at L = 0.45 um and the kit's finger pitch (0.83 um, as the
-sg13g2 nmosHV PCell draws it: 0.38 um source/drain between gates, 0.34 um at the ends). Mrep is a
-finger of the same row and orientation as Ms, in the row's middle, flanked by dummies. Dummy fingers
-have gate, source and drain on one net (Vgs = 0, off): LVS drops them as shorted devices.
+sg13g2 nmosHV PCell draws it: 0.38 um source/drain between gates, 0.34 um at the ends). Mrep is the
+middle finger of Ms's own diffusion (SA = SB = 51.8 um, as Ms's interior fingers: the same STI stress,
+which the kit's model, kuo = 0, cannot show), between two off fingers (gate at vss, up to the ring)
+that part its drain vdr and source vs from Ms's vin. The end dummies have gate, source and drain on
+one net (vin; Vgs = 0, off): LVS drops them as shorted devices. The script prints SA and SB of Mrep and
+of Ms's fingers.
 vin's sources and drains leave Metal1 at once (Via1 over the Activ, Metal2 up): Magic gives a device
 whose source and drain are one net (Md, the dummies) the whole Metal1 area and perimeter of that net as
 junction (ext2spice), so every um^2 of vin on Metal1 came back as junction capacitance on vin (0.2 pF
@@ -43,6 +48,7 @@ L = 0.45          # every device's L: Ms, Mrep, Md, transfer gates, pull-down (s
 SD = 0.38         # source/drain between two gates (PCell): contact 0.16 + 2 x 0.11 to the gates
 END = 0.34        # source/drain at a row's end (contact 0.07 from Activ's edge, 0.11 from the gate)
 P = L + SD        # finger pitch 0.83
+RDW, RDL = 0.5, 2.0   # Mrep's drain resistor RD, rhigh (schematic XRD)
 CW, CS = 0.16, 0.18   # contact size and space
 VW, VS = 0.19, 0.22   # via size and space (Via1, Via2)
 VSA = 0.29            # via space inside an array of more than 3 x 3 (V2.b1)
@@ -92,13 +98,18 @@ def vias(layer, x0, y0, x1, y1):
 
 def mos(x0, y0, w, nf, l=L, pmos=False):
     """Fingers of one device: Activ, gates (0.18 end caps), contacts; returns (sd_x, gate_x) centres.
+    l is every gate's length, or a list of one per gate (one diffusion holding fingers of several L).
     Metal1 strips and gate contacts are the caller's (they differ by net)."""
-    width = 2 * END + nf * l + (nf - 1) * SD
+    ls = list(l) if isinstance(l, (list, tuple)) else [l] * nf
+    width = 2 * END + sum(ls) + (nf - 1) * SD
     rect(ACTIV, x0, y0, x0 + width, y0 + w)
-    gx = [x0 + END + i * (l + SD) + l / 2 for i in range(nf)]
-    sx = [x0 + 0.15] + [g + l / 2 + SD / 2 for g in gx[:-1]] + [x0 + width - 0.15]
-    for g in gx:
-        rect(GATPOLY, g - l / 2, y0 - 0.18, g + l / 2, y0 + w + 0.18)
+    gx, x = [], x0 + END
+    for li in ls:
+        gx.append(x + li / 2)
+        x += li + SD
+    sx = [x0 + 0.15] + [g + li / 2 + SD / 2 for g, li in zip(gx[:-1], ls[:-1])] + [x0 + width - 0.15]
+    for g, li in zip(gx, ls):
+        rect(GATPOLY, g - li / 2, y0 - 0.18, g + li / 2, y0 + w + 0.18)
     for s in sx:
         contacts_column(s, y0 + 0.07, y0 + w - 0.07)
     if pmos:  # pSD: 0.18 beyond Activ, 0.40 beyond the gates (pSD.c, pSD.i1)
@@ -163,60 +174,73 @@ def build_switch():
     yd1 = -1.10; yd0 = yd1 - WF         # row D Activ
     vin = (1.5, 4.5); vsw = (4.9, 7.9)  # buses over row S (Metal2 + Metal3)
     vin2 = (yd0 - 1.0, yd1 - 0.05)      # vin bus over and under row D (Metal2)
-    t_vddh, t_vs, t_gb = (8.3, 8.7), (9.0, 9.4), (9.7, 10.1)
+    t_vddh, t_vdr, t_gb = (8.3, 8.7), (9.0, 9.4), (9.7, 10.1)
+    t_vs = t_vddh                       # vs's stub: vddh's track ends left of the replica
     gs_bus = (-0.42, -0.18)             # Metal1, Ms gate contacts at -0.30
     gd_bus = (yd1 + 0.18, yd1 + 0.42)   # Metal1, Md gate contacts at yd1 + 0.30
 
-    # ---- row S: island A (dummy, 60 Ms, dummy), island M (dummy, Mrep, dummy), island B ----
-    def ms_island(x0):
-        sx, gx = mos(x0, ys0, WF, 62)
-        for i, s in enumerate(sx):
-            if i in (0, 1, 61, 62) or i % 2 == 1:      # vin: odd ones and the dummies' outer sides
-                strip(s, ys0 + 0.02, ys1 + (0.42 if i in (0, 1, 61, 62) else -0.02))
-                via_up(s, (ys0 + ys1) / 2, vin[0] + 0.5)   # to the vin bus on Metal2 at once
-            else:                                      # vsw, under the vin bus to its own
-                strip(s, ys0 + 0.02, vsw[1] - 0.05)
-                vias(VIA1, s - VW / 2, vsw[0] + 0.1, s + VW / 2, vsw[1] - 0.1)
-        for k in range(1, 61):                         # Ms gates to the gs bus below the row
-            gate_contact(gx[k], ys0, up=False)
-        for k, a, b in ((0, 0, 1), (61, 61, 62)):      # dummies: gate to vin (its own source/drain)
-            gate_contact(gx[k], ys1, up=True)
-            rect(M1, sx[a] - SW / 2, ys1 + 0.18, sx[b] + SW / 2, ys1 + 0.42)
-        return x0 + 2 * END + 62 * L + 61 * SD
+    # ---- row S: one diffusion, dummy | 60 Ms | off | Mrep | off | 60 Ms | dummy (125 gates) ----
+    # Mrep is gate 62, in the middle of Ms's own diffusion, so that its distances to the diffusion's
+    # edges (SA, SB) are those of Ms's interior fingers (the STI stress that the model's kuo = 0 cannot
+    # show). The off fingers either side (gate at vss) part Mrep's drain (vdr) and source (vs) from
+    # Ms's vin within the one diffusion.
+    ng = 125
+    k_rep, k_off = 62, (61, 63)
+    k_ms = list(range(1, 61)) + list(range(64, 124))
+    lrow = [LREP if k == k_rep else L for k in range(ng)]
+
+    def net_s(i):                                      # the net of row S's source/drain i
+        if i in (0, 1, ng - 1, ng) or (i <= 61 and i % 2 == 1) or (i >= 64 and i % 2 == 0):
+            return "vin"
+        return {62: "vdr", 63: "vs"}.get(i, "vsw")
 
     xa = 0.0
-    xa_end = ms_island(xa)
-    # island M: the replica in the row's middle; 0.30 um Activ gaps (Act.b 0.21) to the Ms islands
-    xm = xa_end + 0.30
-    sx, gx = mos(xm, ys0, WF, 3, l=LREP)
-    sxm = sx
-    gate_contact(gx[0], ys1, up=True, l=LREP)          # left dummy: gate, sides at vddh
-    rect(M1, sx[0] - SW / 2, ys1 + 0.18, sx[1] + SW / 2, ys1 + 0.42)
-    gate_contact(gx[2], ys1, up=True, l=LREP)          # right dummy: gate, sides at vs
-    rect(M1, sx[2] - SW / 2, ys1 + 0.18, sx[3] + SW / 2, ys1 + 0.42)
-    strip(sx[0], ys0 + 0.02, ys1 + 0.42)
-    strip(sx[3], ys0 + 0.02, ys1 + 0.42)
-    strip(sx[1], ys0 + 0.02, t_vddh[1] - 0.02)         # Mrep drain: up under the buses to vddh
-    vias(VIA1, sx[1] - VW / 2, t_vddh[0] + 0.1, sx[1] + VW / 2, t_vddh[1] - 0.1)
-    strip(sx[2], ys0 + 0.02, t_vs[1] - 0.02)           # Mrep source: to vs
-    vias(VIA1, sx[2] - VW / 2, t_vs[0] + 0.1, sx[2] + VW / 2, t_vs[1] - 0.1)
-    gate_contact(gx[1], ys1, up=True, l=LREP)          # Mrep gate: up between them to gb
-    strip(gx[1], ys1 + 0.17, t_gb[0] - 0.02, w=0.16)
-    strip(gx[1], t_gb[0] - 0.02, t_gb[1] - 0.02)
-    vias(VIA1, gx[1] - VW / 2, t_gb[0] + 0.1, gx[1] + VW / 2, t_gb[1] - 0.1)
-    xm_end = xm + 2 * END + 3 * LREP + 2 * SD
-    xb = xm_end + 0.30
-    xr = ms_island(xb)                                 # right end of row S
+    sx, gx = mos(xa, ys0, WF, ng, l=lrow)
+    for i, s in enumerate(sx):
+        n = net_s(i)
+        if n == "vin":                                 # to the vin bus on Metal2 at once
+            strip(s, ys0 + 0.02, ys1 + (0.42 if i in (0, 1, ng - 1, ng) else -0.02))
+            via_up(s, (ys0 + ys1) / 2, vin[0] + 0.5)
+        elif n == "vsw":                               # under the vin bus to its own
+            strip(s, ys0 + 0.02, vsw[1] - 0.05)
+            vias(VIA1, s - VW / 2, vsw[0] + 0.1, s + VW / 2, vsw[1] - 0.1)
+    for k in k_ms:                                     # Ms gates to the gs bus below the row
+        gate_contact(gx[k], ys0, up=False)
+    for k, a, b in ((0, 0, 1), (ng - 1, ng - 1, ng)):  # end dummies: gate to vin (its own source/drain)
+        gate_contact(gx[k], ys1, up=True)
+        rect(M1, sx[a] - SW / 2, ys1 + 0.18, sx[b] + SW / 2, ys1 + 0.42)
+    for k in k_off:                                    # off fingers: gate up to the ring (vss), below
+        gate_contact(gx[k], ys1, up=True)
+    sd_rep, g_rep, g_off = (sx[62], sx[63]), gx[k_rep], [gx[k] for k in k_off]
+    strip(sx[62], ys0 + 0.02, t_vdr[1] - 0.02)         # Mrep drain: up under the buses to vdr
+    vias(VIA1, sx[62] - VW / 2, t_vdr[0] + 0.1, sx[62] + VW / 2, t_vdr[1] - 0.1)
+    strip(sx[63], ys0 + 0.02, t_vs[1] - 0.02)          # Mrep source: to vs
+    vias(VIA1, sx[63] - VW / 2, t_vs[0] + 0.1, sx[63] + VW / 2, t_vs[1] - 0.1)
+    gate_contact(g_rep, ys1, up=True, l=LREP)          # Mrep gate: up between them to gb
+    strip(g_rep, ys1 + 0.17, t_gb[0] - 0.02, w=0.16)
+    strip(g_rep, t_gb[0] - 0.02, t_gb[1] - 0.02)
+    vias(VIA1, g_rep - VW / 2, t_gb[0] + 0.1, g_rep + VW / 2, t_gb[1] - 0.1)
+    xr = sx[-1] + 0.15                                 # right end of row S
     rect(M1, xa, gs_bus[0], xr, gs_bus[1])             # gs bus (also runs left to the transfer gates)
+    # SA, SB (gate edge to the diffusion's edge, each side) of Mrep and of Ms's fingers
+    sab = {k: (gx[k] - lrow[k] / 2 - xa, xr - gx[k] - lrow[k] / 2) for k in range(ng)}
+    lod = {k: 1 / (sa + lrow[k] / 2) + 1 / (sb + lrow[k] / 2) for k, (sa, sb) in sab.items()}
+    ms_lod = sum(lod[k] for k in k_ms) / len(k_ms)
+    print(f"boot_switch row S: Mrep SA/SB {sab[k_rep][0]:.2f}/{sab[k_rep][1]:.2f} um; Ms fingers SA "
+          f"{min(sab[k][0] for k in k_ms):.2f}-{max(sab[k][0] for k in k_ms):.2f} um (extreme fingers "
+          f"{sab[1][0]:.2f}/{sab[1][1]:.2f} and {sab[123][0]:.2f}/{sab[123][1]:.2f}; interior next to Mrep "
+          f"{sab[60][0]:.2f}/{sab[60][1]:.2f} and {sab[64][0]:.2f}/{sab[64][1]:.2f} um)")
+    print(f"boot_switch row S: 1/(SA+L/2) + 1/(SB+L/2): Mrep {lod[k_rep]:.4f} /um, Ms's mean {ms_lod:.4f} /um "
+          f"(its fingers {min(lod[k] for k in k_ms):.4f}-{max(lod[k] for k in k_ms):.4f})")
 
     # vin and vsw buses: Metal2 strapped by Metal3 over the whole row
     for (y0, y1) in (vin, vsw):
         rect(M2, xa, y0, xr, y1)
         rect(M3, xa, y0, xr, y1)
         vias(VIA2, xa + 0.3, y0 + 0.3, xr - 0.3, y1 - 0.3)
-    # replica tracks: vs is a stub here (its port), vddh and gb run left
-    rect(M2, gx[1] - 3.0, t_vs[0], gx[1] + 3.0, t_vs[1])
-    label(M2, "vs", gx[1] + 2.5, sum(t_vs) / 2)
+    # replica tracks: vs is a stub here (its port); vdr, gb and vddh run left
+    rect(M2, sd_rep[1] - 0.2, t_vs[0], sd_rep[1] + 3.0, t_vs[1])
+    label(M2, "vs", sd_rep[1] + 2.5, sum(t_vs) / 2)
 
     # ---- row D: dummy, 120 Md, dummy; every source/drain at vin ----
     nd = 122
@@ -295,7 +319,7 @@ def build_switch():
     # gb up to the replica's track on Metal3 (left of the row, clear of the buses)
     rect(M3, -0.95, gbl[0], -0.5, t_gb[1])
     vias(VIA2, -0.88, gbl[0] + 0.1, -0.57, gbl[1] - 0.1)
-    rect(M2, -0.95, t_gb[0], xm + 2.0, t_gb[1])
+    rect(M2, -0.95, t_gb[0], g_rep + 0.3, t_gb[1])
     vias(VIA2, -0.88, t_gb[0] + 0.1, -0.57, t_gb[1] - 0.1)
     label(M2, "gb", 1.0, sum(t_gb) / 2)
 
@@ -307,12 +331,26 @@ def build_switch():
     for xc in [nw_x0 + 0.9 + i * 0.5 for i in range(int((nw_x1 - nw_x0 - 1.6) / 0.5))]:
         rect(CONT, xc - CW / 2, sum(ntap) / 2 - CW / 2, xc + CW / 2, sum(ntap) / 2 + CW / 2)
     rect(M1, nw_x0 + 0.62, ntap[0] + 0.1, nw_x1 - 0.62, ntap[1] - 0.1)
-    rect(M2, nw_x0 + 0.62, t_vddh[0], sxm[1] + 0.3, t_vddh[1])
     vias(VIA1, nw_x0 + 0.8, t_vddh[0] + 0.1, nw_x1 - 0.8, t_vddh[1] - 0.1)
     label(M2, "vddh", nw_x0 + 1.0, sum(t_vddh) / 2)
 
-    # ---- guard ring (vss) around everything ----
-    rx0, ry0, rx1, ry1, rw = guard_ring()
+    # Mrep's drain resistor RD (rhigh 0.5u x 2u, kit PCell) left of the transfer gates, upright:
+    # its bottom pad on vddh's track, its top pad on vdr's track, which runs right to Mrep's drain
+    xr0 = x_tnd - 3.0
+    yr0 = sum(t_vdr) / 2 - 2.28                        # the PCell's pads: y -0.41..-0.15 and 2.15..2.41
+    kit_pcell("rhigh", {"w": RDW * 1e-6, "l": RDL * 1e-6}, xr0, yr0)
+    xc = xr0 + RDW / 2
+    for yc in (yr0 - 0.28, yr0 + RDL + 0.28):
+        rect(VIA1, xc - VW / 2, yc - VW / 2, xc + VW / 2, yc + VW / 2)
+    rect(M2, xc - 0.2, yr0 - 0.28 - VW / 2 - 0.05, xc + 0.2, t_vddh[1])
+    rect(M2, xc - 0.2, t_vddh[0], nw_x1 - 0.62, t_vddh[1])
+    rect(M2, xc - 0.2, t_vdr[0], sd_rep[0] + VW / 2 + 0.05, t_vdr[1])
+
+    # ---- guard ring (vss) around everything; the thick-oxide marker over the transistors only ----
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    rx0, ry0, rx1, ry1, rw = guard_ring(tgo=(x_tnd - 0.6, by0 - 0.6, bx1 + 0.6, by1 + 0.6))
+    for g in g_off:                                    # the off fingers' gates up to the ring's top side
+        strip(g, ys1 + 0.17, ry1 - rw / 2, w=0.16)
     # XPD's source to the ring: Metal1 -> Metal3 over its source, Metal3 up to the ring's top side
     xs = sx_pd[1]
     rect(M2, xs - 0.2, yl + 1.6, xs + 0.2, yl + 2.4)
