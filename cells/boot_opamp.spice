@@ -27,6 +27,9 @@ XM4 x y vss vss sg13_hv_nmos w=8u l=0.5u ng=2
 XM6 out x vss vss sg13_hv_nmos w=36u l=0.5u ng=9
 * pMOS load 180 uA (x9 of MPB), Vdsat 0.25-0.29 V: out reaches 2.42 V at ss_hot with vddh 3.0 V
 XM7 out ib vddh vddh sg13_hv_pmos w=90u l=1u ng=18
+* M6's row ends on out: the end dummy there is an off finger (gate and outer side at vss), drawn
+* with M6 (its 4u finger, L 0.5u); not a dummy shorted on out, whose extracted junction took all of out's Metal1
+XDO out vss vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 * Miller compensation: Cc 0.296 pF (14u square MIM): gm1/(2 pi Cc) ~ 210 MHz;
 * Rz 4.18 kOhm (rppd 1u x 16u) >> 1/gm6 puts the LHP zero under the output pole:
 * loop PM 73 deg tt, 67 deg ff_cold (Rz 1.5 kOhm gave 51-57 deg; docs/design-notes.md)

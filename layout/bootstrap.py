@@ -574,17 +574,23 @@ def build_opamp():
         if i in (0, 1) or (i % 2 == 1 and i < 11):        # vss
             strip(s_, -0.42 if i in (0, 1) else 0.02, WN - 0.02)
             riser(s_, mid, vss_l)
-        else:                                             # out (the right dummy's outer side too)
-            strip(s_, -0.42 if i in (10, 11) else 0.02, WN - 0.02)
+        elif i < 11:                                      # out (the right dummy's outer side: vss, below)
+            strip(s_, 0.02, WN - 0.02)
             riser(s_, mid, out_lo)
     for g in gx[1:10]:
         gate_contact(g, WN, up=True, l=LI)
     xb_end = xb + 2 * END + 11 * LI + 10 * SD
     rect(M1, gx[1] - 0.13, WN + 0.18, xb_end + 0.6, WN + 0.42)          # x: M6's gates
     riser(xb_end + 0.4, WN + 0.3, x_l)
-    for k, a, b in ((0, 0, 1), (10, 10, 11)):             # dummies: vss, and out at the right end
+    # dummies: the left one's gate, source and drain at vss; the right one's gate and outer side at
+    # vss too (an off finger, XDO): a dummy shorted on out took all of out's Metal1 into its junction
+    # in Magic's netlist (as 18.2 um2, ps 147 um), and Metal2 for its own gate and side still left 17.9
+    for k, a, b in ((0, 0, 1), (10, 10, 11)):
         gate_contact(gx[k], 0.0, up=False, l=LI)
-        rect(M1, sx[a] - SW / 2, -0.42, sx[b] + SW / 2, -0.18)
+    rect(M1, sx[0] - SW / 2, -0.42, sx[1] + SW / 2, -0.18)
+    rect(M1, gx[10] - 0.13, -0.42, sx[11] + SW / 2, -0.18)
+    strip(sx[11], -0.42, WN - 0.02)
+    riser(sx[11], mid, vss_l)
 
     # the input pair: dummy | 16 fingers, drains x y y x x y y x | dummy, in an NWell at tail
     xi = xb_end + 1.8
