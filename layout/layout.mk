@@ -31,6 +31,6 @@ extracted: gds
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py $(GDS_DIR)/boot_switch.gds docs/layout_boot_switch.png \
-	  --detail=boot_switch_left:-20.6,-5.2,8,12.2 --detail=boot_switch_replica:44,-5.2,62,12.2
+	  --detail=boot_switch_left:-23.8,-5.2,8,12.2 --detail=boot_switch_replica:43,-5.2,61,12.2
 	$(PYTHON_EXE) layout/plot.py $(GDS_DIR)/boot_bias.gds docs/layout_boot_bias.png
 	$(PYTHON_EXE) layout/plot.py $(GDS_DIR)/boot_opamp.gds docs/layout_boot_opamp.png

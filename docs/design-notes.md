@@ -371,3 +371,20 @@ Next: in the model, a per-clock gate-recovery term fed by a cheap clocked block 
 Failed: ci-budget: make check took 6191 s of wall time and 39332 s of user time in run (f) (bash .ci/run on a clean clone of ed96410, 8 cores, nothing else running), against this issue's 60 minutes and the architecture's 45 minutes and 6 CPU-hours; run (e) took 5183 s and 24611 s. The specification check alone took 4748 s (4155 s in (e)), the faults 1347 s.    Run: run (f); each run's wall time from its run folder's files (build/signoff/ledsam/spec, the first file written to the last)
 Cause: signoff starts every row's runs side by side in the order the rows stand, the locked specification's first. The five sfdr command benches (the deck at 25 ps, then the model) took 2867-3091 s of wall time each with eight runs on the eight cores (a deck run alone takes about 1200-1500 s), and beside them the offset's thirty samples (7105 s in all, at most 269 s each) and the locked rows' other runs held the other three cores, so the project's longest runs started only after 52-60 minutes: the test mode at 3107 s (1064 s long), the model bench's five at 3409-3574 s (531-581 s), the long holds at 3294 and 3347 s (1376 and 1365 s, the last to end at 4711 s) and the over-range runs at 4131-4171 s (606 s). Moving the project's long rows first in ledsam.toml put them ahead of the project's short rows but not of the specification's, which signoff always places first. The model's track block (benches/model/track_sine.sp) adds about 60 s of one core to each of its fifteen runs. The user time rose 60 % over (e) (39332 against 24611 s) on a tree that adds only that block and cuts the hold block's clocks: every run's CPU time grew with the cores' load (an sfdr deck run 2400-2580 s of wall time here, about 1200-1500 s alone); the cause of the difference from (e) is not measured.
 Fix: none that meets the budget. Taken: the project's longest rows first (test mode, long hold, model); the model's hold block waits 9 clocks where it waited 12 and steps at 200 ps (converged: model_sfdr64 within 0.2 dB of 100 ps at ss_hot and ff_hot), model_sfdr64 unchanged. What would: the sfdr deck's own cost (73.5 clocks at 25 ps, about half of every core's time while it runs), which R25 does not let coarsen; a shorter offset record (thirty samples of 14 clocks); and a model that runs beside the deck rather than after it inside the sfdr bench. Bench by bench in run (f), wall seconds summed over each bench's runs with eight on the cores: sfdr 14946 (5 runs), offset 7105 (30), testpath 3070 (5), model 2777 (5), long_hold 2741 (2), settle 2324 (9), overrange 1180 (2), test_mode 1064, clock_order 786 (5), power 566, ota_gain 254 (9), test_ctrl_flow 187, and under 100 each for booster_loop, noise, cmfb_loop, ota_loop, tpin_off, boot_loop and test_ctrl.
+
+## 2026-12-21 Layout of the bootstrap: the replica in a diffusion of its own (R28)
+Failed: Mrep was drawn in a 3-finger diffusion of its own (dummy | Mrep | dummy), SA = SB = 1.17 um, while Ms's 120 fingers sat in two 62-finger diffusions at SA 1.17-50.14 um: the STI stress term 1/(SA + L/2) + 1/(SB + L/2) was 1.434 /um on Mrep against 0.077-0.737 /um on Ms's fingers (0.157 their mean), 18.5 times that of Ms's interior fingers. The kit's model (kuo = 0) cannot show it; in silicon it is an R_on offset of a few % between Mrep and Ms, the quantity the replica copies.    Run: the old script's geometry (layout/bootstrap.py on 0ec8261), SA and SB computed from its finger pitch
+Cause: the replica was kept apart from Ms's diffusions so that its drain (vddh) and source (vs) met no vin diffusion.
+Fix: row S is one diffusion of 125 gates, dummy | 60 Ms | off | Mrep | off | 60 Ms | dummy; the off fingers (XOFD, XOFS in cells/boot_switch.spice, gate at vss, taken up to the guard ring on Metal1) part Mrep's drain and source from Ms's vin. The script prints: Mrep SA = SB = 51.80 um, Ms's fingers SA 1.17-102.43 um, Ms's fingers next to Mrep 50.14/53.46 um; stress term Mrep 0.0384 /um, Ms's interior fingers down to 0.0385 /um (mean 0.0920, raised by the few fingers near the row's ends). `signoff run signoff/bootstrap.toml -j 2` (with the drain resistor of R23 and the op amp's off dummy of R30): DRC 0, LVS match, the layout fault caught, SIGNOFF PASS; boot_switch_ron_spread 0.449 % tt, 0.296 % ss_hot, 0.520 % ff_cold (0.231, 0.328, 0.344 % on 0ec8261, the same command). The whole circuit on the new extraction (85a94ec, with R23 and R30) at tt: boot_loop 67.06 deg at 170.66 MHz (66.79 deg at 171.98 MHz on 0ec8261); settle 15.138 ns, 14.429 ns at vcmin 0.55 V and 15.486 ns at 0.65 V (15.146, 14.448, 15.488 ns on 0ec8261).    Run: signoff sim signoff/ledsam.toml boot_loop --corner tt --samples 0; signoff sim signoff/ledsam.toml settle --corner tt --samples 0 -j 2
+
+## 2026-12-21 Bootstrap: the replica at the hv device's drain-source limit (R23)
+Failed: Mrep's drain at vddh: Vds 3.404 V at vin 0.2 V and 3.301 V at 0.3 V at ff_hot (vddh 3.6 V), against the kit's 3.3 V; Mrep carries 60 uA continuously.    Run: the boot_loop bench's operating point, a dc sweep of vsrc 0.2-0.9 V on its deck (signoff sim signoff/ledsam.toml boot_loop --corner ff_hot --samples 0, 0ec8261)
+Taking about 1 V off, as the review proposed, failed the R_on spread: with an ideal 1.0 V in series with Mrep's drain the spread was 1.50 % at ss_cold and 1.16 % at ss_hot (0.39 and 0.33 % without); a 4u/0.45u hv nMOS diode from vddh dropped 1.26 V at ss_cold and gave 2.32 % (ideal drops of 0.7, 0.5 and 0.3 V: 1.01, 0.78 and 0.60 % at ss_cold).    Run: benches/boot_switch_ron.sp on the schematic core, scratch decks with the drop in the cell, at ss_cold and ss_hot
+Cause: Mrep's Vgs follows its Vds through its output conductance (gds/gm), its Vds swings with vin one to one, and Ms, at Vds near 0, does not follow; the lower the Vds, the larger gds/gm and the wider Ms's spread.
+Fix: a smaller drop that holds the spread: XRD, rhigh 0.5u x 2u (kit PCell, left of the transfer gates) from vddh to Mrep's drain vdr: 0.275 V at ff_hot, 0.537 V at ss_cold. Mrep's Vds at ff_hot over vin 0.2-0.9 V: 3.136, 3.027, 2.926, 2.826, 2.726, 2.626, 2.526, 2.426 V; at ss_cold vin 0.9 V 1.564 V against Vdsat 0.423 V (1.14 V in saturation). Spread 0.819 % at ss_cold (0.388 % before), 0.296 % at ff_hot, where R_on is 45.09 ohm (45.67 before). boot_loop PM 67.06 deg tt, 61.04 ff_cold, 70.89 ss_cold, 60.14 ff_hot, 71.34 ss_hot (66.79, 60.88, 70.15, 59.97, 71.28 before).    Run: the same dc sweep at ff_hot and ss_cold (PSP's vdss); boot_switch_ron's deck on the extracted cell at ss_cold and ff_hot (scratch: the bench's ss_hot and ff_cold decks at 0 and 85 C); signoff sim signoff/ledsam.toml boot_loop --corner C --samples 0 at each corner
+Not met: the review's "about 1 V"; Mrep's Vds is 3.14 V at worst (ff_hot, vin 0.2 V), under the 3.3 V rating by 0.16 V. A drain that moves with vin (Mrep's Vds held constant) would allow a larger drop without the spread; not tried.
+
+## 2026-12-21 Layout of the bootstrap: the op amp's out dummy carried out's Metal1 as junction (R30)
+Failed: the extracted boot_opamp's dummy shorted on out (gate, source and drain on out) carried as = 18.16 um2, ps = 147.12 um (about 17 fF of false junction on the op amp's output); boot_switch's vs dummy 2.93 um2, 23.22 um.    Run: make extracted (signoff extract signoff/bootstrap.toml, then layout/merge_fingers.py), 0ec8261
+Cause: Magic's ext2spice gives a device whose source and drain are one net all of that net's Metal1 area and perimeter as junction (the note of 2026-12-20 above); out's Metal1 is mostly M6's and M7's drain strips, which their contacts need. Taking the dummy's own gate and outer side to Metal2 at once, as the review proposed and as vin does in boot_switch, left 17.86 um2 and 145.70 um.
+Fix: M6's row ends on out, so its end dummy there is now an off finger, gate and outer side at vss (XDO in cells/boot_opamp.spice, its 4u finger at L 0.5u), no longer shorted: its extracted junctions are its drawn size, as = 0.76 um2, ps = 4.38 um on out (half the drain it shares with M6) and 1.36 um2, 8.68 um on vss. boot_switch's vs dummy went with R28: the off finger there, XOFS, reads 0.19 um2, 1.38 um on vs. Still lumped: the op amp's tail dummies (shorted on tail, 22.86 um2, 172.04 um) and the supplies'. boot_opamp_gbw 192.94 MHz tt, 155.01 ss_hot, 229.09 ff_cold (192.67, 154.81, 228.74 before).    Run: make extracted; signoff run signoff/bootstrap.toml -j 2
