@@ -613,7 +613,10 @@ def build_opamp():
     rect(M1, inn[0] - 0.13, -0.42, inn[-1] + 0.13, -0.18)
     label(M1, "inp", (inp[0] + inp[-1]) / 2, WP + 0.30)
     label(M1, "inn", (inn[0] + inn[-1]) / 2, -0.30)
-    for k, a, b in ((0, 0, 1), (17, 17, 18)):             # dummies: gate, source, drain at tail
+    # dummies: gate, source, drain at tail, on the NWell at tail. Magic gives them tail's Metal1 as
+    # junction (as 22.86 um2, ps 172 um), but a junction from tail to a body at tail never charges;
+    # an off finger (gate at vddh, outer side at vss) would add a real one (docs/design-notes.md)
+    for k, a, b in ((0, 0, 1), (17, 17, 18)):
         gate_contact(gx[k], 0.0, up=False, l=LI)
         rect(M1, sx[a] - SW / 2, -0.42, sx[b] + SW / 2, -0.18)
     xi_end = xi + 2 * END + 18 * LI + 17 * SD

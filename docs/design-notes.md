@@ -393,3 +393,8 @@ Fix: M6's row ends on out, so its end dummy there is now an off finger, gate and
 Failed: the power-up bench's first cut refused its record at tt: the held output common mode settled, but 1.87 mV above vcm, so it never came within 1 mV of vcm.    Run: signoff sim signoff/ledsam.toml power_up --corner tt --samples 0 (30 clocks, 500 ps)
 Cause: the settled circuit's own held common mode sits above vcm by 1.18 (ss_hot), 1.87 (tt), 2.23 (ss_cold), 2.48 (ff_hot) and 2.71 mV (ff_cold), the same from 10 to 24 ns into the hold: a static error of the SC CMFB, not a start-up effect (the run's last samples agree within 5 uV). Not traced further; every other transient bench judges the common mode against its own settled value (ledsam.waveform.cm_settled_from), as the architecture's 1 mV wait does.
 Fix: the bench counts the clocks until the held common mode is within 1 mV of the settled circuit's (the mean of its last four held samples) and prints that level against vcm (cm_settled_mv); the held differential value is judged against the settled circuit's within the settle band. From zero supplies (vdd, vddh, iref and vcm ramping in 100 ns, every node at 0 V, no .ic): 8 clocks at ff_cold, 9 at tt, ss_hot, ss_cold and ff_hot, the held value within the band from the 3rd or 4th; tt at 250 ps reads the same 9 clocks and a settled common mode 1.8648 mV against 1.8665 at 500 ps. The record is 20 clocks (about 200 user seconds a corner on a loaded machine); the project row power_up_clocks holds 12 clocks (0.6 us), the datasheet's wake-up.    Run: signoff sim signoff/ledsam.toml power_up --corner C --samples 0, each corner (24 clocks; ss_cold again at 20), and tt with --at tmax=250p
+
+## 2026-12-21 Layout of the bootstrap: the op amp's tail dummies keep a lumped junction that loads nothing
+Failed: the extracted boot_opamp's two input-pair dummies (gate, source and drain on tail) still carry tail's Metal1 as junction: X25 as = 22.86 um2, ps = 172.04 um (X55 0 and 0; merged XM8 as 22.86 um2, ps 172.04 um), against a drawn 0.95 um2, 5.38 um (inner side, half the source it shares with the pair) and 1.70 um2, 10.68 um (outer side); read as about 20 fF on the pair's common source.    Run: make extracted (signoff extract signoff/bootstrap.toml, then layout/merge_fingers.py), adc12dc
+Cause: Magic's lumping of a shorted device's net (the note of 2026-12-20 above). But the dummies' body is the pair's NWell, itself at tail: a junction from tail to tail never has a voltage across it and never charges, so the lumped area loads nothing. With XM8 taken out of the boot_loop deck, or given its drawn size (as 2.65 um2, ps 16.06 um), all 22 of the bench's figures read the same in every printed digit: PM 67.0589 deg tt, 61.0412 ff_cold, 60.1366 ff_hot. The form R30 used, two off fingers with the gate at vddh and the outer side at vss (the one rail that keeps that p+ reverse-biased against the NWell at tail; at vddh it would be forward-biased), adds a real junction from tail to vss and the gate's overlap to vddh: PM 66.768 deg tt, 60.686 ff_cold, 59.880 ff_hot (0.29, 0.36, 0.26 deg lower), gain margin 0.23-0.25 dB lower; boot_opamp_gbw 192.935, 155.009, 229.088 MHz at tt, ss_hot, ff_cold (192.936, 155.010, 229.089 as drawn).    Run: scratch copies of the boot_loop decks (signoff sim signoff/ledsam.toml boot_loop --corner C --samples 0 -j 2, at tt, ff_cold, ff_hot) and of the boot_opamp_gbw decks (signoff run signoff/bootstrap.toml -j 2, at tt, ss_hot, ff_cold), with the tail dummies edited in the extracted op amp
+Fix: none in the drawing: the dummies stay shorted on tail, and a comment beside them in layout/bootstrap.py says why. `signoff run signoff/bootstrap.toml -j 2`: DRC 0, LVS match, the layout fault (Mrep's L) caught by LVS, SIGNOFF PASS; boot_opamp_gbw 192.94 MHz tt, 155.01 ss_hot, 229.09 ff_cold; boot_loop 67.06 deg tt, 61.04 ff_cold, 60.14 ff_hot, as on main. Not extracted, and a real load on tail: the pair's NWell (118.4 um2, 50.4 um perimeter, at tail) to the substrate; the kit's Magic deck gives NWell no capacitance and the kit has no NWell diode model; not quantified.
