@@ -1,9 +1,11 @@
 * biasgen: bias currents for the whole chip from the bench's 10 uA iref, and vcmi.
 * Ports: iref ten ibp_boot ibn_boot ib_ota1 ib_ota2 ib_tp vcmi vdd vddh vss
+*   (ten drives nothing inside since R22; the port stays so that the top's instance is unchanged)
 * Convention: iref flows INTO iref (onto an lv nMOS diode, pin ~0.6 V, below vdd - 0.35 V);
 *   every ib* current flows OUT of biasgen from a pMOS mirror on the receiving block's supply.
 * Budget (architecture): ibp_boot, ibn_boot 20 uA (vddh, into 0.8-1.3 V); ib_ota1 20 uA and ib_ota2
-*   10 uA (vdd, into 0.3-0.7 V: the OTA's ib1 and ib2); ib_tp 10 uA (vddh) only when ten = 1; each within 3 % over its receiving
+*   10 uA (vdd, into 0.3-0.7 V: the OTA's ib1 and ib2); ib_tp 10 uA (vddh) always (the test path cuts
+*   it itself with ten = 0, R22); each within 3 % over its receiving
 *   voltage and vdd 1.08-1.32 V; vcmi = vdd - Vsg(replica) - Vtail (Vtail ~0.2 V), low impedance,
 *   >= 4 pF cap_cmim; <= 0.5 mW at tt.
 * Structure: iref -> lv nMOS diode (unit 8u/4u) -> lv nMOS sinks (same unit) -> one pMOS diode
@@ -11,11 +13,12 @@
 *   the mirror gate (pb) and the cascode gate (pc) holds the mirror device at Vsd ~ I*R, so the
 *   output copies see the same Vsd as the diode (accurate ratio) and a cascode output resistance.
 *   The lv nMOS reference is itself a Sooch cascode, so the sinks' Vds does not follow vdd.
-*   Every lv nMOS unit has a series lv nMOS switch (4u/0.13u, gate vdd; gate ten for the test
-*   path), so the 1-2 mV switch drop is matched in all branches and ib_tp is cut by ten alone.
+*   Every lv nMOS unit has a series lv nMOS switch (4u/0.13u, gate vdd), so the 1-2 mV switch drop
+*   is matched in all branches. No sink follows ten (R22): the test path's sink runs always, and the
+*   test path grounds ib_tp itself with ten = 0 (cells/testpath.spice, xcut).
 * Block figures of the first cut (its own design bench, not kept), over vdd 1.08-1.32 V and load (boot
 *   0.8/1.3 V, ota 0.35/0.7 V), one 10 uA unit a port: boot 19.97-20.26 uA, ota 9.98-10.22 uA, tp
-*   9.98-10.13 uA at tt/ss_cold/ff_hot/ss_hot/ff_cold; ib_tp <= 4.4 nA with ten = 0 (ff_hot).
+*   9.98-10.13 uA at tt/ss_cold/ff_hot/ss_hot/ff_cold (ib_tp with ten = 1; since R22 it runs always).
 .subckt biasgen iref ten ibp_boot ibn_boot ib_ota1 ib_ota2 ib_tp vcmi vdd vddh vss
 
 *** reference: lv nMOS diode, self-biased (Sooch) cascode. iref enters at the cascode gate,
@@ -45,10 +48,14 @@ xm1 x1 nb n1 vss sg13_lv_nmos w=8u l=4u
 xm1c k1 iref x1 vss sg13_lv_nmos w=16u l=1u
 xs1 n1 vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xk1 pc_h vdd k1 vss sg13_hv_nmos w=48u l=0.45u
-* S3: for the vddh test-path branch, cut by ten (lv switch, 1.2 V logic, matched to xs*)
+* S3: for the vddh test-path branch. R22: its switch had its gate on ten; ten's rise pulled n3 to 0 and
+* drew xm3's channel charge off nb and iref, which every sink shares (a scratch deck of this block and
+* the test path at tt, ten stepped: nb -11 mV, iref -35 mV, ib_ota1 -8.9 % 13 ns after the edge; the
+* test mode's common-mode dip). Its gate is at vdd like xs1 and xs2, so ten moves no node of the
+* generator (the same deck: ib_ota1 within 0.004 % across both edges); the test path cuts ib_tp itself
 xm3 x3 nb n3 vss sg13_lv_nmos w=8u l=4u
 xm3c k3 iref x3 vss sg13_lv_nmos w=16u l=1u
-xs3 n3 ten vss vss sg13_lv_nmos w=4u l=0.13u
+xs3 n3 vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xk3 pc_t vdd k3 vss sg13_hv_nmos w=48u l=0.45u
 * S4: replica current, 9 units (90 uA), drain = vcmi (0.3-0.7 V over corners), no cascode:
 * its accuracy only moves vcmi by a few mV (Vsg changes by ~dI/gm)
@@ -84,8 +91,8 @@ xpbpc ibp_boot pc_h ybp ybp sg13_hv_pmos w=16u l=0.5u ng=2
 xpbn ybn pb_h vddh vddh sg13_hv_pmos w=16u l=2u ng=2
 xpbnc ibn_boot pc_h ybn ybn sg13_hv_pmos w=16u l=0.5u ng=2
 
-*** vddh test-path branch (ib_tp = 1 unit), same as the boot branch; with ten = 0 the branch
-*** carries only the S3 leakage, so the output copy carries the same (pA).
+*** vddh test-path branch (ib_tp = 1 unit), same as the boot branch; it carries its 10 uA whatever
+*** ten is (R22): with ten = 0 the output copy's 10 uA flows to vss through the test path's xcut.
 xpt yt pb_t vddh vddh sg13_hv_pmos w=8u l=2u
 xptc pb_t pc_t yt yt sg13_hv_pmos w=8u l=0.5u
 xrt pb_t pc_t vss rhigh w=1u l=29u

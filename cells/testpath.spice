@@ -1,13 +1,15 @@
 * testpath: 4:1 analog test mux (sg13_lv) + hv pMOS source follower driving the tester pin.
 * Ports: voutp voutn vcm ten tsel0 tsel1 tpin ib vdd vddh vss
 * tsel[1:0]: 00 voutp, 01 voutn, 10 vcm, 11 vss; ten = 1 enables (1.2 V CMOS on vdd).
-* ib: 10 uA flowing IN from biasgen (only while ten = 1), onto an hv nMOS diode here.
+* ib: 10 uA flowing IN from biasgen (always, R22), onto an hv nMOS diode here while ten = 1; with
+*   ten = 0 xcut takes it to vss.
 * Convention: tpin = vmux + Vsg(follower); the follower's body is its source (own n-well), so
 *   Vsg is set by its (constant) current only: no body effect, tpin follows vmux linearly.
 * Budget (architecture): tpin deviation from a best-fit line <= 1.5 mV over vmux 0.375-0.825 V
 *   at every corner; settles to 1 mV in <= 2 us into 20 pF; zero current and tpin high-Z at ten = 0.
 * Block figures of the first cut (its own design bench, not kept): deviation 0.013-0.028 mV, settling 1.03-1.16 us (tt, ss_cold,
-*   ss_hot, ff_hot); ten = 0: vdd 25 nA max (ff_hot leakage), vddh <= 53 pA, tpin <= 30 pA.
+*   ss_hot, ff_hot); ten = 0: vdd 25 nA max (ff_hot leakage), vddh <= 53 pA, tpin <= 30 pA. Since
+*   R22 ib's 10 uA (biasgen's, from vddh) flows through xcut to vss with ten = 0.
 *   In the whole S/H (benches/tpin_off.sp, tpin held at 1.2 V, ten = 0) the pin took 21.3 nA at ff_hot
 *   through the mirror's leak (R19) until xcut below grounded the mirror input.
 .subckt testpath voutp voutn vcm ten tsel0 tsel1 tpin ib vdd vddh vss
@@ -52,9 +54,11 @@ xsw fd ten vss vss sg13_hv_nmos w=10u l=0.45u
 *** vddh 3.0 V, above the 1.9 V top of tpin. The cascode output keeps I constant over tpin.
 xnd ib ib vss vss sg13_hv_nmos w=4u l=2u
 * R19: with ten = 0 the mirror input is cut: tenb pulls the diode's gate (ib) to vss, so xns and the
-* 1:4 copy carry no current whatever biasgen leaks into ib (up to 4.4 nA at ff_hot, 18 nA into tpin
-* before); hv 1u/0.45u at gate vdd sinks far more than that leak (27 uA/um at Vgs 1.08 V, ss_hot), and
-* off with ten = 1 it leaks pA from the 10 uA diode. hv, since ib sits at the diode's ~1 V.
+* 1:4 copy carry no current whatever biasgen gives ib. Since R22 biasgen's test sink runs always, so
+* xcut takes its whole 10 uA with ten = 0: hv 1u/0.45u at gate vdd holds ib at 31-107 mV (ff_cold to
+* ss_hot; a scratch deck of biasgen and this block), far below the diode's Vth, and the pin took
+* 0.0074-0.055 nA at 1.2 V (tpin_off bench, every corner), as before R22. Off with ten = 1 it leaks pA
+* from the 10 uA diode. hv, since ib sits at the diode's ~1 V.
 xcut ib tenb vss vss sg13_hv_nmos w=1u l=0.45u
 xns pc ib vss vss sg13_hv_nmos w=4u l=2u
 xpd y pb vddh vddh sg13_hv_pmos w=8u l=2u
