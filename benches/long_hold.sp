@@ -1,5 +1,6 @@
 Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
-* Rows: long_hold_cm_mv (<= 5 mV) and long_hold_tail_margin_mv (>= 0), at ss_hot and ff_hot.
+* Rows: long_hold_cm_mv (<= 5 mV) and long_hold_tail_margin_mv (>= 0), at every corner (R33: the
+* top plates' drift is mostly gate tunnelling, largest at ff_cold, not hot).
 * The S/H samples a static input of common mode 0.55 V and +0.2 V differential for 12 clocks, then
 * hold goes high 5 ns after clk's fall (the controller changes it only while clk is low) and stays
 * high for 101 clocks (5.05 us) while clk keeps running: p1, p1e and p2 stay frozen, the CMFB's c1
@@ -11,9 +12,10 @@ Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
 *   cmfb_kick_mv           the CMFB refresh's largest kick on the held differential output
 *   tail_margin_end_mv     the OTA tail's saturation margin at the end of the run: |Vds| less the
 *                          larger of 0.15 V (R2) and its |Vdsat|
-*   tail_margin_max_hold_mv the same at the end of the longest hold the controller allows (65535
-*                          clocks, 3.277 ms): the top plates' drift carried on linearly to that
-*                          time moves the pair's common source with it, so it is subtracted
+*   tail_margin_max_hold_mv the same at the end of the longest hold the controller allows (a 15-bit
+*                          count and five 8-bit dwells: 32767 + 5 x 255 = 34042 clocks, 1.702 ms,
+*                          R33): the top plates' drift carried on linearly to that time moves the
+*                          pair's common source with it, so it is subtracted
 * and fails when the held value is not +0.2 V within 5 % or the output common mode had not
 * settled within 1 mV before the hold.
 

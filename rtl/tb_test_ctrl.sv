@@ -7,8 +7,8 @@
 // falling edge, sees a rise two samples later and starts a hold at the next falling edge, then derives
 // the step from the clocks since the start (boundaries at d, 2d, 2d+c, 3d+c, 4d+c, 5d+c). Every output
 // is compared with it 1 ns after each clock edge, both edges. Cases: dwell and count of 0, 1, 2, small,
-// 255 and one count of 65535; strobes at random phases (fixed seed), short strobes, a second strobe
-// while busy, a strobe held high past the hold, a strobe right after a hold, a reset in the middle of a
+// 255 and one count of 32767 (the 15-bit word's longest, R33); strobes at random phases (fixed seed),
+// short strobes, a second strobe while busy, a strobe held high past the hold, a strobe right after a hold, a reset in the middle of a
 // hold and a strobe held high across a reset's release; then strobes around a reset's release (R29):
 // releases at ten phases against clk's falling edge, from 1 ps after one to 1 ps before the next, each
 // with strobes that rise before the first falling edge after it (E1), inside each clock from E1 to E4,
@@ -25,7 +25,7 @@ module tb_test_ctrl;
   localparam real TCLK = 50.0;  // 20 MHz: high = track, low = hold
 
   logic        clk = 1'b1, rst_n = 1'b1, strobe = 1'b0;
-  logic [15:0] count = 16'd1;
+  logic [14:0] count = 15'd1;
   logic [7:0]  dwell = 8'd1;
   logic        hold, ten, busy;
   logic [1:0]  tsel;
@@ -164,7 +164,7 @@ module tb_test_ctrl;
     integer starts0, wait_c;
     real len, ph;
     wait_idle();
-    dwell = d[7:0]; count = c[15:0];
+    dwell = d[7:0]; count = c[14:0];
     clocks(1 + ($unsigned($random(seed)) % 4));
     starts0 = starts;
     to_random_phase();
@@ -263,7 +263,7 @@ module tb_test_ctrl;
     integer starts0, ev_t[4], ev_k[4], n, i, j, tmp, cur;
     wait_idle();
     dwell = 8'd1 + $unsigned($random(seed)) % 2;
-    count = 16'd1 + $unsigned($random(seed)) % 4;
+    count = 15'd1 + $unsigned($random(seed)) % 4;
     to_random_phase(); rst_n = 1'b0;
     to_random_phase(); strobe = hi0;
     clocks(1 + $unsigned($random(seed)) % 2);  // now at E0, rst_n low
@@ -380,7 +380,7 @@ module tb_test_ctrl;
     // a reset in the middle of a hold, at a random phase, then a test
     for (k = 0; k < 6; k++) begin
       wait_idle();
-      dwell = 8'd3; count = 16'd40;
+      dwell = 8'd3; count = 15'd40;
       to_random_phase(); strobe = 1'b1;
       clocks(1); to_random_phase(); strobe = 1'b0;
       while (t < 0) @(negedge clk);
@@ -405,8 +405,8 @@ module tb_test_ctrl;
     release_cases();
     one_test(2, 3, 0);
 
-    // the longest count
-    one_test(2, 65535, 0);
+    // the longest count (a 15-bit word, R33)
+    one_test(2, 32767, 0);
 
     wait_idle();
     clocks(4);

@@ -13,6 +13,11 @@
 //   10); then hold, ten, busy and step fall together at a falling edge and tsel returns to 00.
 //   A hold lasts 5 * dwell + count clocks; 0 in count or dwell acts as 1. count and dwell are read when
 //   their step begins (static words from the tester).
+// - count is a 15-bit word (R33): the longest hold, 32767 + 5 * 255 = 34042 clocks (1.70 ms), is what
+//   the S/H holds at every corner. The top plates' common mode drifts with the OTA input pair's gate
+//   tunnelling (20.1 mV/ms at ff_cold), which takes the OTA tail's margin; projected from the long_hold
+//   bench's 5 us hold it is 8.7 mV at ff_cold at the end of 34042 clocks and -24.3 mV at the end of a
+//   16-bit word's 66810 (signoff sim signoff/ledsam.toml long_hold --corner ff_cold; docs/design-notes.md).
 // - Every register is clocked on clk's falling edge, so hold changes only while clk is low (clk-to-q
 //   is some hundreds of ps against the 25 ns low phase). hold, ten, busy, tsel and step are registers
 //   of their own, so no output glitches when the step changes.
@@ -22,7 +27,7 @@ module test_ctrl (
   input  logic        clk,     // the S/H's sampling clock, 20 MHz, 50 % duty: high = track, low = hold
   input  logic        rst_n,   // asynchronous reset, active low (its release synchronised to clk)
   input  logic        strobe,  // tester strobe, asynchronous, active high: a rising edge starts one test hold
-  input  logic [15:0] count,   // clocks of hold between the pedestal reads and the droop reads, 1..65535 (0 acts as 1)
+  input  logic [14:0] count,   // clocks of hold between the pedestal reads and the droop reads, 1..32767 (0 acts as 1)
   input  logic [7:0]  dwell,   // clocks that each read stays on the pin, 1..255 (0 acts as 1)
   output logic        hold,    // to the S/H: 1 stops sampling; rises and falls only while clk is low
   output logic        ten,     // test-path enable (the follower and the mux)
@@ -50,8 +55,8 @@ module test_ctrl (
 
   // the step and the clocks left in it (the step ends on the clock where left is 1, or 0 for a word of 0)
   logic [2:0]  step_q, step_d;
-  logic [15:0] left_q, left_d;
-  wire last = (left_q[15:1] == 15'd0);
+  logic [14:0] left_q, left_d;
+  wire last = (left_q[14:1] == 14'd0);
 
   always_comb begin
     step_d = step_q;
@@ -60,15 +65,15 @@ module test_ctrl (
     end else if (last) begin
       step_d = (step_q == VCM) ? IDLE : step_q + 3'd1;
     end
-    if (step_d != step_q) left_d = (step_d == COUNTING) ? count : {8'd0, dwell};
-    else if (step_q != IDLE) left_d = left_q - 16'd1;
+    if (step_d != step_q) left_d = (step_d == COUNTING) ? count : {7'd0, dwell};
+    else if (step_q != IDLE) left_d = left_q - 15'd1;
     else left_d = left_q;
   end
 
   always_ff @(negedge clk or negedge rst_q)
     if (!rst_q) begin
       step_q <= IDLE;
-      left_q <= 16'd0;
+      left_q <= 15'd0;
     end else begin
       step_q <= step_d;
       left_q <= left_d;

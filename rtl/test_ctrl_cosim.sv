@@ -23,7 +23,7 @@ module test_ctrl_cosim #(
     .clk    (din[2]),
     .rst_n  (din[1]),
     .strobe (din[0]),
-    .count  (16'(COUNT)),
+    .count  (15'(COUNT)),
     .dwell  (8'(DWELL)),
     .hold   (hold),
     .ten    (ten),

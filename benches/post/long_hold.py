@@ -12,7 +12,10 @@ from ledsam.waveform import crossings, sample_at  # noqa: E402
 VCM, HELD = 0.6, 0.2  # output common mode; the held differential value (input +0.2 V)
 SETTLE = 25e-9  # the first hold phase's own settling, before the hold is judged
 DRIFT_FROM = 500e-9  # the lines start this long into the hold
-MAX_HOLD = 65535 * 50e-9  # the longest hold the controller allows
+# the longest hold the controller allows (rtl/test_ctrl.sv): a 15-bit count (R33) and five reads of
+# the 8-bit dwell, 32767 + 5 x 255 = 34042 clocks, 1.702 ms
+MAX_COUNT, MAX_DWELL = 32767, 255
+MAX_HOLD = (MAX_COUNT + 5 * MAX_DWELL) * 50e-9
 VDS_MIN = 0.15  # the tail's least Vds (R2)
 
 
