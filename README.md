@@ -118,9 +118,11 @@ after the specification's own runs; the bench-by-bench table is in docs/design-n
 
 The test mode's own findings (`signoff sim signoff/ledsam.toml test_mode --corner tt --at
 vcmin=0.6 --samples 0`, the former tree): the tester pin needs a dwell of tens of clocks to settle
-(it slews from 0 V at about 2 V/us into 20 pF when ten rises), and ten's rise dips the output common
-mode about 13 mV for one clock while the held value moves 6-11 uV (signoff/pending,
-test-mode-cm-kick, R22). `make test-mode-long` (count 200, the former tree): 14.90 uV, droop -9.94
+(it slews from 0 V at about 2 V/us into 20 pF when ten rises), and ten's rise dipped the output
+common mode about 13 mV for one clock while the held value moved 6-11 uV; since R22 (biasgen's
+test-path sink always on) no dip is left (22 ns into the hold's first clock the output common mode
+stands 1.854 mV above vcm against 1.864 mV before the hold; hold_move_uv 12.08 uV; `signoff sim
+signoff/ledsam.toml test_mode --corner tt --samples 0`, docs/design-notes.md). `make test-mode-long` (count 200, the former tree): 14.90 uV, droop -9.94
 uV over the count. Crossed corners: `make crossed` on a clean clone of a14b194, run at the least priority beside run (e): nothing missed where measured (bootstrap loop PM 59.55 deg least, ss_hot_bcs; OTA PM 73.83 deg; OTA gain 70.90 / 67.75 dB, ff_hot_lowv; CMFB PM 79.86 deg; noise 174.17 uV at most; tester pin 0.061 nA at most; hold settling 16.59 ns at most); its six clock-order runs, starved by run (e), were run again alone on 1fde971 (the same cells): met, least non-overlap 229.14 ps at ff_hot_wcs (`signoff sim benches/crossed.toml clock_order`). docs/crossed-corners.md keeps the former cells' table and these runs.
 
 ## Use
@@ -184,5 +186,5 @@ the model's agreement with the transistors at tt, ff_cold and ff_hot (model_agre
 harmonic of the bootstraps' gate drive recovering after each track start, which the model's track
 block does not hold; three recorded attempts) and the sfdr deck's numeric floor there (sfdr-step,
 sfdr-floor, R25, three recorded attempts each); what is left of R13 at the slow
-corners; the design-review findings of the next issue (R22, R23, R28, R30, R32-R34, with the test
-mode's common-mode dip); and CI's time budget where it is missed.
+corners; the design-review findings of the next issue (R23, R28, R30, R32, R34); and CI's time
+budget where it is missed.

@@ -20,6 +20,11 @@ Runs named in this datasheet:
   run (f) (run (f)'s own figures for their rows are in the table).
 - (c) `signoff sim signoff/ledsam.toml test_ctrl --corner tt` and (d) `signoff sim
   signoff/ledsam.toml test_ctrl_flow --corner tt`, on the tree that added the controller.
+- (r) R22 and R33 (2026-12-21), on the tree that put biasgen's test-path sink always on and gave
+  the controller a 15-bit count: `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`
+  for long_hold at every corner, tpin_off at every corner, test_mode, power and testpath at tt, and
+  `signoff sim signoff/ledsam.toml test_ctrl test_ctrl_flow --corner tt`; the specification table
+  below is run (f)'s, before R22 and R33.
 - (p) docs/plots/plots.py on run (f)'s own run folders at tt (build/signoff/ledsam/spec: the sfdr
   bench's transistor run, the model's block runs and parameters, and the settle bench's run); `make
   plots` makes the same plots from `signoff sim signoff/ledsam.toml sfdr settle --corner tt`.
@@ -150,7 +155,9 @@ of their own (benches/sfdr_extra.toml, `make sfdr-extra`), outside CI, since
 CI's time holds one transistor sfdr run a corner. Their run: `make sfdr-extra` on 273007c (the cells and the sfdr deck of a14b194 and of the final tree; the eight runs split in two, `signoff sim benches/sfdr_extra.toml sfdr -j 2` for the input common mode's ends and the mismatch row alone beside it, 2026-12-21): 83.20 / 84.64 dB at 0.55 / 0.65 V at ss_cold, 96.89 / 102.52 dB at ff_hot, 105.52 to 107.51 dB over the 4 mismatch samples at tt (107.11, 107.17, 107.51, 105.52), all met (>= 66).
 
 Power by supply, run (a), power bench at tt (0.9 Vpp sine, 20 MS/s, ten = 0; the pin drivers are
-fed apart and not counted): vdd 1.60 mW, vddh 3.15 mW, total 4.75 mW.
+fed apart and not counted): vdd 1.60 mW, vddh 3.15 mW, total 4.75 mW. Since R22 biasgen's
+test-path sink and its output copy run with ten = 0 too (20 uA more from vddh): vdd 1.607 mW, vddh
+3.202 mW, total 4.808 mW, run (r).
 
 Area: the S/H is not drawn as a whole; only one side's bootstrap is. Its three cells, run (a)'s
 `signoff run signoff/bootstrap.toml`: boot_switch 2151.7 um2, boot_opamp 1795.7 um2, boot_bias
@@ -203,9 +210,12 @@ low.
 - Latency: hold, ten and busy rise just after the falling edge of clk two clocks after the one at
   which the synchroniser's first flop sees strobe high; the sample taken at that edge is the one
   held.
-- Words: dwell (1 to 255 clocks a read) and count (1 to 65535 clocks between the pedestal and the
-  droop reads); 0 acts as 1. They are read when their step begins and stay still during a hold.
-- Hold length: 5 x dwell + count clocks, 6 clocks (0.3 us) to 66810 clocks (3.34 ms).
+- Words: dwell (1 to 255 clocks a read) and count (1 to 32767 clocks between the pedestal and the
+  droop reads, a 15-bit word: the longest hold the S/H holds at every corner, R33); 0 acts as 1.
+  They are read when their step begins and stay still during a hold.
+- Hold length: 5 x dwell + count clocks, 6 clocks (0.3 us) to 34042 clocks (1.70 ms). Over a
+  longer hold the top plates' common mode, which drifts with the OTA input pair's gate tunnelling
+  (20.1 mV per ms at ff_cold), would take the OTA tail out of saturation (below).
 - A strobe while busy is ignored; the synchronised strobe must be seen low before its next rise.
 
 | step | read on tpin | tsel | clocks |
@@ -227,16 +237,27 @@ stopped, the pin within 0.1 mV over its last 100 ns): tpin = slope x v(node) + s
 to 0.9976, shift 1.08 V (ff_hot) to 1.21 V (ss_cold), deviation from the line at most 0.026 mV over
 +-0.225 V a side. A 1.5 us read is a dwell of 30 clocks; shorter dwells are not characterised.
 
-Over a long hold with the clock running (run (a), long_hold bench, 5 us hold at input common mode
-0.55 V, ss_hot / ff_hot): differential droop 0.13 / -0.04 mV per ms; the CMFB's refresh kick on the
-held differential output 2.8 / 3.0 mV; the output common mode stays within 2.77 / 2.36 mV of vcm; the
-top plates' common mode drifts 6.0 / 9.1 mV per ms, which leaves the OTA's tail 31.9 / 18.3 mV of
-margin at the end of a 65535-clock hold (projected linearly from the 5 us run).
+Over a long hold with the clock running (run (r), long_hold bench, 5 us hold at input common mode
+0.55 V, +0.2 V held): the top plates' common mode drifts with the OTA input pair's net gate current,
+mostly tunnelling, so fastest at ff_cold, and the OTA tail's margin at the end of the controller's
+longest hold, 34042 clocks (1.70 ms), is projected linearly from the 5 us run:
 
-The controller, runs (c) and (d): 206 cells after synthesis (27 flip-flops), 277 placed with the
-clock tree and repair buffers; worst slack 0.3995 ns at the slow Liberty corner (1.08 V, 125 C) and
-0.1096 ns at the fast one (1.32 V, -40 C), each with a 5 % derate, both on hold paths; no routing
-or DRC violation.
+| corner | top plates' drift (mV/ms) | tail margin, end of 5 us (mV) | tail margin, 34042 clocks (mV) | output common mode from vcm (mV) | differential droop (mV/ms) | CMFB kick on the held value (mV) |
+|---|---|---|---|---|---|---|
+| tt | 14.54 | 46.32 | 21.65 | 2.85 | -0.045 | 6.89 |
+| ss_hot | 6.23 | 51.10 | 40.53 | 2.20 | 0.009 | 6.05 |
+| ss_cold | 5.67 | 41.79 | 32.16 | 3.09 | 0.041 | 6.49 |
+| ff_cold | 20.10 | 42.78 | 8.67 | 3.80 | -0.106 | 7.42 |
+| ff_hot | 8.91 | 47.35 | 32.23 | 4.50 | -0.356 | 7.08 |
+
+With the 16-bit count's longest hold, 66810 clocks, ff_cold's margin would be -24.3 mV (the same
+run); this is why count is 15 bits.
+
+The controller with its 15-bit count, run (r): 167 cells after synthesis (26 flip-flops), 236
+placed with the clock tree and repair buffers, 3202 um2; worst slack 0.3674 ns at the slow Liberty
+corner (1.08 V, 125 C) and 0.0946 ns at the fast one (1.32 V, -40 C), each with a 5 % derate, both
+on hold paths; no routing or DRC violation (with the 16-bit count, runs (c) and (d): 206 cells, 27
+flip-flops, 277 placed, 0.3995 and 0.1096 ns).
 
 ## Error and noise model
 
@@ -351,9 +372,11 @@ From the pending list (signoff/pending), as of run (f):
 - Only one side's bootstrap is drawn; the sampling network, OTA, bias and clock generators, test
   path and the other bootstrap's placement are schematics with estimated wire loads.
 - CI's time: run (f)'s make check took 103.2 minutes and 10.93 CPU-hours on 8 cores, against the architecture's 45 minutes and 6 CPU-hours. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra).
-- In the test mode, ten's rise dips the output common mode by about 13 mV for one clock (the held
-  differential value moves 6-11 uV, the former tree; R22, the next issue); a tester that reads the
-  pin sets dwell to tens of clocks (the pin slews at about 2 V/us into 20 pF).
+- In the test mode the held differential value moves at most 12.1 uV over the hold (hold_move_uv,
+  test_mode at tt, run (r)); ten's rise no longer moves the biases (R22: the output common mode 22 ns into the
+  hold's first clock 1.854 mV above vcm, 1.864 mV in the clock before; it dipped about 13 mV
+  before). A tester that reads the pin sets dwell to tens of clocks (the pin slews at about 2 V/us
+  into 20 pF).
 - Noise is an estimate from .noise, as the specification asks.
-- The long hold's tail margin is the 5 us drift projected linearly to 65535 clocks, at the hot
-  corners only (R33, the next issue).
+- The long hold's tail margin is the 5 us drift projected linearly to the controller's longest hold
+  (34042 clocks), not simulated over it; its least, 8.67 mV at ff_cold, sets the count's limit (R33).

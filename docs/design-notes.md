@@ -371,3 +371,13 @@ Next: in the model, a per-clock gate-recovery term fed by a cheap clocked block 
 Failed: ci-budget: make check took 6191 s of wall time and 39332 s of user time in run (f) (bash .ci/run on a clean clone of ed96410, 8 cores, nothing else running), against this issue's 60 minutes and the architecture's 45 minutes and 6 CPU-hours; run (e) took 5183 s and 24611 s. The specification check alone took 4748 s (4155 s in (e)), the faults 1347 s.    Run: run (f); each run's wall time from its run folder's files (build/signoff/ledsam/spec, the first file written to the last)
 Cause: signoff starts every row's runs side by side in the order the rows stand, the locked specification's first. The five sfdr command benches (the deck at 25 ps, then the model) took 2867-3091 s of wall time each with eight runs on the eight cores (a deck run alone takes about 1200-1500 s), and beside them the offset's thirty samples (7105 s in all, at most 269 s each) and the locked rows' other runs held the other three cores, so the project's longest runs started only after 52-60 minutes: the test mode at 3107 s (1064 s long), the model bench's five at 3409-3574 s (531-581 s), the long holds at 3294 and 3347 s (1376 and 1365 s, the last to end at 4711 s) and the over-range runs at 4131-4171 s (606 s). Moving the project's long rows first in ledsam.toml put them ahead of the project's short rows but not of the specification's, which signoff always places first. The model's track block (benches/model/track_sine.sp) adds about 60 s of one core to each of its fifteen runs. The user time rose 60 % over (e) (39332 against 24611 s) on a tree that adds only that block and cuts the hold block's clocks: every run's CPU time grew with the cores' load (an sfdr deck run 2400-2580 s of wall time here, about 1200-1500 s alone); the cause of the difference from (e) is not measured.
 Fix: none that meets the budget. Taken: the project's longest rows first (test mode, long hold, model); the model's hold block waits 9 clocks where it waited 12 and steps at 200 ps (converged: model_sfdr64 within 0.2 dB of 100 ps at ss_hot and ff_hot), model_sfdr64 unchanged. What would: the sfdr deck's own cost (73.5 clocks at 25 ps, about half of every core's time while it runs), which R25 does not let coarsen; a shorter offset record (thirty samples of 14 clocks); and a model that runs beside the deck rather than after it inside the sfdr bench. Bench by bench in run (f), wall seconds summed over each bench's runs with eight on the cores: sfdr 14946 (5 runs), offset 7105 (30), testpath 3070 (5), model 2777 (5), long_hold 2741 (2), settle 2324 (9), overrange 1180 (2), test_mode 1064, clock_order 786 (5), power 566, ota_gain 254 (9), test_ctrl_flow 187, and under 100 each for booster_loop, noise, cmfb_loop, ota_loop, tpin_off, boot_loop and test_ctrl.
+
+## 2026-12-21 Test mode: ten's rise kicked every bias through the test path's sink (R22)
+Failed: in the controller's test hold the output common mode fell 12.9 mV under vcm 22 ns into the hold's first clock, and the first track after a test hold had 3.5 % less R_on (the review's figures; signoff/pending test-mode-cm-kick).    Run: signoff sim signoff/ledsam.toml test_mode --corner tt --at vcmin=0.6 --samples 0 (the former tree); a scratch deck of biasgen and the test path at tt (ten stepped with 0.1 ns edges, the other outputs into sources at 1.0 V and 0.5 V, 6 us at 0.2 ns, 38 user s)
+Cause: biasgen's test-path sink had its series switch xs3 on ten, under the mirror xm3 and cascode xm3c, whose gates nb and iref feed every sink. ten's rise pulled n3 to vss and xm3's channel charge came off the shared gates: nb -10.8 mV, iref -34.6 mV; ib_ota1 -8.9 %, ib_ota2 -11.0 %, the bootstrap currents -8.0 % about 13-18 ns after the edge; vcmi +19.2 mV (the scratch deck at tt). The OTA's tail and vcmi carried it to the output common mode.
+Fix: xs3's gate at vdd, as xs1 and xs2: the sink runs whatever ten is, and the test path's own cut (R19: xcut grounds ib with ten = 0, xpu turns the pMOS mirror off) keeps the pin off. The scratch deck, both edges: ib_ota1 within 0.0035-0.0045 %, ib_ota2 0.0045-0.0056 %, bootstrap currents 0.0007-0.0008 %, nb 0.001 mV, iref 0.014-0.034 mV, vcmi 0.001 mV at every corner. xcut now carries the 10 uA with ten = 0 and holds ib at 31 mV (ff_cold) to 107 mV (ss_hot). Whole S/H: test_mode at tt (signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0, 658 user s): the output common mode 22 ns into the hold's first clock 1.854 mV above vcm against 1.864 mV in the clock before the hold (no dip; cm_hold_dev_mv 2.04 mV, the sampling mode's own level), hold_move_uv 12.08 uV (14.90 before), droop over the count -6.94 uV; tpin_off 0.0074 (ff_cold), 0.0088 (ss_hot), 0.0108 (ss_cold), 0.0110 (tt), 0.0553 nA (ff_hot) (signoff sim signoff/ledsam.toml tpin_off --corner C --samples 0, 5-13 user s), as before to three digits; testpath at tt 0.01811 mV (401 user s). Cost: the sink's branch and its output copy take 20 uA more from vddh with ten = 0: power at tt 4.808 mW (vdd 1.607, vddh 3.202; signoff sim signoff/ledsam.toml power --corner tt --samples 0, 358 user s), 4.742 mW before.
+
+## 2026-12-21 Long hold: the tail leaves saturation at ff_cold in a 65535-clock count (R33)
+Failed: the OTA tail's margin projected to a 65535-clock hold, -23.75 mV at ff_cold and -1.29 mV at tt; the rows ran only at ss_hot and ff_hot.    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_cold --samples 0 and --corner tt (the tree of 0ec8261, 741 and 683 user s)
+Cause: the top plates take the input pair's net gate current, mostly gate-channel tunnelling, which heat barely moves: 20.35 mV/ms at ff_cold and 14.56 at tt (6.0 at ss_hot, 9.1 at ff_hot in run (a)); the tail's margin at the end of the 5 us run, 42.8 mV at ff_cold and 46.4 mV at tt, falls with the plates' common mode. The controller's longest hold was 5 x 255 + 65535 = 66810 clocks (3.34 ms), not the 65535 the bench projected to.
+Fix: the controller's count is a 15-bit word, 1 to 32767 (rtl/test_ctrl.sv): the longest hold is 32767 + 5 x 255 = 34042 clocks (1.70 ms), and benches/post/long_hold.py projects to it; the long-hold rows run at every corner. Not taken: bounding the drift in the circuit. A keeper from each plate to vcmi that holds ff_cold's 44 pA (20.35 mV/ms on about 2.18 pF) within the 42.8 mV of margin needs at least 1 nS, and the two plates differ by the OTA's input offset (mV), so each mV of it drives 1 pA or more of differential current into the held charge: 0.5 mV/ms of droop a mV, against the bench's 0.04-0.11 mV/ms, while the test mode exists to read droop (a switched refresh bleeds the same way: the note on the top plates' drift, R16, above). A keeper on the top plates would also move every row that samples (sfdr, settle, noise, offset at every corner); the count limit moves none of them. The rows at every corner (signoff sim signoff/ledsam.toml long_hold --corner C --samples 0, with R22's biasgen; 666-763 user s a run), tail margin at 34042 clocks / drift / output common mode / droop: tt 21.65 mV / 14.54 mV/ms / 2.85 mV / -0.045 mV/ms, ss_hot 40.53 / 6.23 / 2.20 / 0.009, ss_cold 32.16 / 5.67 / 3.09 / 0.041, ff_cold 8.67 / 20.10 / 3.80 / -0.106, ff_hot 32.23 / 8.91 / 4.50 / -0.356, all met; ff_cold at a 16-bit count's 66810 clocks would read -24.3 mV. The controller: logic_bench 0 failures over 103754 checks, reset 0 (signoff sim signoff/ledsam.toml test_ctrl --corner tt, 2.5 user s); flow 167 cells (26 flip-flops), slack 0.3674 / 0.0946 ns slow / fast, no route violation (test_ctrl_flow, 109 user s); the fault and mutant patches re-based on the 15-bit RTL still fail the bench (2049 and 2893 failures). Three more long-hold runs in CI: about 2100 user s.

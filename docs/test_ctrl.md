@@ -7,11 +7,11 @@ of one droop test: the pedestal (voutp, voutn), the hold, the droop (voutp, vout
 | parameter | value |
 |---|---|
 | clock | clk, the S/H's sampling clock, 20 MHz (50 ns), 50 % duty; every register on its falling edge |
-| hold length | 5 * dwell + count clocks: dwell 1..255, count 1..65535 (0 acts as 1); 6 clocks (0.3 us) to 66810 (3.34 ms) |
+| hold length | 5 * dwell + count clocks: dwell 1..255, count 1..32767 (0 acts as 1); 6 clocks (0.3 us) to 34042 (1.70 ms), the longest hold the S/H holds at every corner (R33: the OTA tail's margin, the S/H's datasheet, Test mode) |
 | latency | hold rises two clocks after the falling edge at which the first synchroniser flop sees strobe high |
 | reset | rst_n low clears every output at once; its release passes two flops (rst_q) that let go at clk's second falling edge after it, and the controller runs from the third, the first at which it samples strobe |
-| cells | 206 after synthesis (27 flip-flops), 277 placed with the clock tree and repair buffers |
-| area | 3658 um2 of cells in a 100 x 100 um core, 137.6 x 137.6 um with the supply rings |
+| cells | 167 after synthesis (26 flip-flops), 236 placed with the clock tree and repair buffers (with the 16-bit count before R33: 206, 27, 277) |
+| area | 3202 um2 of cells in a 100 x 100 um core, 137.6 x 137.6 um with the supply rings (3658 um2 with the 16-bit count) |
 
 ## Pins
 
@@ -20,7 +20,7 @@ of one droop test: the pedestal (voutp, voutn), the hold, the droop (voutp, vout
 | clk | in | sampling clock: high = track, low = hold |
 | rst_n | in | asynchronous reset, active low; release synchronised to clk (two flops) |
 | strobe | in | asynchronous; a rising edge starts one test hold (two-flop synchroniser and edge detector) |
-| count[15:0] | in | clocks of hold between the pedestal reads and the droop reads |
+| count[14:0] | in | clocks of hold between the pedestal reads and the droop reads (15 bits since R33) |
 | dwell[7:0] | in | clocks that each read stays on the pin |
 | hold | out | to the S/H: 1 stops sampling; rises and falls only at a falling edge of clk |
 | ten | out | test-path enable (the follower and the mux), equal to hold |
@@ -60,10 +60,10 @@ count and dwell are read when their step begins; the tester keeps them still dur
 
 | row | limit | value | run |
 |---|---|---|---|
-| logic_bench, test_ctrl.failures | 0 | 0 (169290 checks, 259 holds, 360 release cases) | `signoff sim signoff/ledsam.toml test_ctrl --corner tt --out build/signoff/test_ctrl` |
+| logic_bench, test_ctrl.failures | 0 | 0 (103754 checks, 259 holds, 360 release cases; 169290 checks with the 16-bit count's 65535) | `signoff sim signoff/ledsam.toml test_ctrl --corner tt --out build/signoff/test_ctrl` |
 | logic_reset, test_ctrl.reset_unknowns | 0 | 0 | the same |
-| logic_slack_slow, wns_slow_ns (setup 14.165, hold 0.400) | >= 0 ns | 0.3995 | `signoff sim signoff/ledsam.toml test_ctrl_flow --corner tt` |
-| logic_slack_fast, wns_fast_ns (setup 14.619, hold 0.110) | >= 0 ns | 0.1096 | the same |
+| logic_slack_slow, wns_slow_ns (setup 14.375, hold 0.367) | >= 0 ns | 0.3674 (0.3995 with the 16-bit count) | `signoff sim signoff/ledsam.toml test_ctrl_flow --corner tt` |
+| logic_slack_fast, wns_fast_ns (setup 14.699, hold 0.095) | >= 0 ns | 0.0946 (0.1096 with the 16-bit count) | the same |
 | logic_route_violations, test_ctrl_flow.violations | 0 | 0 (router DRC 0, antenna nets 0) | the same |
 
 The slack is OpenSTA's on the routed block with the flow's RCX parasitics, at the slow (1.08 V, 125 C)
@@ -73,6 +73,9 @@ bit into the down-counter (the words are given 10 ns after clk rises, read at it
 path is a counter bit into itself at the fast corner. The bench's catches (fault and mutant) are under
 Bench below.
 
+The figures are the 15-bit count's (R33, 2026-12-21: the bench 2.5 s of user time, the flow 123 s of
+wall time and 109 s of user time on the busy machine); the worst paths named above are from the
+16-bit count's runs.
 The flow (flow/test_ctrl/run.sh, ORFS for ihp-sg13g2, two threads) took 130 to 157 s of wall time and
 142 to 173 s of user plus 20 to 21 s of system CPU in two such runs (the slower beside the bench and
 other work); the bench, 3.5 s. Both runs gave the same figures. With its release cases the bench
@@ -88,7 +91,7 @@ synchroniser's two flops, which let go at the second falling edge after it; the 
 the third, where it first samples strobe. Every case comes from one fixed seed, so a run repeats
 exactly. It covers:
 
-- the sequence: dwell and count of 0, 1, 2, small values, 255 and a count of 65535; strobes at random
+- the sequence: dwell and count of 0, 1, 2, small values, 255 and a count of 32767; strobes at random
   phases, short strobes, a second strobe while busy, a strobe held high past the hold, a strobe right
   after a hold; a reset in the middle of a hold, and a strobe held high across a reset's release;
 - strobes around a reset's release (R29), 360 cases. Releases at ten phases against the falling edge
