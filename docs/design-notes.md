@@ -375,7 +375,7 @@ Fix: none that meets the budget. Taken: the project's longest rows first (test m
 ## 2026-12-21 Test mode: ten's rise kicked every bias through the test path's sink (R22)
 Failed: in the controller's test hold the output common mode fell 12.9 mV under vcm 22 ns into the hold's first clock, and the first track after a test hold had 3.5 % less R_on (the review's figures; signoff/pending test-mode-cm-kick).    Run: signoff sim signoff/ledsam.toml test_mode --corner tt --at vcmin=0.6 --samples 0 (the former tree); a scratch deck of biasgen and the test path at tt (ten stepped with 0.1 ns edges, the other outputs into sources at 1.0 V and 0.5 V, 6 us at 0.2 ns, 38 user s)
 Cause: biasgen's test-path sink had its series switch xs3 on ten, under the mirror xm3 and cascode xm3c, whose gates nb and iref feed every sink. ten's rise pulled n3 to vss and xm3's channel charge came off the shared gates: nb -10.8 mV, iref -34.6 mV; ib_ota1 -8.9 %, ib_ota2 -11.0 %, the bootstrap currents -8.0 % about 13-18 ns after the edge; vcmi +19.2 mV (the scratch deck at tt). The OTA's tail and vcmi carried it to the output common mode.
-Fix: xs3's gate at vdd, as xs1 and xs2: the sink runs whatever ten is, and the test path's own cut (R19: xcut grounds ib with ten = 0, xpu turns the pMOS mirror off) keeps the pin off. The scratch deck, both edges: ib_ota1 within 0.0035-0.0045 %, ib_ota2 0.0045-0.0056 %, bootstrap currents 0.0007-0.0008 %, nb 0.001 mV, iref 0.014-0.034 mV, vcmi 0.001 mV at every corner. xcut now carries the 10 uA with ten = 0 and holds ib at 31 mV (ff_cold) to 107 mV (ss_hot). Whole S/H: test_mode at tt (signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0, 658 user s): the output common mode 22 ns into the hold's first clock 1.854 mV above vcm against 1.864 mV in the clock before the hold (no dip; cm_hold_dev_mv 2.04 mV, the sampling mode's own level), hold_move_uv 12.08 uV (14.90 before), droop over the count -6.94 uV; tpin_off 0.0074 (ff_cold), 0.0088 (ss_hot), 0.0108 (ss_cold), 0.0110 (tt), 0.0553 nA (ff_hot) (signoff sim signoff/ledsam.toml tpin_off --corner C --samples 0, 5-13 user s), as before to three digits; testpath at tt 0.01811 mV (401 user s). Cost: the sink's branch and its output copy take 20 uA more from vddh with ten = 0: power at tt 4.808 mW (vdd 1.607, vddh 3.202; signoff sim signoff/ledsam.toml power --corner tt --samples 0, 358 user s), 4.742 mW before.
+Fix: xs3's gate at vdd, as xs1 and xs2: the sink runs whatever ten is, and the test path's own cut (R19: xcut grounds ib with ten = 0, xpu turns the pMOS mirror off) keeps the pin off. The scratch deck, both edges: ib_ota1 within 0.0035-0.0045 %, ib_ota2 0.0045-0.0056 %, bootstrap currents 0.0007-0.0008 %, nb 0.001 mV, iref 0.014-0.034 mV, vcmi 0.001 mV at every corner. xcut now carries the 10 uA with ten = 0 and holds ib at 31 mV (ff_cold) to 107 mV (ss_hot). Whole S/H: test_mode at tt (signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0, 658 user s): the output common mode 22 ns into the hold's first clock 1.854 mV above vcm against 1.864 mV in the clock before the hold (no dip; cm_hold_dev_mv 2.04 mV, the sampling mode's own level), hold_move_uv 12.08 uV (14.90 before), droop over the count -6.94 uV, the same to every printed digit with R33's 15-bit controller; tpin_off 0.0074 (ff_cold), 0.0088 (ss_hot), 0.0108 (ss_cold), 0.0110 (tt), 0.0553 nA (ff_hot) (signoff sim signoff/ledsam.toml tpin_off --corner C --samples 0, 5-13 user s), as before to three digits; testpath at tt 0.01811 mV (401 user s). Cost: the sink's branch and its output copy take 20 uA more from vddh with ten = 0: power at tt 4.808 mW (vdd 1.607, vddh 3.202; signoff sim signoff/ledsam.toml power --corner tt --samples 0, 358 user s), 4.742 mW before.
 
 ## 2026-12-21 Long hold: the tail leaves saturation at ff_cold in a 65535-clock count (R33)
 Failed: the OTA tail's margin projected to a 65535-clock hold, -23.75 mV at ff_cold and -1.29 mV at tt; the rows ran only at ss_hot and ff_hot.    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_cold --samples 0 and --corner tt (the tree of 0ec8261, 741 and 683 user s)
