@@ -398,6 +398,7 @@ Fix: the bench counts the clocks until the held common mode is within 1 mV of th
 Failed: the extracted boot_opamp's two input-pair dummies (gate, source and drain on tail) still carry tail's Metal1 as junction: X25 as = 22.86 um2, ps = 172.04 um (X55 0 and 0; merged XM8 as 22.86 um2, ps 172.04 um), against a drawn 0.95 um2, 5.38 um (inner side, half the source it shares with the pair) and 1.70 um2, 10.68 um (outer side); read as about 20 fF on the pair's common source.    Run: make extracted (signoff extract signoff/bootstrap.toml, then layout/merge_fingers.py), adc12dc
 Cause: Magic's lumping of a shorted device's net (the note of 2026-12-20 above). But the dummies' body is the pair's NWell, itself at tail: a junction from tail to tail never has a voltage across it and never charges, so the lumped area loads nothing. With XM8 taken out of the boot_loop deck, or given its drawn size (as 2.65 um2, ps 16.06 um), all 22 of the bench's figures read the same in every printed digit: PM 67.0589 deg tt, 61.0412 ff_cold, 60.1366 ff_hot. The form R30 used, two off fingers with the gate at vddh and the outer side at vss (the one rail that keeps that p+ reverse-biased against the NWell at tail; at vddh it would be forward-biased), adds a real junction from tail to vss and the gate's overlap to vddh: PM 66.768 deg tt, 60.686 ff_cold, 59.880 ff_hot (0.29, 0.36, 0.26 deg lower), gain margin 0.23-0.25 dB lower; boot_opamp_gbw 192.935, 155.009, 229.088 MHz at tt, ss_hot, ff_cold (192.936, 155.010, 229.089 as drawn).    Run: scratch copies of the boot_loop decks (signoff sim signoff/ledsam.toml boot_loop --corner C --samples 0 -j 2, at tt, ff_cold, ff_hot) and of the boot_opamp_gbw decks (signoff run signoff/bootstrap.toml -j 2, at tt, ss_hot, ff_cold), with the tail dummies edited in the extracted op amp
 Fix: none in the drawing: the dummies stay shorted on tail, and a comment beside them in layout/bootstrap.py says why. `signoff run signoff/bootstrap.toml -j 2`: DRC 0, LVS match, the layout fault (Mrep's L) caught by LVS, SIGNOFF PASS; boot_opamp_gbw 192.94 MHz tt, 155.01 ss_hot, 229.09 ff_cold; boot_loop 67.06 deg tt, 61.04 ff_cold, 60.14 ff_hot, as on main. Not extracted, and a real load on tail: the pair's NWell (118.4 um2, 50.4 um perimeter, at tail) to the substrate; the kit's Magic deck gives NWell no capacitance and the kit has no NWell diode model; not quantified.
+
 ## 2026-12-21 Test mode: ten's rise kicked every bias through the test path's sink (R22)
 Failed: in the controller's test hold the output common mode fell 12.9 mV under vcm 22 ns into the hold's first clock, and the first track after a test hold had 3.5 % less R_on (the review's figures; signoff/pending test-mode-cm-kick).    Run: signoff sim signoff/ledsam.toml test_mode --corner tt --at vcmin=0.6 --samples 0 (the former tree); a scratch deck of biasgen and the test path at tt (ten stepped with 0.1 ns edges, the other outputs into sources at 1.0 V and 0.5 V, 6 us at 0.2 ns, 38 user s)
 Cause: biasgen's test-path sink had its series switch xs3 on ten, under the mirror xm3 and cascode xm3c, whose gates nb and iref feed every sink. ten's rise pulled n3 to vss and xm3's channel charge came off the shared gates: nb -10.8 mV, iref -34.6 mV; ib_ota1 -8.9 %, ib_ota2 -11.0 %, the bootstrap currents -8.0 % about 13-18 ns after the edge; vcmi +19.2 mV (the scratch deck at tt). The OTA's tail and vcmi carried it to the output common mode.
