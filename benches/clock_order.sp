@@ -34,7 +34,7 @@ Ledsam clock_order: the phases' non-overlap and order margins on the whole S/H (
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .param per=50n
 

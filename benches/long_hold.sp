@@ -23,7 +23,7 @@ Ledsam long_hold: a test-mode hold of 5 us with the clock running (R8, R16)
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * 12 clocks before the hold: from the start below the output common mode settles within 1 mV by the
 * 6th held sample at ss_hot and the 7th at ff_hot (the CMFB's Cs of 296 fF), so the three holds that

@@ -9,14 +9,13 @@ Ledsam offset: output offset of the held differential output, before trim
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
-* 14 clocks: the CMFB (Cs of 296 fF) leaves about 0.3 of the common-mode error a clock, and from the
-* start below the nominal output common mode is within 1 mV by the sixth held sample at tt; with
-* mismatch it overshoots (up to 16 mV with Cs at 75 fF, which left 0.72 a clock, where 13 clocks left
-* 7 of 30 samples unsettled and 20 were needed), so the four settled samples may start as late as the
-* tenth (docs/design-notes.md)
-.param per=50n nclk=14
+* 12 clocks: the CMFB (Cs of 296 fF) leaves about 0.3 of the common-mode error a clock; over the 30
+* mismatch samples at tt the held common mode is within 1 mV of its last value by the 7th held sample
+* at the latest (the 5th to 7th), so the four judged samples, the 8th to 11th, come after it with a
+* clock to spare; 14 clocks read every sample's offset within 0.05 uV of 12 (docs/design-notes.md)
+.param per=50n nclk=12
 * time step: at most 500 ps; the held offset is a settled value, and two mismatch samples at tt read
 * within 0.4 uV of their 50 ps runs (docs/design-notes.md)
 .param tmax=500p

@@ -15,7 +15,7 @@ Ledsam overrange: recovery from a 1.5x full-scale input within one sample
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .param per=50n
 

@@ -11,7 +11,7 @@ Ledsam power: supply power in sampling mode, test path off
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .param fs=20e6 fin={31/64*fs} amp=0.225 t1={5/fs} t2={15/fs}
 

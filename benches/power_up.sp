@@ -21,7 +21,7 @@ Ledsam power_up: wake-up from zero supplies with every node at 0 V
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * nclk: the run's clocks; every corner wakes by the 9th held sample, and the last four judge the
 * settled value. tmax: 500 ps reads the same clocks as 250 ps at tt, and the settled common mode

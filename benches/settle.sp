@@ -18,7 +18,7 @@ Ledsam settle: hold settling of a 0.9 V differential step to 0.05 %
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * nwait: clocks before the first step, which is the nwait-th held sample. From the start below the
 * output common mode settles within 1 mV by the 6th held sample at tt, ss_hot and ss_cold and the 7th

@@ -11,7 +11,7 @@ Ledsam sfdr: SFDR of the held output, 20 MS/s, 9.6875 MHz, 0.9 Vpp differential,
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * nwait: clocks of the record before the post's 64 samples; they only wait for the start to settle.
 * From the start below the held output common mode settles within 1 mV by the 4th (ff_cold) to 7th

@@ -14,7 +14,7 @@ Ledsam testpath: tester pin against the held output, through the mux and followe
 .include cells/ledsam.spice
 .include benches/lib/drive.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * t0: the clocks before the first level only wait for the start to settle: 6, not 20, from the
 * fuller start below (the outputs' common mode and the CMFB within a few mV, the pin near its level)

@@ -21,7 +21,7 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 .include cells/ledsam.spice
 .include benches/lib/drive.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * tmax: the step limit, 200 ps, the coarsest tried at which the model's figure holds when it is halved
 * (model_sfdr64 at 50, 100, 200 ps: ss_hot 83.275, 83.268, 83.296 dB; ff_hot 106.82, 106.86, 106.68 dB;

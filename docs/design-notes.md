@@ -408,3 +408,11 @@ Fix: xs3's gate at vdd, as xs1 and xs2: the sink runs whatever ten is, and the t
 Failed: the OTA tail's margin projected to a 65535-clock hold, -23.75 mV at ff_cold and -1.29 mV at tt; the rows ran only at ss_hot and ff_hot.    Run: signoff sim signoff/ledsam.toml long_hold --corner ff_cold --samples 0 and --corner tt (the tree of 0ec8261, 741 and 683 user s)
 Cause: the top plates take the input pair's net gate current, mostly gate-channel tunnelling, which heat barely moves: 20.35 mV/ms at ff_cold and 14.56 at tt (6.0 at ss_hot, 9.1 at ff_hot in run (a)); the tail's margin at the end of the 5 us run, 42.8 mV at ff_cold and 46.4 mV at tt, falls with the plates' common mode. The controller's longest hold was 5 x 255 + 65535 = 66810 clocks (3.34 ms), not the 65535 the bench projected to.
 Fix: the controller's count is a 15-bit word, 1 to 32767 (rtl/test_ctrl.sv): the longest hold is 32767 + 5 x 255 = 34042 clocks (1.70 ms), and benches/post/long_hold.py projects to it; the long-hold rows run at every corner. Not taken: bounding the drift in the circuit. A keeper from each plate to vcmi that holds ff_cold's 44 pA (20.35 mV/ms on about 2.18 pF) within the 42.8 mV of margin needs at least 1 nS, and the two plates differ by the OTA's input offset (mV), so each mV of it drives 1 pA or more of differential current into the held charge: 0.5 mV/ms of droop a mV, against the bench's 0.04-0.11 mV/ms, while the test mode exists to read droop (a switched refresh bleeds the same way: the note on the top plates' drift, R16, above). A keeper on the top plates would also move every row that samples (sfdr, settle, noise, offset at every corner); the count limit moves none of them. The rows at every corner (signoff sim signoff/ledsam.toml long_hold --corner C --samples 0, with R22's biasgen; 666-763 user s a run), tail margin at 34042 clocks / drift / output common mode / droop: tt 21.65 mV / 14.54 mV/ms / 2.85 mV / -0.045 mV/ms, ss_hot 40.53 / 6.23 / 2.20 / 0.009, ss_cold 32.16 / 5.67 / 3.09 / 0.041, ff_cold 8.67 / 20.10 / 3.80 / -0.106, ff_hot 32.23 / 8.91 / 4.50 / -0.356, all met; ff_cold at a 16-bit count's 66810 clocks would read -24.3 mV. The controller: logic_bench 0 failures over 103754 checks, reset 0 (signoff sim signoff/ledsam.toml test_ctrl --corner tt, 2.5 user s); flow 167 cells (26 flip-flops), slack 0.3674 / 0.0946 ns slow / fast, no route violation (test_ctrl_flow, 109 user s); the fault and mutant patches re-based on the 15-bit RTL still fail the bench (2049 and 2893 failures). Three more long-hold runs in CI: about 2100 user s.
+
+## 2026-12-21 CI time: the new rows of the review's repairs, against a make check already over its time
+Failed: ci-budget, and now CI's hard limit too: run (f)'s make check took 6191 s (103 minutes) against CI's hard limit of 120, and this issue adds the long-hold rows at three more corners (about 700 user seconds a run), the power-up row (about 200 a corner) and the next stage's join row (five runs), about 5000 user seconds in all, about 11 minutes of wall time at run (f)'s packing.    Run: the runs named below, each on a machine shared with two workers' runs (8 to 12 runs on the 8 cores)
+Cause: every whole-circuit transient is bound by the devices' evaluation at the clock edges, not by its step: the long hold at ff_hot took 782 user seconds at 0.2 ns and 665 at 1 ns, and its drift line moved 6 % (8.53 against 8.06 mV/ms), so its step stays; the power-up deck took about the same at 500 and 250 ps.
+Fix, two cuts that move no figure:
+- KLU for the matrix in every whole-circuit transient deck (sfdr, settle, offset, testpath, power, overrange, clock_order, long_hold, power_up, the join deck and the model's hold block; not the test mode, whose XSPICE co-simulation was not tried with it, nor the AC and noise decks, which are short): settle at tt, its three runs, 420.5 user seconds against 466.0 with Sparse, every figure the same to 0.002 uV (signoff sim signoff/ledsam.toml settle --corner tt --samples 0, 0ec8261 with and without KLU); the sfdr command bench at ss_hot, 1629 user seconds against 1737 (KLU in the deck only), sfdr 84.2998 against 84.2996 dB (signoff sim signoff/ledsam.toml sfdr --corner ss_hot --samples 0, the same pair of trees).
+- The offset deck's 14 clocks cut to 12: over its 30 mismatch samples at tt (signoff sim signoff/ledsam.toml offset --corner tt -j 3, KLU, on abe990a: -5.778..+5.371 mV, 3401 user seconds), the held common mode is within 1 mV of its last value by the 5th to 7th held sample; the same records cut at 13, 12 and 11 clocks give every sample's offset within 0.02, 0.05 and 0.16 uV of 14 and every sample settled, at 10 clocks one sample is not; 12 keeps a clock to spare.
+What each of the other transient decks reads with KLU is in the next CI run (and the tt runs of the same tree, docs/review.md).
