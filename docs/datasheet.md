@@ -25,6 +25,9 @@ Runs named in this datasheet:
   for long_hold at every corner, tpin_off at every corner, test_mode, power and testpath at tt, and
   `signoff sim signoff/ledsam.toml test_ctrl test_ctrl_flow --corner tt`; the specification table
   below is run (f)'s, before R22 and R33.
+- (w) the power-up bench, `signoff sim signoff/ledsam.toml power_up --corner C --samples 0` at
+  each corner (2026-12-21, on 4f8e3ea, before the replica's drain resistor and R22), and ff_hot again
+  on 8b7bc2e, the tree with both.
 - (p) docs/plots/plots.py on run (f)'s own run folders at tt (build/signoff/ledsam/spec: the sfdr
   bench's transistor run, the model's block runs and parameters, and the settle bench's run); `make
   plots` makes the same plots from `signoff sim signoff/ledsam.toml sfdr settle --corner tt`.
@@ -98,6 +101,36 @@ The corners: tt (1.2 V, 3.3 V, 27 C), ss_hot and ss_cold (1.08 V, 3.0 V, 85 C an
 worst-case passives), ff_cold and ff_hot (1.32 V, 3.6 V, 0 C and 85 C, best-case passives). The
 supplies crossed (one high, the other low) are run outside the sign-off for each block's shortest
 bench ("Ledsam at the crossed corners": nothing missed).
+
+## Wake-up
+
+From zero supplies the S/H needs no start-up sequence and no reset: vdd, vddh, iref and vcm may ramp
+together from 0 V with the clock running from the start. Run (w), the supplies ramping in 100 ns with
+every node of the S/H and its load at 0 V (no preset state), a static 0.4 V differential input at
+0.6 V:
+
+| from the ramp's start | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| held output common mode within 1 mV of its settled level | 9 | 9 | 9 | 8 | 9 | clocks |
+| held differential value within the settle band (450 uV) of the settled circuit's | 4 | 4 | 4 | 3 | 3 | clocks |
+| wake-up (the larger) | 0.45 | 0.45 | 0.45 | 0.40 | 0.45 | us |
+| settled held output common mode, above vcm | 1.87 | 1.18 | 2.23 | 2.71 | 2.48 | mV |
+
+The project's row power_up_clocks holds the wake-up to 12 clocks (0.6 us) at every corner: the first
+sample a duty-cycled receive window may use is the 13th after the supplies start (ff_hot on the tree
+with R22 and the replica's drain resistor: 9 clocks, 2.48 mV). The held output's common mode sits
+1.2 to 2.7 mV above vcm once settled (the SC CMFB's static error), the same in every bench.
+
+## Device stress
+
+Every device stays within the kit's ratings at the operating conditions above. The one close to its
+rating is the replica Mrep, an sg13_hv nMOS that conducts 60 uA continuously with its drain near
+vddh: an rhigh resistor of 0.5 um x 2 um (XRD) from vddh takes 0.28 V (ff_hot) to 0.54 V (ss_cold) off its
+drain, so its drain-source voltage is at most 3.14 V (vddh 3.6 V, ff_hot, input 0.2 V a side)
+against the kit's 3.3 V; an input below 0.2 V a side (beyond a 1.5x over-range) or vddh above 3.6 V
+takes it nearer the rating. A larger drop was not taken: Mrep's Vgs follows its Vds, and a 1 V drop
+widens Ms's on-resistance spread to 1.5 % at ss_cold, over the bootstrap's 1 % budget
+(docs/design-notes.md, R23).
 
 ## Specification
 
