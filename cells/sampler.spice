@@ -45,6 +45,13 @@ XSfn botn p2 outn vss sg13_hv_nmos w=20u l=0.45u ng=4
 * --- Sr (p1): outputs to vcm in track: 4u/0.45u ~ 500 ohm, tau ~0.7 ns on 1.4 pF, far inside 25 ns ---
 XSrp outp p1 vcm vss sg13_hv_nmos w=4u l=0.45u ng=1
 XSrn outn p1 vcm vss sg13_hv_nmos w=4u l=0.45u ng=1
+* --- Srd (p1): the outputs to each other in track (R34): the next stage's plate joins in track with
+*     its last residue (up to 0.45 V differential); Sr alone (1 kohm differential on about 2 pF a side)
+*     leaves the outputs' kick a 1 ns tail, which moves the fold nodes and reaches the sample through
+*     the input pair's gate-drain charge at p1e's fall. 40u/0.45u, about 50 ohm: a 0.1 ns tail. It opens
+*     with Sr on p1, after p1e, so its channel charge lands on the outputs, not in the sample; p2 waits
+*     for msr, not for p1, so clk's fall to p2 is unchanged
+XSrd outp p1 outn vss sg13_hv_nmos w=40u l=0.45u ng=4
 * --- vcm decoupling (architecture, top ports: >= 4 pF cap_cmim inside): four 1 pF units (25.8u square,
 *     1.51 fF/um^2) hold vcm against the Sr and CMFB charge kicks, which come from the ADC's reference
 XCd1 vcm vss cap_cmim w=25.8u l=25.8u
