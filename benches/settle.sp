@@ -49,10 +49,11 @@ Xdho zero hold vdd 0 drv_ctl
 Xdte zero ten vdd 0 drv_ctl
 Xdt1 zero tsel1 vdd 0 drv_ctl
 Xdt0 zero tsel0 vdd 0 drv_ctl
-* the ADC stage's phases, gated like the clock: it samples from 0.5 ns after clk falls to 0.5 ns
-* before clk rises (ps), and holds its plates at the residue in between (pr)
-Vcka cka 0 pulse(0 1 {per/2-0.5n} 50p 50p {per/2+0.9n} {per})
-Vckb ckb 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
+* the ADC stage's phases, gated like the clock: it samples from tjoin (2 ns before) clk's fall to
+* 0.5 ns before clk rises (ps, benches/lib/adc_load.spice), and holds its plates at the residue in
+* between (pr)
+Vcka cka 0 pulse(0 1 {per/2-0.5n} 50p 50p {per/2+0.475n+tjoin} {per})
+Vckb ckb 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
 Bps ps 0 V=1-V(cka)*V(gate)
 Bpr pr 0 V=V(ckb)*V(gate)
 * the input: -0.45 V differential, +0.45 V for the sample taken at ts1, -0.45 V again from ts1 + 503 ns,

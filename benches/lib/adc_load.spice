@@ -7,8 +7,16 @@
 *   from two comparators at +-Vref/4 on the differential sample x, residue r = 2 x - d Vref with
 *   Vref = 0.45 V differential: r within +-0.45 V differential, the plate within +-0.225 V of vcm.
 *   The bench makes ps and pr (0/1 V) from its ideal clock, non-overlapping: the stage samples
-*   from about 0.5 ns after clk falls to 0.5 ns before it rises, i.e. before the S/H's reset.
+*   from tjoin after clk's fall to 0.5 ns before clk rises, i.e. before the S/H's reset, and
+*   amplifies from 0.5 ns after clk rises to about 0.4 ns before its switch closes.
 * Ports: outp outn vcm ps pr
+* tjoin: the stage's sampling switch closes tjoin after clk's fall (the clock source's 50 % point in a
+*   bench; the pin falls 0.12-0.23 ns later, the driver's delay). -2 ns: the datasheet's latest join
+*   (Pins, the next stage's join; R34): the plate joins in the S/H's track phase, where Sr and Srd
+*   take its charge to vcm before the sampling instant; a join after clk's fall moves the sample.
+*   Each bench's ps rises at {per+tjoin+25p} (its first join one clock late) and its pr ends
+*   0.4 ns before ps rises.
+.param tjoin=-2.0n
 .subckt adc_load outp outn vcm ps pr
 * the sampling switches and the residue switches (100 ohm: the stage's switch, its amplifier's output)
 Ssp outp cp ps 0 swadc

@@ -4,7 +4,7 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 * The whole S/H as the sfdr deck places it (drivers, tester pin, power-up, .ic), 20 MS/s, with DC
 * differential inputs that change once a clock, during track, and the ADC's first stage as its load
 * with the level its plate starts each hold from (its residue r, differential) set by the bench:
-* the stage's sampling switch joins the 1 pF plate a side to the output from 0.5 ns after clk falls,
+* the stage's sampling switch joins the 1 pF plate a side to the output from tjoin (2 ns before) clk falls,
 * and its residue switch sets the plate to vcm +- r/2 during track (as benches/lib/adc_load.spice,
 * with r from a source here instead of from the stage's last sample).
 * Samples 1-9 wait for the output common mode (input 0, r = 0): from the start below it settles within
@@ -20,6 +20,8 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
 .include benches/lib/drive.spice
+* for tjoin, the next stage's join time (its switches are the bench's own, below)
+.include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4
 
@@ -54,8 +56,8 @@ XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 led
 Vr r 0 pwl(0n 0 526n 0 527n 0.45 576n 0.45 577n 0 626n 0 627n -0.45 676n -0.45 677n 0 726n 0 727n 0.45 776n 0.45 777n 0 826n 0 827n -0.45 876n -0.45 877n 0)
 Brp rp 0 V = V(vcm) + 0.5*V(r)
 Brn rn 0 V = V(vcm) - 0.5*V(r)
-Vps ps 0 pulse(0 1 0.5n 50p 50p {per/2-1.1n} {per})
-Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
+Vps ps 0 pulse(0 1 {per+tjoin+25p} 50p 50p {per/2-0.6n-tjoin} {per})
+Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
 Ssp voutp cp ps 0 swadc
 Ssn voutn cn ps 0 swadc
 Srp cp rp pr 0 swadc
