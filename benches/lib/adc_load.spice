@@ -11,8 +11,9 @@
 *   amplifies from 0.5 ns after clk rises to about 0.4 ns before its switch closes.
 * Ports: outp outn vcm ps pr
 * tjoin: the stage's sampling switch closes tjoin after clk's fall (the clock source's 50 % point in a
-*   bench; the pin falls 0.12-0.23 ns later, the driver's delay). -2 ns: the datasheet's latest join
-*   (Pins, the next stage's join; R34): the plate joins in the S/H's track phase, where Sr and Srd
+*   bench; the pin falls 0.09-0.18 ns later, the driver's delay). -2 ns: 2.09-2.18 ns before the
+*   pin's fall, a little later than the datasheet's latest join (2.2 ns; Pins, the next stage's
+*   join; R34), so the benches judge the harder case: the plate joins in the S/H's track phase, where Sr and Srd
 *   take its charge to vcm before the sampling instant; a join after clk's fall moves the sample.
 *   Each bench's ps rises at {per+tjoin+25p} (its first join one clock late) and its pr ends
 *   0.4 ns before ps rises.

@@ -61,7 +61,7 @@ whole-circuit row; the other blocks are schematics with estimated wire loads.
 | pin | direction | level | load or source |
 |---|---|---|---|
 | vinp, vinn | analog in | common mode 0.55 to 0.65 V, +-0.225 V a side (0.9 Vpp differential); the bootstrap works over 0.3 to 0.9 V | 50 ohm source a side |
-| voutp, voutn | analog out | common mode vcm (0.6 V), +-0.225 V a side | the ADC's first stage: 1 pF a side through its 100 ohm switch, the plate starting each hold from its last residue, within +-0.225 V of vcm |
+| voutp, voutn | analog out | common mode vcm (0.6 V), +-0.225 V a side | the ADC's first stage: 1 pF a side through its 100 ohm switch, the plate starting each hold from its last residue, within +-0.225 V of vcm; its switch closes no later than 2.2 ns before clk's fall (the next stage's join, below) |
 | clk | in | 1.2 V CMOS, 20 MHz, 50 % duty; high = track, low = hold | the chip's clock buffer (sg13_lv, on vdd) |
 | hold | in | 1.2 V CMOS; 1 stops sampling; change only while clk is low | the test-mode controller |
 | ten | in | 1.2 V CMOS; 1 enables the test path (mux and follower) | the test-mode controller |
@@ -72,6 +72,29 @@ whole-circuit row; the other blocks are schematics with estimated wire loads.
 | vdd | supply | 1.08 to 1.32 V | the 1.2 V domain: OTA, test mux, the logic inputs' level |
 | vddh | supply | 3.0 to 3.6 V | the 3.3 V domain: bootstraps, every switch phase, the CMFB phases' complements, follower; the bias generator takes both supplies |
 | vss | ground | 0 V | |
+
+
+### The next stage's join
+
+The next stage's sampling switch closes no later than 2.2 ns before clk's falling 50 % point at the
+pin, in the S/H's track phase, and opens before clk rises (0.5 ns before, in the benches); the stage amplifies
+its residue in between (in the benches from 0.5 ns after clk rises to 2.55 ns before it falls,
+21.95 ns, 2 ns less than with a join after clk's fall). Joined in track, its plate's charge (its last residue, up to 0.45 V
+differential) goes to vcm through Sr and Srd and is gone before the sampling instant. A join after
+clk's fall is not allowed: before p1e's fall the outputs' kick reaches the sample through the fold
+nodes and the input pair's gate-drain charge (565 uV per volt of the plate's start at tt for a join
+at clk's edge, without Srd); after p1's fall the outputs float until p2 and the plate's charge moves
+the hold's start, which the slow corners do not settle by 22 ns; and the gap between the two (p1e's
+fall to p1's, 0.29-0.42 ns after clk at tt, 0.48-0.65 ns at ss_hot) lies at no common time over the
+corners (R34; docs/design-notes.md). The held value's move at 22 ns per volt of the plate's start,
+joining through 20 ohm 2 ns before the bench's clock source falls, 2.09-2.18 ns before the pin's
+fall (later than the 2.2 ns allowed, the harder case; row join_kick_uv_per_v, <= 50 uV/V;
+`signoff sim signoff/ledsam.toml --samples 0 join`, every corner, on the tree of this change):
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| join 2 ns before the source's fall (2.09-2.18 ns before the pin's) | 0.60 | 5.66 | 3.64 | 0.59 | 11.05 | uV/V |
+| join 1 ns before the source's fall (`--at tjoin=-1.0n`) | 31.80 | 28.91 | 22.83 | 31.54 | 28.49 | uV/V |
 
 ## Operating conditions
 
@@ -347,7 +370,10 @@ From the pending list (signoff/pending), as of run (f):
   more than 28 dB above its row.
 - The next stage's memory (R13) at the slow corners: the held value at 22 ns moves with the ADC
   plate's start (settle's held error at 22 ns 18.6 uV at ss_hot and 34.7 uV at ss_cold for a plate start of -0.45 V, against 4.7 uV at tt, runs (e) and (f)), which sets the SFDR there (about
-  84 dB, met with margin). The next stage's join time is not yet stated (R34, the next issue).
+  84 dB, met with margin), with the next stage joining 0.475 ns after clk's fall. R34 found that
+  join before the sampling instant at the slow corners; the datasheet now puts the join at least 2.2 ns before
+  clk's fall (Pins, the next stage's join), where the move is 0.6-11 uV/V at every corner; the
+  figures of the other rows above are from runs with the former join time, except where stated.
 - Only one side's bootstrap is drawn; the sampling network, OTA, bias and clock generators, test
   path and the other bootstrap's placement are schematics with estimated wire loads.
 - CI's time: run (f)'s make check took 103.2 minutes and 10.93 CPU-hours on 8 cores, against the architecture's 45 minutes and 6 CPU-hours. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra).

@@ -371,3 +371,18 @@ Next: in the model, a per-clock gate-recovery term fed by a cheap clocked block 
 Failed: ci-budget: make check took 6191 s of wall time and 39332 s of user time in run (f) (bash .ci/run on a clean clone of ed96410, 8 cores, nothing else running), against this issue's 60 minutes and the architecture's 45 minutes and 6 CPU-hours; run (e) took 5183 s and 24611 s. The specification check alone took 4748 s (4155 s in (e)), the faults 1347 s.    Run: run (f); each run's wall time from its run folder's files (build/signoff/ledsam/spec, the first file written to the last)
 Cause: signoff starts every row's runs side by side in the order the rows stand, the locked specification's first. The five sfdr command benches (the deck at 25 ps, then the model) took 2867-3091 s of wall time each with eight runs on the eight cores (a deck run alone takes about 1200-1500 s), and beside them the offset's thirty samples (7105 s in all, at most 269 s each) and the locked rows' other runs held the other three cores, so the project's longest runs started only after 52-60 minutes: the test mode at 3107 s (1064 s long), the model bench's five at 3409-3574 s (531-581 s), the long holds at 3294 and 3347 s (1376 and 1365 s, the last to end at 4711 s) and the over-range runs at 4131-4171 s (606 s). Moving the project's long rows first in ledsam.toml put them ahead of the project's short rows but not of the specification's, which signoff always places first. The model's track block (benches/model/track_sine.sp) adds about 60 s of one core to each of its fifteen runs. The user time rose 60 % over (e) (39332 against 24611 s) on a tree that adds only that block and cuts the hold block's clocks: every run's CPU time grew with the cores' load (an sfdr deck run 2400-2580 s of wall time here, about 1200-1500 s alone); the cause of the difference from (e) is not measured.
 Fix: none that meets the budget. Taken: the project's longest rows first (test mode, long hold, model); the model's hold block waits 9 clocks where it waited 12 and steps at 200 ps (converged: model_sfdr64 within 0.2 dB of 100 ps at ss_hot and ff_hot), model_sfdr64 unchanged. What would: the sfdr deck's own cost (73.5 clocks at 25 ps, about half of every core's time while it runs), which R25 does not let coarsen; a shorter offset record (thirty samples of 14 clocks); and a model that runs beside the deck rather than after it inside the sfdr bench. Bench by bench in run (f), wall seconds summed over each bench's runs with eight on the cores: sfdr 14946 (5 runs), offset 7105 (30), testpath 3070 (5), model 2777 (5), long_hold 2741 (2), settle 2324 (9), overrange 1180 (2), test_mode 1064, clock_order 786 (5), power 566, ota_gain 254 (9), test_ctrl_flow 187, and under 100 each for booster_loop, noise, cmfb_loop, ota_loop, tpin_off, boot_loop and test_ctrl.
+
+## 2026-12-21 R34: the next stage's join and what carries its kick into the sample
+Failed: a next stage whose 20 ohm switch closes at clk's own falling edge, its plate from its last residue r (up to +-0.45 V differential), moves the held value by 565 uV per volt of r at tt (254 uV at r = +0.45 V, the same at a full-scale input); joined 0.25 ns later, 276 uV/V; joined 0.5 ns later (0.45 ns after the pin's fall, after p1e), about 1 uV/V. R34's 76.4 dB at tt is this error: r is a folded function of the previous sample, so the error is harmonics of the input. At ss_hot a join 0.40 ns after the pin's fall (before p1e's fall at 0.475 ns; the project's load joined 0.30 ns after it there) read 143 uV/V at zero input, 109 at full scale: R13's slow-corner kick is the same fault.    Run: signoff sim signoff/ledsam.toml join --corner tt --samples 0 --at tj=0.1n,0.35n,0.6n (and --corner ss_hot --at tj=0.6n,1.1n), a first, diagnostic form of benches/join.sp (scratch copy in the run folder: DC input 0 and +-0.45 V, r = +0.45, 0, -0.45 V, the nodes of the sampler, the Ms gates, the OTA's fold and booster nodes and the CMFB saved), 100 ps step, before the fix
+Cause, read at the sampling instant (Sx off, p1e's fall 0.29 ns after clk's at tt) as the part that changes sign with r: the plate's charge jumps the outputs by 172 mV (differential) and Sr alone (1 kohm differential on about 2 pF a side) leaves 123 mV of it at p1e's fall; through the cascodes and their boosters it moves the fold nodes xn - xp by -23.6 mV (gn - gp -23.5 mV); the top plates read only +44 uV and the bottom plates -100 uV (of the wrong sign to be the carrier), and the CMFB's gate does not move (0.339 V: the CMFB caps take only the common mode). The held error, +254 uV, is 1.08 % of the fold nodes' step with the sign of charge left on the floating top plates by the input pair's gate-drain capacitance (M1, M2 96u: about 22 fF against Cs's 2 pF); the fold nodes return by 22 ns, the charge stays. A join after the sampling instant is harmless only while Sr still holds the outputs (p1e's fall to p1's: 0.29-0.42 ns at tt, 0.48-0.65 ns at ss_hot, windows that do not overlap): joined after p1 (outputs floating until p2), the plate's charge moves the hold's start, and the slow corners do not settle it by 22 ns (ss_hot, joined 0.82 ns after clk: -50 uV/V on the first cut). No join time after clk's fall suits every corner.
+Fix: (1) in the circuit, Srd (sampler, p1): a 40u/0.45u switch from voutp to voutn, about 50 ohm, ending the outputs' differential kick in about 0.1 ns; it opens with Sr, after p1e. Edge join at tt (as the first run): 565 -> 132 uV/V with 20u, 60 uV/V with 40u; at ss_hot 80 uV/V (20u, joined 0.10 ns before the pin's fall); p1's fall 0.419 -> 0.448 ns at tt, p2's rise unchanged (1.03 ns tt, 1.445 ns ss_hot: p2 waits for msr). (2) The datasheet's join time (Pins, the next stage's join): the next stage's switch closes no later than 2.2 ns before clk's fall at the pin, in the S/H's track phase, where Sr and Srd take the plate's charge to vcm long before the sampling instant, and opens 0.5 ns before clk rises; benches/lib/adc_load.spice joins 2 ns before its clock source's fall, 2.09-2.18 ns before the pin's, a little later than allowed (tjoin = -2 ns, every deck with the next stage: sfdr, settle, offset, overrange, power, test_mode, the model's hold block). benches/join.sp with Srd, join_kick_uv_per_v (signoff sim signoff/ledsam.toml join --corner C --samples 0 [--at tjoin=T]):
+
+| join from clk's fall (bench: the clock source's 50 %; the pin falls 0.09-0.18 ns later) | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| +0.5 ns (about the former load timing, +0.475 ns) | 5.66 | 110.63 | 117.14 | | | uV/V |
+| +1.0 ns (after p1 everywhere; outputs floating) | 16.74 | 126.43 | 106.11 | 0.34 | 1.75 | uV/V |
+| -1.0 ns (in track) | 31.80 | 28.91 | 22.83 | 31.54 | 28.49 | uV/V |
+| -2.0 ns (in track: the benches' join; the committed tree's run, signoff sim signoff/ledsam.toml join --samples 0, every corner, 500 user seconds in all) | 0.60 | 5.66 | 3.64 | 0.59 | 11.05 | uV/V |
+
+Without Srd, at -1.0 ns tt reads 91.98 uV/V and at +1.0 ns ss_hot -50.26 (against Srd's -126.43: Srd's own charge at p1's fall weighs on a floating start, which the join time now excludes). The bench's step: 200 ps; at 100 ps tt reads 0.83 against 0.60 uV/V (-2 ns) and 30.82 against 31.80 (-1 ns). Each run 130-160 user seconds a corner (2.2-2.7 minutes wall alone). Its row, join_kick_uv_per_v <= 50 uV/V: at r's full 0.45 V an error of 22.5 uV, a tenth of the 225 uV spur that the sfdr row allows at 0.9 Vpp.
+What Srd and the new join moved, on the tree of this change: hold settling at tt 14.02 ns (run (f): 15.15), err22 +2.43 / -2.46 uV, the plate's start at clk's fall now +-0.016 mV from vcm (the plate joins in track), 13.54 / 14.35 ns at input common mode 0.55 / 0.65 V (signoff sim signoff/ledsam.toml settle ota_loop --corner tt --samples 0); OTA PM 75.90 deg at 142.87 MHz (75.81); noise 152.9 uV (153.29) and least non-overlap 260.6 ps, clk's fall to p2 1.029 ns (signoff sim signoff/ledsam.toml noise clock_order --corner tt --samples 0); clk's fall to p2 1.441 ns at ss_hot, least non-overlap 183.99 ps at ff_cold (184.40) (signoff sim signoff/ledsam.toml clock_order --corner ss_hot,ff_cold --samples 0). Not run after the change: power, offset, overrange, test_mode, long_hold, ota_gain, cmfb_loop, booster_loop and the model at any corner, and every corner but tt of settle, ota_loop and noise.
