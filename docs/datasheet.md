@@ -96,6 +96,10 @@ fall (later than the 2.2 ns allowed, the harder case; row join_kick_uv_per_v, <=
 | join 2 ns before the source's fall (2.09-2.18 ns before the pin's) | 0.60 | 5.66 | 3.64 | 0.59 | 11.05 | uV/V |
 | join 1 ns before the source's fall (`--at tjoin=-1.0n`) | 31.80 | 28.91 | 22.83 | 31.54 | 28.49 | uV/V |
 
+SFDR with the next stage joining there, at tt: 112.19 dB (the model 112.63 dB), against 107.31 dB
+in run (f) with the join 0.475 ns after clk's fall (`signoff sim signoff/ledsam.toml sfdr --corner tt
+--samples 0`; tt sits on the deck's numeric floor, about 2 dB of scatter between steps).
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
