@@ -2,8 +2,8 @@ Ledsam join: the held value against the level the next stage's plate starts from
 * Row: join_kick_uv_per_v (every corner).
 * The next stage (the ADC's first stage, benches/lib/adc_load.spice) closes its switch, 1 pF a side,
 * at tjoin from clk's fall (-2 ns from the clock source's: 2.09-2.18 ns before the pin's), a little
-* later than the datasheet allows (Pins, the next stage's join: 2.2 ns before clk's fall); its plate starts from its last residue r, up to +-0.45 V differential (vcm +- r/2 a
-* side). A plate that joins near or after the sampling instant moves the sample (R34,
+* later than the datasheet allows (Pins, the next stage's join: 2.2 ns before clk's fall); its
+* plate starts from its last residue r, up to +-0.45 V differential (vcm +- r/2 a side). A plate that joins near or after the sampling instant moves the sample (R34,
 * docs/design-notes.md, "the next stage's join"). The whole S/H as the sfdr deck places it (drivers,
 * tester pin, power-up, .ic), 20 MS/s, the input fixed at +0.45 V differential (full scale); the
 * bench sets r during each track phase. Held samples 1-9 wait for the output common mode (r = 0; it
@@ -21,7 +21,8 @@ Ledsam join: the held value against the level the next stage's plate starts from
 
 .options method=gear reltol=1e-4
 
-* tmax: the step limit, TMAX_NOTE
+* tmax: the step limit, 200 ps (the model's hold block's): at 100 ps tt reads 0.83 against 0.60 uV/V,
+* and 30.82 against 31.80 with tjoin = -1 ns, far inside the row's 50 (docs/design-notes.md, R34)
 .param per=50n nclk=12 tmax=200p
 
 Vvdd vdd 0 pwl(0 0 20n {vdd})
