@@ -3,8 +3,9 @@ Ledsam join: the held value against the level the next stage's plate starts from
 * The next stage (the ADC's first stage, benches/lib/adc_load.spice) closes its switch, 1 pF a side,
 * at tjoin from clk's fall (-2 ns from the clock source's: 2.09-2.18 ns before the pin's), a little
 * later than the datasheet allows (Pins, the next stage's join: 2.2 ns before clk's fall); its
-* plate starts from its last residue r, up to +-0.45 V differential (vcm +- r/2 a side). A plate that joins near or after the sampling instant moves the sample (R34,
-* docs/design-notes.md, "the next stage's join"). The whole S/H as the sfdr deck places it (drivers,
+* plate starts from its last residue r, up to +-0.45 V differential (vcm +- r/2 a side). A plate
+* that joins near or after the sampling instant moves the sample (R34, docs/design-notes.md, "the
+* next stage's join"). The whole S/H as the sfdr deck places it (drivers,
 * tester pin, power-up, .ic), 20 MS/s, the input fixed at +0.45 V differential (full scale); the
 * bench sets r during each track phase. Held samples 1-9 wait for the output common mode (r = 0; it
 * settles within 1 mV by the 6th-7th, docs/design-notes.md, the CMFB's refresh), then samples 10, 11,
