@@ -98,7 +98,8 @@ fall (later than the 2.2 ns allowed, the harder case; row join_kick_uv_per_v, <=
 
 SFDR with the next stage joining there, at tt: 112.19 dB (the model 112.63 dB), against 107.31 dB
 in run (f) with the join 0.475 ns after clk's fall (`signoff sim signoff/ledsam.toml sfdr --corner tt
---samples 0`; tt sits on the deck's numeric floor, about 2 dB of scatter between steps).
+--samples 0`; tt sits on the deck's numeric floor, about 2 dB of scatter between steps); at ss_hot
+99.22 dB (the model 99.99 dB), against 84.30 dB in run (f) (the same command, `--corner ss_hot`).
 
 ## Operating conditions
 

@@ -385,5 +385,6 @@ Fix: (1) in the circuit, Srd (sampler, p1): a 40u/0.45u switch from voutp to vou
 | -2.0 ns (in track: the benches' join; the committed tree's run, signoff sim signoff/ledsam.toml join --samples 0, every corner, 500 user seconds in all) | 0.60 | 5.66 | 3.64 | 0.59 | 11.05 | uV/V |
 
 Without Srd, at -1.0 ns tt reads 91.98 uV/V and at +1.0 ns ss_hot -50.26 (against Srd's -126.43: Srd's own charge at p1's fall weighs on a floating start, which the join time now excludes). The bench's step: 200 ps; at 100 ps tt reads 0.83 against 0.60 uV/V (-2 ns) and 30.82 against 31.80 (-1 ns). Each run 130-160 user seconds a corner (2.2-2.7 minutes wall alone). Its row, join_kick_uv_per_v <= 50 uV/V: at r's full 0.45 V an error of 22.5 uV, a tenth of the 225 uV spur that the sfdr row allows at 0.9 Vpp.
-What Srd and the new join moved, on the tree of this change: hold settling at tt 14.02 ns (run (f): 15.15), err22 +2.43 / -2.46 uV, the plate's start at clk's fall now +-0.016 mV from vcm (the plate joins in track), 13.54 / 14.35 ns at input common mode 0.55 / 0.65 V (signoff sim signoff/ledsam.toml settle ota_loop --corner tt --samples 0); OTA PM 75.90 deg at 142.87 MHz (75.81); noise 152.9 uV (153.29) and least non-overlap 260.6 ps, clk's fall to p2 1.029 ns (signoff sim signoff/ledsam.toml noise clock_order --corner tt --samples 0); clk's fall to p2 1.441 ns at ss_hot, least non-overlap 183.99 ps at ff_cold (184.40) (signoff sim signoff/ledsam.toml clock_order --corner ss_hot,ff_cold --samples 0). Also: hold settling at ss_hot 14.67 ns, err22 +7.52 / -7.54 uV (R13's sign-off: 15.7 / -15.0; signoff sim signoff/ledsam.toml settle --corner ss_hot --samples 0 --at vcmin=0.6); power at tt 4.76 mW (run (f): 4.74; signoff sim signoff/ledsam.toml power --corner tt --samples 0); over-range recovery 2.87 uV at ss_cold, 11.34 uV at ff_hot (signoff sim signoff/ledsam.toml overrange --corner C --samples 0). The long hold at ff_hot: output common mode 4.62 mV (run (f): 4.49; limit 5), tail margin at the longest hold 18.32 mV, and the held value's droop -0.354 mV/ms against the datasheet's -0.04 (1.8 uV over the 5 us; not a row; its cause, Srd's off-state leakage at the hot corner or else, not traced) (signoff sim signoff/ledsam.toml long_hold --corner ff_hot --samples 0). Not run after the change: offset, long_hold at ss_hot, ota_gain, cmfb_loop, booster_loop, tpin_off, testpath, boot_loop and the model's own bench at any corner; settle, ota_loop and noise at the corners not named here; sfdr at any corner but tt (ss_hot was started, below if it ended in time).
+What Srd and the new join moved, on the tree of this change: hold settling at tt 14.02 ns (run (f): 15.15), err22 +2.43 / -2.46 uV, the plate's start at clk's fall now +-0.016 mV from vcm (the plate joins in track), 13.54 / 14.35 ns at input common mode 0.55 / 0.65 V (signoff sim signoff/ledsam.toml settle ota_loop --corner tt --samples 0); OTA PM 75.90 deg at 142.87 MHz (75.81); noise 152.9 uV (153.29) and least non-overlap 260.6 ps, clk's fall to p2 1.029 ns (signoff sim signoff/ledsam.toml noise clock_order --corner tt --samples 0); clk's fall to p2 1.441 ns at ss_hot, least non-overlap 183.99 ps at ff_cold (184.40) (signoff sim signoff/ledsam.toml clock_order --corner ss_hot,ff_cold --samples 0). Also: hold settling at ss_hot 14.67 ns, err22 +7.52 / -7.54 uV (R13's sign-off: 15.7 / -15.0; signoff sim signoff/ledsam.toml settle --corner ss_hot --samples 0 --at vcmin=0.6); power at tt 4.76 mW (run (f): 4.74; signoff sim signoff/ledsam.toml power --corner tt --samples 0); over-range recovery 2.87 uV at ss_cold, 11.34 uV at ff_hot (signoff sim signoff/ledsam.toml overrange --corner C --samples 0). The long hold at ff_hot: output common mode 4.62 mV (run (f): 4.49; limit 5), tail margin at the longest hold 18.32 mV, and the held value's droop -0.354 mV/ms against the datasheet's -0.04 (1.8 uV over the 5 us; not a row; its cause, Srd's off-state leakage at the hot corner or else, not traced) (signoff sim signoff/ledsam.toml long_hold --corner ff_hot --samples 0). Not run after the change: offset, long_hold at ss_hot, ota_gain, cmfb_loop, booster_loop, tpin_off, testpath, boot_loop and the model's own bench at any corner; settle, ota_loop and noise at the corners not named here; sfdr at ss_cold, ff_cold and ff_hot.
 The transistors' SFDR with Srd and the new join, at tt: 112.19 dB (hd3 -112.19 dBc, hd2 -147.83), the model beside it 112.63 dB (gap 0.44 dB), against run (f)'s 107.31 dB; tt sits on the deck's numeric floor (about 2 dB of scatter between steps, R25), so the gain is not all the join's (signoff sim signoff/ledsam.toml sfdr --corner tt --samples 0, 1635 user seconds, 27.3 minutes wall beside two other runs). The test mode at tt: hold_move 12.55 uV (run (f): 12.50; signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0).
+At ss_hot, where R13's open part set the SFDR: 99.22 dB (hd3 -99.22 dBc), the model 99.99 dB (gap 0.77 dB), against run (f)'s 84.30 dB with the join before the sampling instant there (signoff sim signoff/ledsam.toml sfdr --corner ss_hot --samples 0, 1490 user seconds, 24.9 minutes wall).
