@@ -416,3 +416,20 @@ Fix, two cuts that move no figure:
 - KLU for the matrix in every whole-circuit transient deck (sfdr, settle, offset, testpath, power, overrange, clock_order, long_hold, power_up, the join deck and the model's hold block; not the test mode, whose XSPICE co-simulation was not tried with it, nor the AC and noise decks, which are short): settle at tt, its three runs, 420.5 user seconds against 466.0 with Sparse, every figure the same to 0.002 uV (signoff sim signoff/ledsam.toml settle --corner tt --samples 0, 0ec8261 with and without KLU); the sfdr command bench at ss_hot, 1629 user seconds against 1737 (KLU in the deck only), sfdr 84.2998 against 84.2996 dB (signoff sim signoff/ledsam.toml sfdr --corner ss_hot --samples 0, the same pair of trees).
 - The offset deck's 14 clocks cut to 12: over its 30 mismatch samples at tt (signoff sim signoff/ledsam.toml offset --corner tt -j 3, KLU, on abe990a: -5.778..+5.371 mV, 3401 user seconds), the held common mode is within 1 mV of its last value by the 5th to 7th held sample; the same records cut at 13, 12 and 11 clocks give every sample's offset within 0.02, 0.05 and 0.16 uV of 14 and every sample settled, at 10 clocks one sample is not; 12 keeps a clock to spare.
 What each of the other transient decks reads with KLU is in the next CI run (and the tt runs of the same tree, docs/review.md).
+
+## 2026-12-21 R34: the next stage's join and what carries its kick into the sample
+Failed: a next stage whose 20 ohm switch closes at clk's own falling edge, its plate from its last residue r (up to +-0.45 V differential), moves the held value by 565 uV per volt of r at tt (254 uV at r = +0.45 V, the same at a full-scale input); joined 0.25 ns later, 276 uV/V; joined 0.5 ns later (0.45 ns after the pin's fall, after p1e), about 1 uV/V. R34's 76.4 dB at tt is this error: r is a folded function of the previous sample, so the error is harmonics of the input. At ss_hot a join 0.40 ns after the pin's fall (before p1e's fall at 0.475 ns; the project's load joined 0.30 ns after it there) read 143 uV/V at zero input, 109 at full scale: R13's slow-corner kick is the same fault.    Run: signoff sim signoff/ledsam.toml join --corner tt --samples 0 --at tj=0.1n,0.35n,0.6n (and --corner ss_hot --at tj=0.6n,1.1n), a first, diagnostic form of benches/join.sp (scratch copy in the run folder: DC input 0 and +-0.45 V, r = +0.45, 0, -0.45 V, the nodes of the sampler, the Ms gates, the OTA's fold and booster nodes and the CMFB saved), 100 ps step, before the fix
+Cause, read at the sampling instant (Sx off, p1e's fall 0.29 ns after clk's at tt) as the part that changes sign with r: the plate's charge jumps the outputs by 172 mV (differential) and Sr alone (1 kohm differential on about 2 pF a side) leaves 123 mV of it at p1e's fall; through the cascodes and their boosters it moves the fold nodes xn - xp by -23.6 mV (gn - gp -23.5 mV); the top plates read only +44 uV and the bottom plates -100 uV (of the wrong sign to be the carrier), and the CMFB's gate does not move (0.339 V: the CMFB caps take only the common mode). The held error, +254 uV, is 1.08 % of the fold nodes' step with the sign of charge left on the floating top plates by the input pair's gate-drain capacitance (M1, M2 96u: about 22 fF against Cs's 2 pF); the fold nodes return by 22 ns, the charge stays. A join after the sampling instant is harmless only while Sr still holds the outputs (p1e's fall to p1's: 0.29-0.42 ns at tt, 0.48-0.65 ns at ss_hot, windows that do not overlap): joined after p1 (outputs floating until p2), the plate's charge moves the hold's start, and the slow corners do not settle it by 22 ns (ss_hot, joined 0.82 ns after clk: -50 uV/V on the first cut). No join time after clk's fall suits every corner.
+Fix: (1) in the circuit, Srd (sampler, p1): a 40u/0.45u switch from voutp to voutn, about 50 ohm, ending the outputs' differential kick in about 0.1 ns; it opens with Sr, after p1e. Edge join at tt (as the first run): 565 -> 132 uV/V with 20u, 60 uV/V with 40u; at ss_hot 80 uV/V (20u, joined 0.10 ns before the pin's fall); p1's fall 0.419 -> 0.448 ns at tt, p2's rise unchanged (1.03 ns tt, 1.445 ns ss_hot: p2 waits for msr). (2) The datasheet's join time (Pins, the next stage's join): the next stage's switch closes no later than 2.2 ns before clk's fall at the pin, in the S/H's track phase, where Sr and Srd take the plate's charge to vcm long before the sampling instant, and opens 0.5 ns before clk rises; benches/lib/adc_load.spice joins 2 ns before its clock source's fall, 2.09-2.18 ns before the pin's, a little later than allowed (tjoin = -2 ns, every deck with the next stage: sfdr, settle, offset, overrange, power, test_mode, the model's hold block). benches/join.sp with Srd, join_kick_uv_per_v (signoff sim signoff/ledsam.toml join --corner C --samples 0 [--at tjoin=T]):
+
+| join from clk's fall (bench: the clock source's 50 %; the pin falls 0.09-0.18 ns later) | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| +0.5 ns (about the former load timing, +0.475 ns) | 5.66 | 110.63 | 117.14 | | | uV/V |
+| +1.0 ns (after p1 everywhere; outputs floating) | 16.74 | 126.43 | 106.11 | 0.34 | 1.75 | uV/V |
+| -1.0 ns (in track) | 31.80 | 28.91 | 22.83 | 31.54 | 28.49 | uV/V |
+| -2.0 ns (in track: the benches' join; the committed tree's run, signoff sim signoff/ledsam.toml join --samples 0, every corner, 500 user seconds in all) | 0.60 | 5.66 | 3.64 | 0.59 | 11.05 | uV/V |
+
+Without Srd, at -1.0 ns tt reads 91.98 uV/V and at +1.0 ns ss_hot -50.26 (against Srd's -126.43: Srd's own charge at p1's fall weighs on a floating start, which the join time now excludes). The bench's step: 200 ps; at 100 ps tt reads 0.83 against 0.60 uV/V (-2 ns) and 30.82 against 31.80 (-1 ns). Each run 130-160 user seconds a corner (2.2-2.7 minutes wall alone). Its row, join_kick_uv_per_v <= 50 uV/V: at r's full 0.45 V an error of 22.5 uV, a tenth of the 225 uV spur that the sfdr row allows at 0.9 Vpp.
+What Srd and the new join moved, on the tree of this change: hold settling at tt 14.02 ns (run (f): 15.15), err22 +2.43 / -2.46 uV, the plate's start at clk's fall now +-0.016 mV from vcm (the plate joins in track), 13.54 / 14.35 ns at input common mode 0.55 / 0.65 V (signoff sim signoff/ledsam.toml settle ota_loop --corner tt --samples 0); OTA PM 75.90 deg at 142.87 MHz (75.81); noise 152.9 uV (153.29) and least non-overlap 260.6 ps, clk's fall to p2 1.029 ns (signoff sim signoff/ledsam.toml noise clock_order --corner tt --samples 0); clk's fall to p2 1.441 ns at ss_hot, least non-overlap 183.99 ps at ff_cold (184.40) (signoff sim signoff/ledsam.toml clock_order --corner ss_hot,ff_cold --samples 0). Also: hold settling at ss_hot 14.67 ns, err22 +7.52 / -7.54 uV (R13's sign-off: 15.7 / -15.0; signoff sim signoff/ledsam.toml settle --corner ss_hot --samples 0 --at vcmin=0.6); power at tt 4.76 mW (run (f): 4.74; signoff sim signoff/ledsam.toml power --corner tt --samples 0); over-range recovery 2.87 uV at ss_cold, 11.34 uV at ff_hot (signoff sim signoff/ledsam.toml overrange --corner C --samples 0). The long hold at ff_hot: output common mode 4.62 mV (run (f): 4.49; limit 5), tail margin at the longest hold 18.32 mV, and the held value's droop -0.354 mV/ms against the datasheet's -0.04 (1.8 uV over the 5 us; not a row; its cause, Srd's off-state leakage at the hot corner or else, not traced) (signoff sim signoff/ledsam.toml long_hold --corner ff_hot --samples 0). Not run after the change: offset, long_hold at ss_hot, ota_gain, cmfb_loop, booster_loop, tpin_off, testpath, boot_loop and the model's own bench at any corner; settle, ota_loop and noise at the corners not named here; sfdr at ss_cold, ff_cold and ff_hot.
+The transistors' SFDR with Srd and the new join, at tt: 112.19 dB (hd3 -112.19 dBc, hd2 -147.83), the model beside it 112.63 dB (gap 0.44 dB), against run (f)'s 107.31 dB; tt sits on the deck's numeric floor (about 2 dB of scatter between steps, R25), so the gain is not all the join's (signoff sim signoff/ledsam.toml sfdr --corner tt --samples 0, 1635 user seconds, 27.3 minutes wall beside two other runs). The test mode at tt: hold_move 12.55 uV (run (f): 12.50; signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0).
+At ss_hot, where R13's open part set the SFDR: 99.22 dB (hd3 -99.22 dBc), the model 99.99 dB (gap 0.77 dB), against run (f)'s 84.30 dB with the join before the sampling instant there (signoff sim signoff/ledsam.toml sfdr --corner ss_hot --samples 0, 1490 user seconds, 24.9 minutes wall).
