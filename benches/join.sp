@@ -20,7 +20,7 @@ Ledsam join: the held value against the level the next stage's plate starts from
 .include benches/lib/drive.spice
 .include benches/lib/adc_load.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * tmax: the step limit, 200 ps (the model's hold block's): at 100 ps tt reads 0.83 against 0.60 uV/V,
 * and 30.82 against 31.80 with tjoin = -1 ns, far inside the row's 50 (docs/design-notes.md, R34)
