@@ -85,3 +85,4 @@ the whole sign-off of the final tree is the next CI run (README.md names it and 
 | R30 | Magic's lumped junction stayed on two dummies | make extracted; (b) (85a94ec) | the op amp's out dummy is an off finger (XDO): as 0.76 um2, ps 4.38 um (18.16 um2, 147.12 um before; taking its Metal1 to Metal2 alone left 17.86 um2); boot_switch's vs dummy gone with R28 (its off finger XOFS 0.19 um2, 1.38 um); the op amp's tail dummies keep a lumped junction from tail to a body at tail, which loads nothing (boot_loop identical with it removed, 074cbbe); two finds left in signoff/pending (boot_bias's vcn dummies, the pair's NWell) |
 | R32 | no bench started the S/H from zero | the power-up bench (benches/power_up.sp, the project row power_up_clocks <= 12 at every corner), at each corner on 4f8e3ea and ff_hot on 8b7bc2e | from zero supplies, every node at 0 V, no .ic: 8 clocks at ff_cold, 9 at tt, ss_hot, ss_cold, ff_hot (0.40-0.45 us); the datasheet's wake-up (12 clocks, 0.6 us, the row's limit) |
 | R33 | the long-hold rows ran only hot, and the tail left saturation at ff_cold | long_hold at every corner (aef7fad) | the controller's count a 15-bit word (longest hold 34042 clocks, 1.70 ms) and the projection goes there: tail margin 21.65 tt, 40.53 ss_hot, 32.16 ss_cold, 8.67 ff_cold, 32.23 ff_hot mV, output common mode 2.20-4.50 mV from vcm, all met; the rows at every corner; before, at 65535 clocks: -23.75 mV at ff_cold, -1.29 mV at tt. Not bounded in the circuit: a keeper on the top plates strong enough would turn the OTA's offset into droop (docs/design-notes.md) |
+| R34 | the S/H's SFDR collapsed when the next stage's sampling switch closed at the clock's edge | benches/join.sp and the project row join_kick_uv_per_v (<= 50 uV/V) at every corner (`signoff sim signoff/ledsam.toml join --samples 0`, 058b697); the deck's diagnostic first form at tt and ss_hot with the join at -0.05, +0.20, +0.45 ns (a worker's run folder); sfdr at tt and ss_hot | found: a join before p1e's fall moved the fold nodes (-23.6 mV at the sampling instant for a 0.45 V residue, Sr's 1 ns tail) and the input pair's gate-drain charge left 1.08 % of that on the floating top plates (565 uV/V at tt for an edge join; inferred from the ratio and sign, that capacitance not ablated); a join after p1's fall moved the hold's start, which the slow corners do not settle by 22 ns; the windows between p1e's and p1's falls share no time over the corners. Fix: Srd (cells/sampler.spice, 40u/0.45u across the outputs on p1: 565 -> 60 uV/V for an edge join at tt); the next stage's switch closes at least 2.2 ns before clk's fall, in track (the datasheet, Pins), and benches/lib/adc_load.spice joins 2 ns before the clock source's fall in every deck: 0.60 / 5.66 / 3.64 / 0.59 / 11.05 uV/V (tt / ss_hot / ss_cold / ff_cold / ff_hot); sfdr 112.19 dB at tt (107.31 in run (f)), 99.22 dB at ss_hot (84.30), model gaps 0.44 and 0.77 dB; every corner in the next CI run |
