@@ -60,7 +60,7 @@ Runs named here: (e) `bash .ci/run` on a clean clone of a14b194, and (f) the sam
 (s) the step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner C --at tstep=T --at
 vcmin=0.6 --samples 0, each corner and step on its own), on the tree of 6836935 with R27's join; "tt" or a named
 corner is `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`; (n) the numeric study of the sfdr deck, the ideal S/H through the test's deck by hand and `signoff sim benches/sfdr_extra.toml sfdr --corner tt --at tstep=T` on a copy of the deck with the grid (1fde971's cells). R22, R23, R28, R30 and R32-R34 are the
-next issue's and stand in signoff/pending.
+repairs issue's (the section below).
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
