@@ -22,7 +22,7 @@ PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/ledsam.toml
 BENCHES := sfdr settle noise offset ota_loop boot_loop testpath power overrange clock_order tpin_off long_hold ota_gain cmfb_loop booster_loop \
-  test_ctrl test_ctrl_flow test_mode model power_up
+  test_ctrl test_ctrl_flow test_mode model power_up join
 JOBS ?= $(shell nproc)
 
 .PHONY: venv tables test sim signoff check pending clean crossed rtl-test flow datasheet model model-fault plots test-mode-long sfdr-extra sfdr-step

@@ -170,7 +170,7 @@ corner while designing:
 |---|---|
 | cells, one block a file (hand-written SPICE) | cells/: boot_switch, boot_opamp, boot_bias (under the level cells/bootstrap.spice), sampler, ota, biasgen, clockgen, testpath; the top, cells/ledsam.spice (with the wire loads between blocks, ledsam_wires) |
 | drawn core | layout/bootstrap.py (gdstk), layout/layout.mk, layout/merge_fingers.py; pictures docs/layout_*.png (layout/plot.py); signed off by signoff/bootstrap.toml |
-| benches, one plain ngspice deck a row | benches/*.sp, with post scripts in benches/post/; command benches in benches/cmd/ (sfdr, model, the controller's bench and flow); the chip-side pin drivers and the ADC's first stage in benches/lib/; the crossed corners in benches/crossed.toml; the longer SFDR runs and the step study in benches/sfdr_extra.toml (make sfdr-extra, make sfdr-step); make sim's progress lines by benches/sim_progress.sh |
+| benches, one plain ngspice deck a row | benches/*.sp, with post scripts in benches/post/ (among them the power-up from zero supplies, benches/power_up.sp, and the next stage's join, benches/join.sp); command benches in benches/cmd/ (sfdr, model, the controller's bench and flow); the chip-side pin drivers and the ADC's first stage in benches/lib/; the crossed corners in benches/crossed.toml; the longer SFDR runs and the step study in benches/sfdr_extra.toml (make sfdr-extra, make sfdr-step); make sim's progress lines by benches/sim_progress.sh |
 | measurement code and its tests | ledsam/ (raw reader, spectrum, waveform, line fit, loop gain and margins, the runner of a command bench's decks), tests/ (with the extraction's finger join, layout/merge_fingers.py, and the controller's mutant, tests/mutants/) |
 | sizing tables (generated) | tables/*.txt, by tables/gen_tables.py |
 | sign-off configuration | signoff/ledsam.toml (includes the locked signoff/ledsam.limits.toml), signoff/bootstrap.toml |
