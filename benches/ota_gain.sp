@@ -85,10 +85,22 @@ set levels = ( 0 0.45 -0.45 -0.375 -0.3 -0.225 -0.15 -0.075 0.075 0.15 0.225 0.3
 let k = 1
 repeat 13
   set nm = $names[$&k]
-  alter @vvt[dc] = $levels[$&k]
+  let lev = $levels[$&k]
+  alter @vvt[dc] = $&lev
   op
   let lev_err_mv = (v(outp) - v(outn) - v(vt))*1e3
   let cm_err_mv = (0.5*(v(outp) + v(outn)) - v(vcm))*1e3
+  * each op starts afresh; where every homotopy fails at one level (-0.15 V at ss_cold since R22),
+  * ngspice's transient fallback can leave the output off its level: that level is taken again
+  * 2 mV aside, and the level printed is the one used (docs/design-notes.md)
+  if abs(lev_err_mv) > 1 or abs(cm_err_mv) > 10
+    echo "ota_gain: the output is not at its level ($nm), taken again 2 mV aside"
+    let lev = lev + 0.002
+    alter @vvt[dc] = $&lev
+    op
+    let lev_err_mv = (v(outp) - v(outn) - v(vt))*1e3
+    let cm_err_mv = (0.5*(v(outp) + v(outn)) - v(vcm))*1e3
+  end
   echo "lev_err_{$nm}_mv = $&lev_err_mv"
   echo "cm_err_{$nm}_mv = $&cm_err_mv"
   if abs(lev_err_mv) > 1 or abs(cm_err_mv) > 10
@@ -119,7 +131,6 @@ repeat 13
   let g = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
   set g_$nm = "$&g"
   let kk = k - 1
-  let lev = $levels[$&k]
   echo "level_{$&kk}_v = $&lev"
   echo "gain_{$&kk}_db = $&g"
   let k = k + 1

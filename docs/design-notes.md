@@ -433,3 +433,8 @@ Without Srd, at -1.0 ns tt reads 91.98 uV/V and at +1.0 ns ss_hot -50.26 (agains
 What Srd and the new join moved, on the tree of this change: hold settling at tt 14.02 ns (run (f): 15.15), err22 +2.43 / -2.46 uV, the plate's start at clk's fall now +-0.016 mV from vcm (the plate joins in track), 13.54 / 14.35 ns at input common mode 0.55 / 0.65 V (signoff sim signoff/ledsam.toml settle ota_loop --corner tt --samples 0); OTA PM 75.90 deg at 142.87 MHz (75.81); noise 152.9 uV (153.29) and least non-overlap 260.6 ps, clk's fall to p2 1.029 ns (signoff sim signoff/ledsam.toml noise clock_order --corner tt --samples 0); clk's fall to p2 1.441 ns at ss_hot, least non-overlap 183.99 ps at ff_cold (184.40) (signoff sim signoff/ledsam.toml clock_order --corner ss_hot,ff_cold --samples 0). Also: hold settling at ss_hot 14.67 ns, err22 +7.52 / -7.54 uV (R13's sign-off: 15.7 / -15.0; signoff sim signoff/ledsam.toml settle --corner ss_hot --samples 0 --at vcmin=0.6); power at tt 4.76 mW (run (f): 4.74; signoff sim signoff/ledsam.toml power --corner tt --samples 0); over-range recovery 2.87 uV at ss_cold, 11.34 uV at ff_hot (signoff sim signoff/ledsam.toml overrange --corner C --samples 0). The long hold at ff_hot: output common mode 4.62 mV (run (f): 4.49; limit 5), tail margin at the longest hold 18.32 mV, and the held value's droop -0.354 mV/ms against the datasheet's -0.04 (1.8 uV over the 5 us; not a row; its cause, Srd's off-state leakage at the hot corner or else, not traced) (signoff sim signoff/ledsam.toml long_hold --corner ff_hot --samples 0). Not run after the change: offset, long_hold at ss_hot, ota_gain, cmfb_loop, booster_loop, tpin_off, testpath, boot_loop and the model's own bench at any corner; settle, ota_loop and noise at the corners not named here; sfdr at ss_cold, ff_cold and ff_hot.
 The transistors' SFDR with Srd and the new join, at tt: 112.19 dB (hd3 -112.19 dBc, hd2 -147.83), the model beside it 112.63 dB (gap 0.44 dB), against run (f)'s 107.31 dB; tt sits on the deck's numeric floor (about 2 dB of scatter between steps, R25), so the gain is not all the join's (signoff sim signoff/ledsam.toml sfdr --corner tt --samples 0, 1635 user seconds, 27.3 minutes wall beside two other runs). The test mode at tt: hold_move 12.55 uV (run (f): 12.50; signoff sim signoff/ledsam.toml test_mode --corner tt --samples 0).
 At ss_hot, where R13's open part set the SFDR: 99.22 dB (hd3 -99.22 dBc), the model 99.99 dB (gap 0.77 dB), against run (f)'s 84.30 dB with the join before the sampling instant there (signoff sim signoff/ledsam.toml sfdr --corner ss_hot --samples 0, 1490 user seconds, 24.9 minutes wall).
+
+## 2026-12-21 OTA gain bench: one level's operating point lost at ss_cold after R22
+Failed: ota_gain_mid_db and ota_gain_swing_db read 0 dB at ss_cold (the bench's refusal), and with them the model's blocks at ss_cold (the sfdr bench's model_agreement read 1000 dB there): at the level -0.15 V the output stood 176.9 mV off vcm.    Run: signoff sim signoff/ledsam.toml ota_gain --corner ss_cold --samples 0, and sfdr --corner ss_cold, on 9e5762f
+Cause: not the circuit: every op in the bench's control loop starts afresh, and at that one level ngspice's dynamic and true gmin stepping and its source stepping all failed and its transient fallback left the OTA in a state off its level; the levels either side (-0.225 and -0.075 V) and +0.15 V solve at once. It appeared with R22 (biasgen's test-path sink always on: with xs3 on ten again the same run passes), which moves the bias operating point slightly.
+Fix: the bench takes a level whose output is off (lev_err over 1 mV or cm_err over 10 mV) again 2 mV aside and prints the level it used; a level still off fails the bench as before. ss_cold: -0.148 V, gain 73.48 dB (+0.15 V: 73.48); the rows 73.54 / 72.55 dB at ss_cold, 73.61 / 73.11 at tt; every corner and the four mismatch samples met, only ss_cold retried (signoff sim signoff/ledsam.toml ota_gain -j 4). The AC benches at every corner on the same tree (cmfb_loop, booster_loop, ota_loop, noise, boot_loop, tpin_off): all met.
