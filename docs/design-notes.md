@@ -438,3 +438,8 @@ At ss_hot, where R13's open part set the SFDR: 99.22 dB (hd3 -99.22 dBc), the mo
 Failed: ota_gain_mid_db and ota_gain_swing_db read 0 dB at ss_cold (the bench's refusal), and with them the model's blocks at ss_cold (the sfdr bench's model_agreement read 1000 dB there): at the level -0.15 V the output stood 176.9 mV off vcm.    Run: signoff sim signoff/ledsam.toml ota_gain --corner ss_cold --samples 0, and sfdr --corner ss_cold, on 9e5762f
 Cause: not the circuit: every op in the bench's control loop starts afresh, and at that one level ngspice's dynamic and true gmin stepping and its source stepping all failed and its transient fallback left the OTA in a state off its level; the levels either side (-0.225 and -0.075 V) and +0.15 V solve at once. It appeared with R22 (biasgen's test-path sink always on: with xs3 on ten again the same run passes), which moves the bias operating point slightly.
 Fix: the bench takes a level whose output is off (lev_err over 1 mV or cm_err over 10 mV) again 2 mV aside and prints the level it used; a level still off fails the bench as before. ss_cold: -0.148 V, gain 73.48 dB (+0.15 V: 73.48); the rows 73.54 / 72.55 dB at ss_cold, 73.61 / 73.11 at tt; every corner and the four mismatch samples met, only ss_cold retried (signoff sim signoff/ledsam.toml ota_gain -j 4). The AC benches at every corner on the same tree (cmfb_loop, booster_loop, ota_loop, noise, boot_loop, tpin_off): all met.
+
+## 2026-12-21 Model: the agreement after the next stage's new join (R34)
+Failed: model_agreement still missed at the fast corners once the next stage joins in track: ff_cold 105.69 dB on the transistors against 116.85 in the model (gap 11.16 dB; run (f): 108.42 / 116.34, 7.92), ff_hot 104.45 / 108.53 (4.08; run (f): 100.52 / 106.68, 6.16); met at tt, 112.19 / 112.63 (0.44; run (f) 5.44) and ss_hot, 99.22 / 99.99 (0.77; run (f) 84.30 / 83.30, 1.00).    Run: signoff sim signoff/ledsam.toml sfdr --corner C --samples 0 on 9e5762f (ss_cold, ff_cold, ff_hot; ss_cold's model was refused there by the OTA gain bench, the note above) and on the join worker's tree (tt, ss_hot)
+Cause: at the slow corners the spur was the next stage's kick (R13, R34), which the model holds through its hold block, and which the join in track removes from both: the model follows the transistors from 84 to 99 dB at ss_hot. At tt the transistors rose 4.9 dB although the former join came after p1e there (about 1 uV/V at +0.45 ns, the R34 note); the rise is not traced (Srd's faster end of the outputs' track-phase kick, or the deck's scatter of about 2 dB at tt, R25). At the fast corners the transistors' third harmonic (-105.7 dBc at ff_cold) stays 5-11 dB over the model's: the note "the track's third harmonic" above traced a per-clock part of the track's third harmonic to each bootstrap's gate drive recovering after every track start in a clocked block of the track side (no OTA, no next stage), which the model does not hold; that it is what is left at ff_cold is not shown.
+Fix: none yet; ledsam:spec:model_agreement stays in signoff/pending with the CI run's figures, after its three recorded attempts (the model's next step there: a per-clock gate-recovery term from a cheap clocked block of one bootstrap).
