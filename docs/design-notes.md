@@ -443,3 +443,8 @@ Fix: the bench takes a level whose output is off (lev_err over 1 mV or cm_err ov
 Failed: model_agreement still missed at the fast corners once the next stage joins in track: ff_cold 105.69 dB on the transistors against 116.85 in the model (gap 11.16 dB; run (f): 108.42 / 116.34, 7.92), ff_hot 104.45 / 108.53 (4.08; run (f): 100.52 / 106.68, 6.16); met at tt, 112.19 / 112.63 (0.44; run (f) 5.44) and ss_hot, 99.22 / 99.99 (0.77; run (f) 84.30 / 83.30, 1.00).    Run: signoff sim signoff/ledsam.toml sfdr --corner C --samples 0 on 9e5762f (ss_cold, ff_cold, ff_hot; ss_cold's model was refused there by the OTA gain bench, the note above) and on the join worker's tree (tt, ss_hot)
 Cause: at the slow corners the spur was the next stage's kick (R13, R34), which the model holds through its hold block, and which the join in track removes from both: the model follows the transistors from 84 to 99 dB at ss_hot. At tt the transistors rose 4.9 dB although the former join came after p1e there (about 1 uV/V at +0.45 ns, the R34 note); the rise is not traced (Srd's faster end of the outputs' track-phase kick, or the deck's scatter of about 2 dB at tt, R25). At the fast corners the transistors' third harmonic (-105.7 dBc at ff_cold) stays 5-11 dB over the model's: the note "the track's third harmonic" above traced a per-clock part of the track's third harmonic to each bootstrap's gate drive recovering after every track start in a clocked block of the track side (no OTA, no next stage), which the model does not hold; that it is what is left at ff_cold is not shown.
 Fix: none yet; ledsam:spec:model_agreement stays in signoff/pending with the CI run's figures, after its three recorded attempts (the model's next step there: a per-clock gate-recovery term from a cheap clocked block of one bootstrap).
+
+## 2026-12-21 The ideal S/H's floor through the sfdr deck after the next stage's new join (R25, R34)
+Failed (a listed miss, no row): the ideal S/H through the sfdr deck at its 25 ps step reads 95.91 dB (hd3 -96.13 dBc), against 100.2 dB before R34; the numeric floor test (>= 95 dB) holds by 0.9 dB, and the floor test that asks 10 dB over the highest transistor figure stays a listed miss (sfdr-floor).    Run: the tests' deck on the ideal S/H (tests/test_bench_methods.py's run_deck and benches/post/sfdr.py, by hand) on 9d1a929, once with the deck's KLU and once with Sparse: 95.9115 dB both
+Cause: not the solver: the deck's change for R34, the next stage's switch closing 2 ns before clk's fall (benches/lib/adc_load.spice, tjoin) and its phases moved with it, changes where the ideal's resistive switches open against the time points, the artifact that sets this floor (the note on the sfdr deck's edge grid).
+Fix: none; the transistors' figures at 25 ps are not the ideal's (ss_hot 84.2998 dB with KLU against 84.2996 with Sparse on the same tree, the CI time note above), and the floor the deck resolves on the ideal stays the open item sfdr-floor.
