@@ -62,13 +62,13 @@ def test_sfdr_numeric_floor_on_an_ideal_sh(ideal_sfdr):
 
 
 # The highest transistor SFDR that the ideal's floor backs (R25): tt's figure at the sfdr deck's own step
-# in the step study (make sfdr-step; docs/design-notes.md, "the sfdr deck's step"). The floor must stand
-# at least 10 dB above it for that figure to be the circuit's and not the integrator's.
-BACKED_DB = 107.3
+# in run (g) (bash .ci/run on a clean clone of 9d1a929; README). The floor must stand at least 10 dB
+# above it for that figure to be the circuit's and not the integrator's.
+BACKED_DB = 110.6
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, sfdr-floor): the ideal S/H's floor at the "
-                   "deck's step (25 ps) reads 100.2 dB, under the 117.3 dB that tt's transistor figure needs")
+                   "deck's step (25 ps) reads 95.9 dB, under the 120.6 dB that tt's transistor figure needs")
 def test_sfdr_floor_stands_10_db_above_the_transistor_figures(ideal_sfdr):
     assert ideal_sfdr["sfdr_db"] >= BACKED_DB + 10, ideal_sfdr
 

@@ -448,3 +448,8 @@ Fix: none yet; ledsam:spec:model_agreement stays in signoff/pending with the CI 
 Failed (a listed miss, no row): the ideal S/H through the sfdr deck at its 25 ps step reads 95.91 dB (hd3 -96.13 dBc), against 100.2 dB before R34; the numeric floor test (>= 95 dB) holds by 0.9 dB, and the floor test that asks 10 dB over the highest transistor figure stays a listed miss (sfdr-floor).    Run: the tests' deck on the ideal S/H (tests/test_bench_methods.py's run_deck and benches/post/sfdr.py, by hand) on 9d1a929, once with the deck's KLU and once with Sparse: 95.9115 dB both
 Cause: not the solver: the deck's change for R34, the next stage's switch closing 2 ns before clk's fall (benches/lib/adc_load.spice, tjoin) and its phases moved with it, changes where the ideal's resistive switches open against the time points, the artifact that sets this floor (the note on the sfdr deck's edge grid).
 Fix: none; the transistors' figures at 25 ps are not the ideal's (ss_hot 84.2998 dB with KLU against 84.2996 with Sparse on the same tree, the CI time note above), and the floor the deck resolves on the ideal stays the open item sfdr-floor.
+
+## 2026-12-21 R13's open part at the slow corners, closed by the join in track
+Failed (R13, open since 2026-12-20): the next stage's memory reached the sample at the slow corners: settle's held error at 22 ns for plate starts of -450 / +450 mV read 18.58 / -18.55 uV at ss_hot and 34.74 / -34.70 uV at ss_cold in run (f), and the slow corners' spur (84 dB) was the next stage's kick.    Run: run (g), bash .ci/run on a clean clone of 9d1a929 (settle, join and sfdr at every corner)
+Cause: the plate joined 0.475 ns after clk's fall, before p1e at the slow corners, where its charge reached the top plates through the fold nodes (the R34 note).
+Fix: R34's join in track (the next stage's switch closes at least 2.2 ns before clk's fall; Srd across the outputs): the held value moves 0.61 (tt), 5.68 (ss_hot), 3.67 (ss_cold), 0.60 (ff_cold) and 11.06 uV (ff_hot) per volt of the plate's start (join bench); the slow corners' SFDR 103.14 dB at ss_hot and 97.94 at ss_cold (84.30 and 83.96 in run (f)). Settle's err22 now holds the step's own settling only, the plate starting at vcm after the track's reset: 7.48 / -7.47 uV at ss_hot, 19.45 / -19.56 uV at ss_cold, 2.44 / -2.47 uV at tt, inside the 450 uV band (hold settling 15.95 ns at worst, ss_cold). R13-fix leaves signoff/pending.

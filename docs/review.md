@@ -34,7 +34,7 @@ What is open stands in signoff/pending too.
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the gain boosters, whose loops crossed at 42-69 MHz (nMOS) and 102-146 MHz (pMOS), at or under the hold loop's 95-146 MHz, and their recovery (about 12 ns) carried the step, hence the load's start, into the sample; no charge is lost from the top plates. Fix (cells/ota.spice, docs/design-notes.md): the nMOS boosters at 4x current with a lead-lag compensation (200 fF through 4.1 kohm), the pMOS boosters at 1.5x with L=0.3u mirrors: every booster's loop crosses above the hold loop at every corner (booster_loop). Settle's err22 for load starts -450 / +450 mV (sign-off run): 1.93 / -1.88 uV tt (-12.2 / +12.2 before), 0.95 / -0.94 ff_cold, 1.68 / -1.61 ff_hot, but 15.7 / -15.0 ss_hot and 19.1 / -18.5 ss_cold (40.4 at ss_hot before): open at the slow corners (signoff/pending R13-fix; six tries recorded in docs/design-notes.md). SFDR (sign-off run): 109.85 dB tt (93.97 before), 83.95 ss_hot, 82.84 ss_cold, 101.91 ff_cold, 104.18 ff_hot |
+| R13 | the benches' load hid the next stage's memory | benches/lib/adc_load.spice (a 1.5-bit stage's 1 pF a side, its plate starting each hold from the residue of the previous sample, up to 0.225 V from vcm) in the sfdr, settle, power, offset and over-range benches; settle prints err22_1_uv and err22_2_uv beside load_start1_mv and load_start2_mv; an investigation deck with the load's start alternating +-0.2 V a side each clock | found: the hold-start slewing upsets the gain boosters, whose loops crossed at 42-69 MHz (nMOS) and 102-146 MHz (pMOS), at or under the hold loop's 95-146 MHz, and their recovery (about 12 ns) carried the step, hence the load's start, into the sample; no charge is lost from the top plates. Fix (cells/ota.spice, docs/design-notes.md): the nMOS boosters at 4x current with a lead-lag compensation (200 fF through 4.1 kohm), the pMOS boosters at 1.5x with L=0.3u mirrors: every booster's loop crosses above the hold loop at every corner (booster_loop). Settle's err22 for load starts -450 / +450 mV (sign-off run): 1.93 / -1.88 uV tt (-12.2 / +12.2 before), 0.95 / -0.94 ff_cold, 1.68 / -1.61 ff_hot, but 15.7 / -15.0 ss_hot and 19.1 / -18.5 ss_cold (40.4 at ss_hot before): open at the slow corners (signoff/pending R13-fix; six tries recorded in docs/design-notes.md). SFDR (sign-off run): 109.85 dB tt (93.97 before), 83.95 ss_hot, 82.84 ss_cold, 101.91 ff_cold, 104.18 ff_hot. Closed by R34 (the repairs issue, below): the next stage's plate joins in track, at least 2.2 ns before clk's fall, so its start no longer reaches the hold: the held value moves 0.60-11.06 uV per volt of the plate's start at every corner (join bench, run (g)); settle's err22 now holds only the step's own settling, 7.48 / -7.47 uV at ss_hot and 19.45 / -19.56 uV at ss_cold (run (g)); SFDR 103.14 dB at ss_hot and 97.94 at ss_cold (run (g)) |
 | R14 | the schematics carried no estimated wire loads | wire capacitors (named for the wire, length and layer beside them) in cells/ledsam.spice (plates, outputs, phases, vcmi), cells/sampler.spice (the array's straps), cells/bootstrap.spice (nets between its leaf cells), cells/ota.spice, clockgen, biasgen, testpath; the drawn cells carry Magic's extraction instead (boot_switch 217.8 fF of wiring, boot_bias 218.2, boot_opamp 106.8: signoff run signoff/bootstrap.toml) | every row was run again in the sign-off run. Noise with the wires, on the extracted core and the final cells: 154.6 uV tt, 163.5 ss_hot, 144.1 ss_cold, 154.3 ff_cold, 176.1 ff_hot, against 189.5 uV at ff_hot before. The top's wire capacitors are the subcircuit ledsam_wires, which the decks that join the blocks themselves (noise, ota_loop, cmfb_loop, booster_loop) instantiate too; ota_gain is the OTA alone with its own loads |
 | R15 | the clock reached the S/H from an ideal source | benches/lib/drive.spice: clk through an sg13_lv x1-x4 buffer on vdd, hold, ten and tsel through unit inverter pairs, each over a 30 ohm, 30 fF wire; used by every transient bench | the clock's pin edge is the driver's; the power bench feeds the drivers from their own supply, not counted |
 | R16 | nothing held the OTA's input common mode in a long hold | long_hold prints top_cm_drift_mv_per_ms and the tail's margin projected to 65535 clocks (row long_hold_tail_margin_mv >= 0) | before: drift 7.1 mV/ms ss_hot, 13.1 mV/ms ff_hot, margin at 65535 clocks +27.3 / -0.49 mV; a 33 mV lower vcmi made it worse (-1.9 mV). The plates take the input pair's net gate current: gate-channel tunnelling in (with the area) less the gate-drain overlap's out (with the width); at ff_hot, 180 uA: 46 pA at L=0.2u, 25 pA at 0.15u. Fix: the pair and biasgen's vcmi replica at L=0.15u. Sign-off run: drift 6.0 mV/ms ss_hot, 9.1 mV/ms ff_hot; margin at 65535 clocks +31.9 mV ss_hot, +18.3 mV ff_hot, met. It slows the drift, it does not bound it: the row projects the 5 us drift linearly to 3.3 ms |
