@@ -44,7 +44,7 @@ SOURCE = {
     "boot_loop": "one bootstrap, its core extracted (C only), bias generator schematic",
 }
 for _bench in ("sfdr", "settle", "noise", "offset", "ota_loop", "testpath", "power", "overrange",
-               "clock_order", "tpin_off", "long_hold", "test_mode",
+               "clock_order", "tpin_off", "long_hold", "test_mode", "power_up", "join",
                # the OTA built from its parts inside the whole S/H's hold configuration
                "cmfb_loop", "booster_loop"):
     SOURCE[_bench] = WHOLE

@@ -5,11 +5,12 @@ Receive-channel sample-and-hold for a wearable ultrasound patch, IHP SG13G2. 0.9
 
 Runs named in this datasheet:
 
-- (f) `bash .ci/run` on a clean clone of commit ed96410 with an empty HOME (2026-12-21), its
+- (g) `bash .ci/run` on a clean clone of commit 9d1a929 with an empty HOME (2026-12-21), its
   `signoff run signoff/bootstrap.toml` and `signoff run signoff/ledsam.toml`: every row of the
-  specification and the project's in one run (the specification table below is this run's). The
-  final tree differs from ed96410 in documents only. (e) is the same on a14b194, the tree before the
-  model's track block, the project's row order and the model's hold block's shorter wait and step.
+  specification and the project's in one run (the specification table below is this run's), on the
+  tree with the review's repairs (R22, R23, R28, R30, R32-R34). The final tree differs from 9d1a929
+  in documents, the datasheet table's generator and the floor test's listed miss only. (f) is the same
+  on ed96410, the tree before those repairs, with the next stage joining 0.475 ns after clk's fall.
 - (s) the sfdr deck's step study, `make sfdr-step` (signoff sim benches/sfdr_extra.toml sfdr --corner
   C --at tstep=T --at vcmin=0.6 --samples 0) on the tree of 6836935 with the extraction's join
   corrected, before the CMFB's larger Cs (docs/design-notes.md).
@@ -23,12 +24,12 @@ Runs named in this datasheet:
 - (r) R22 and R33 (2026-12-21), on the tree that put biasgen's test-path sink always on and gave
   the controller a 15-bit count: `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`
   for long_hold at every corner, tpin_off at every corner, test_mode, power and testpath at tt, and
-  `signoff sim signoff/ledsam.toml test_ctrl test_ctrl_flow --corner tt`; the specification table
-  below is run (f)'s, before R22 and R33.
+  `signoff sim signoff/ledsam.toml test_ctrl test_ctrl_flow --corner tt`; run (g) has every row
+  of them again on the final tree.
 - (w) the power-up bench, `signoff sim signoff/ledsam.toml power_up --corner C --samples 0` at
-  each corner (2026-12-21, on 4f8e3ea, before the replica's drain resistor and R22), and ff_hot again
-  on 8b7bc2e, the tree with both.
-- (p) docs/plots/plots.py on run (f)'s own run folders at tt (build/signoff/ledsam/spec: the sfdr
+  each corner (2026-12-21, on 4f8e3ea, before the replica's drain resistor, R22 and R34); run (g) has
+  it at every corner on the final tree.
+- (p) docs/plots/plots.py on run (g)'s own run folders at tt (build/signoff/ledsam/spec: the sfdr
   bench's transistor run, the model's block runs and parameters, and the settle bench's run); `make
   plots` makes the same plots from `signoff sim signoff/ledsam.toml sfdr settle --corner tt`.
 
@@ -108,6 +109,9 @@ SFDR with the next stage joining there, at tt: 112.19 dB (the model 112.63 dB), 
 in run (f) with the join 0.475 ns after clk's fall (`signoff sim signoff/ledsam.toml sfdr --corner tt
 --samples 0`; tt sits on the deck's numeric floor, about 2 dB of scatter between steps); at ss_hot
 99.22 dB (the model 99.99 dB), against 84.30 dB in run (f) (the same command, `--corner ss_hot`).
+Both on the tree of the change, before R22, R23 and R28 and KLU. On the final tree, run (g): the
+move 0.61, 5.68, 3.67, 0.60 and 11.06 uV/V (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the SFDR
+110.61, 103.14, 97.94, 105.69 and 104.45 dB (84.30 and 83.96 dB at ss_hot and ss_cold in run (f)).
 
 ## Operating conditions
 
@@ -133,20 +137,20 @@ bench ("Ledsam at the crossed corners": nothing missed).
 ## Wake-up
 
 From zero supplies the S/H needs no start-up sequence and no reset: vdd, vddh, iref and vcm may ramp
-together from 0 V with the clock running from the start. Run (w), the supplies ramping in 100 ns with
+together from 0 V with the clock running from the start. Run (g), the power-up bench: the supplies ramping in 100 ns with
 every node of the S/H and its load at 0 V (no preset state), a static 0.4 V differential input at
 0.6 V:
 
 | from the ramp's start | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| held output common mode within 1 mV of its settled level | 9 | 9 | 9 | 8 | 9 | clocks |
+| held output common mode within 1 mV of its settled level | 9 | 10 | 9 | 8 | 9 | clocks |
 | held differential value within the settle band (450 uV) of the settled circuit's | 4 | 4 | 4 | 3 | 3 | clocks |
-| wake-up (the larger) | 0.45 | 0.45 | 0.45 | 0.40 | 0.45 | us |
-| settled held output common mode, above vcm | 1.87 | 1.18 | 2.23 | 2.71 | 2.48 | mV |
+| wake-up (the larger) | 0.45 | 0.50 | 0.45 | 0.40 | 0.45 | us |
+| settled held output common mode, above vcm | 1.86 | 1.18 | 2.27 | 2.70 | 2.46 | mV |
 
 The project's row power_up_clocks holds the wake-up to 12 clocks (0.6 us) at every corner: the first
-sample a duty-cycled receive window may use is the 13th after the supplies start (ff_hot on the tree
-with R22 and the replica's drain resistor: 9 clocks, 2.48 mV). The held output's common mode sits
+sample a duty-cycled receive window may use is the 13th after the supplies start (run (w), on the
+tree before R22, R23 and R34: 8-9 clocks). The held output's common mode sits
 1.2 to 2.7 mV above vcm once settled (the SC CMFB's static error), the same in every bench.
 
 ## Device stress
@@ -163,52 +167,54 @@ widens Ms's on-resistance spread to 1.5 % at ss_cold, over the bootstrap's 1 % b
 ## Specification
 
 <!-- spec-table begin -->
-Generated by docs/datasheet_table.py from run (f), bash .ci/run on a clean clone of ed96410, its
-sign-off run. Figures in each row's unit (the limit's); min, typ and max over the corners (tt,
-ss_hot, ss_cold, ff_cold, ff_hot unless the row names fewer), parameter values and mismatch samples
-the row asks for; the worst corner is the one nearest the limit.
+Generated by docs/datasheet_table.py from run (g), bash .ci/run on a clean clone of 9d1a929. Figures
+in each row's unit (the limit's); min, typ and max over the corners (tt, ss_hot, ss_cold, ff_cold,
+ff_hot unless the row names fewer), parameter values and mismatch samples the row asks for; the
+worst corner is the one nearest the limit.
 
 The specification's rows:
 
 | row | limit | min | typ (tt) | max | worst corner | status | source |
 |---|---|---|---|---|---|---|---|
-| SFDR at 20 MS/s, 9.6875 MHz, 0.9 Vpp differential, 64-point coherent FFT, extracted core | >= 66 dB | 83.96 | 107.31 | 108.42 | ss_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Hold settling to within 0.05% of a 0.9 V differential step | <= 22 ns | 12.90 | 15.15 | 17.08 | ss_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Differential output noise, rms, sampled kT/C included (an estimate from .noise) | <= 200 uV | 143.03 | 153.29 | 174.57 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Output offset before trim, mean plus and minus three sigma, mismatch at typical | within +-12 mV | -5.83 | - | 5.41 | tt, 3sigma of 30 samples | met (mean -0.206, sigma 1.87, 30 samples) | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| OTA phase margin in its hold-phase loop | >= 60 deg | 74.28 | 75.81 | 76.02 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Bootstrap loop phase margin, track and hold loads | >= 50 deg | 59.97 | 66.79 | 71.28 | ff_hot | met | one bootstrap, its core extracted (C only), bias generator schematic |
+| SFDR at 20 MS/s, 9.6875 MHz, 0.9 Vpp differential, 64-point coherent FFT, extracted core | >= 66 dB | 97.94 | 110.61 | 110.61 | ss_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Hold settling to within 0.05% of a 0.9 V differential step | <= 22 ns | 12.12 | 14.02 | 15.95 | ss_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Differential output noise, rms, sampled kT/C included (an estimate from .noise) | <= 200 uV | 142.71 | 152.96 | 174.21 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Output offset before trim, mean plus and minus three sigma, mismatch at typical | within +-12 mV | -4.56 | - | 5.25 | tt, 3sigma of 30 samples | met (mean 0.346, sigma 1.63, 30 samples) | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| OTA phase margin in its hold-phase loop | >= 60 deg | 74.35 | 75.89 | 76.10 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Bootstrap loop phase margin, track and hold loads | >= 50 deg | 60.14 | 67.06 | 71.34 | ff_hot | met | one bootstrap, its core extracted (C only), bias generator schematic |
 | Tester pin deviation from a best-fit line against the held output, across the held range | <= 3 mV | 0.0108 | 0.0181 | 0.0260 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Supply power, sampling mode, test path off | <= 11 mW | 4.74 | 4.74 | 4.74 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Model SFDR against the transistors' SFDR, 64 points, same corner | <= 3 dB | 1.00 | 5.44 | 7.92 | ff_cold | not met | model against the whole S/H at the same corner |
-| SFDR at typical, 64-point coherent FFT | >= 66 dB | 107.31 | 107.31 | 107.31 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Common-mode feedback loop phase margin | >= 45 deg | 78.47 | 80.82 | 83.37 | ss_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Supply power, sampling mode, test path off | <= 11 mW | 4.82 | 4.82 | 4.82 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Model SFDR against the transistors' SFDR, 64 points, same corner | <= 3 dB | 1.59 | 1.59 | 11.16 | ff_cold | not met | model against the whole S/H at the same corner |
+| SFDR at typical, 64-point coherent FFT | >= 66 dB | 110.61 | 110.61 | 110.61 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Common-mode feedback loop phase margin | >= 45 deg | 78.50 | 80.86 | 83.43 | ss_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
 | Test-mode controller, self-checking bench failures | 0 failures | 0 | 0 | 0 | tt | met | logic |
 | Test-mode controller, outputs unknown after reset | 0 outputs | 0 | 0 | 0 | tt | met | logic |
-| Test-mode controller, worst setup or hold slack at the slow corner after routing | >= 0 ns | 0.400 | 0.400 | 0.400 | tt | met | logic |
-| Test-mode controller, worst setup or hold slack at the fast corner after routing | >= 0 ns | 0.110 | 0.110 | 0.110 | tt | met | logic |
+| Test-mode controller, worst setup or hold slack at the slow corner after routing | >= 0 ns | 0.367 | 0.367 | 0.367 | tt | met | logic |
+| Test-mode controller, worst setup or hold slack at the fast corner after routing | >= 0 ns | 0.0946 | 0.0946 | 0.0946 | tt | met | logic |
 | Test-mode controller, DRC and routing violations after the flow | 0 violations | 0 | 0 | 0 | tt | met | logic |
-| SFDR at typical, extracted (stretch) | >= 72 dB | 107.31 | 107.31 | 107.31 | tt | met (stretch) | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Model SFDR over 4096 coherent samples at typical (stretch) | >= 70 dB | 91.02 | 91.02 | 91.02 | tt | met (stretch) | model |
+| SFDR at typical, extracted (stretch) | >= 72 dB | 110.61 | 110.61 | 110.61 | tt | met (stretch) | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Model SFDR over 4096 coherent samples at typical (stretch) | >= 70 dB | 91.04 | 91.04 | 91.04 | tt | met (stretch) | model |
 
 The project's own rows (R numbers: the design reviews' findings):
 
 | row | limit | min | typ (tt) | max | worst corner | status | source |
 |---|---|---|---|---|---|---|---|
-| Held differential output's largest move from 22 ns into a controller-run test hold to the count's end, against the settle band 0.05 % of 0.9 V | <= 450 uV | 12.50 | 12.50 | 12.50 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Output common mode's largest deviation from vcm over a 5 us hold with the clock running (R8) | <= 5 mV | 2.19 | - | 4.49 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| OTA tail's saturation margin (Vds over max(0.15 V, Vdsat)) at the end of a 65535-clock hold, input common mode 0.55 V (R16) | >= 0 mV | 19.47 | - | 31.36 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| The error and noise model's SFDR, 64 points, the sfdr deck's input, each corner | >= 66 dB | 81.62 | 112.75 | 116.34 | ss_cold | met | model |
+| Held differential output's largest move from 22 ns into a controller-run test hold to the count's end, against the settle band 0.05 % of 0.9 V | <= 450 uV | 11.76 | 11.76 | 11.76 | tt | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Output common mode's largest deviation from vcm over a 5 us hold with the clock running (R8) | <= 5 mV | 2.23 | 2.88 | 4.63 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| OTA tail's saturation margin (Vds over max(0.15 V, Vdsat)) at the end of the controller's longest hold, 34042 clocks (a 15-bit count and five 8-bit dwells), input common mode 0.55 V (R16, R33) | >= 0 mV | 8.45 | 21.27 | 39.99 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| The error and noise model's SFDR, 64 points, the sfdr deck's input, each corner | >= 66 dB | 99.78 | 112.21 | 116.85 | ss_hot | met | model |
 | OTA DC open-loop differential gain at mid-swing, CMFB by its DC equivalent, real bias (R6) | >= 70 dB | 71.26 | 73.61 | 74.93 | ss_hot | met | OTA alone, schematic |
 | OTA DC open-loop differential gain at +-0.225 V a side, the worse end (R6) | >= 64 dB | 68.06 | 73.11 | 74.60 | ss_hot | met | OTA alone, schematic |
 | OTA gain at mid-swing with mismatch, ss_cold, 4 samples (R17) | >= 70 dB | 73.13 | - | 73.46 | ss_cold, sample 2 | met | OTA alone, schematic |
 | OTA gain at +-0.225 V a side with mismatch, ss_cold, 4 samples (R17) | >= 64 dB | 72.04 | - | 72.53 | ss_cold, sample 2 | met | OTA alone, schematic |
-| nMOS-cascode gain booster's loop phase margin | >= 45 deg | 64.53 | 69.88 | 76.34 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| pMOS-cascode gain booster's loop phase margin | >= 45 deg | 56.44 | 58.79 | 61.27 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Hold settling at input common mode 0.55 and 0.65 V (R11) | <= 22 ns | 11.98 | - | 17.47 | ss_cold, vcmin=0.65 | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| In-range samples after a 1.5x over-range, against a run without it (R11) | <= 450 uV | 5.65 | - | 24.17 | ss_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Least non-overlap of the phases, Ms's gate included (R5, R20), whole S/H | >= 150 ps | 184.40 | 261.08 | 306.61 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
-| Current into the tester pin held at 1.2 V with ten = 0 (R19) | <= 0.1 nA | 0.00744 | 0.0110 | 0.0553 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| nMOS-cascode gain booster's loop phase margin | >= 45 deg | 64.56 | 69.91 | 76.37 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| pMOS-cascode gain booster's loop phase margin | >= 45 deg | 56.43 | 58.78 | 61.26 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Clocks from zero supplies (every node at 0 V, no .ic) until the S/H samples as the settled circuit does (R32); the datasheet's wake-up, 0.6 us | <= 12 clocks | 8.00 | 9.00 | 10.00 | ss_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Hold settling at input common mode 0.55 and 0.65 V (R11) | <= 22 ns | 11.56 | - | 16.34 | ss_cold, vcmin=0.65 | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| In-range samples after a 1.5x over-range, against a run without it (R11) | <= 450 uV | 0.457 | - | 3.86 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Held value's move at 22 ns per volt of the level the next stage's plate starts from, the plate joining 2.09-2.18 ns before clk's fall, a little later than the datasheet's latest join, 2.2 ns before (R34); limit: 0.45 V of residue leaves at most 22.5 uV, a tenth of the 225 uV spur of the sfdr row | <= 50 uV/V | 0.604 | 0.611 | 11.06 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Least non-overlap of the phases, Ms's gate included (R5, R20), whole S/H | >= 150 ps | 184.92 | 261.79 | 302.29 | ff_cold | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
+| Current into the tester pin held at 1.2 V with ten = 0 (R19) | <= 0.1 nA | 0.00744 | 0.0149 | 0.0553 | ff_hot | met | whole S/H, bootstrap core extracted (C only), other blocks schematic |
 <!-- spec-table end -->
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of a configuration
@@ -276,7 +282,7 @@ low.
   They are read when their step begins and stay still during a hold.
 - Hold length: 5 x dwell + count clocks, 6 clocks (0.3 us) to 34042 clocks (1.70 ms). Over a
   longer hold the top plates' common mode, which drifts with the OTA input pair's gate tunnelling
-  (20.1 mV per ms at ff_cold), would take the OTA tail out of saturation (below).
+  (20.2 mV per ms at ff_cold, run (g)), would take the OTA tail out of saturation (below).
 - A strobe while busy is ignored; the synchronised strobe must be seen low before its next rise.
 
 | step | read on tpin | tsel | clocks |
@@ -298,21 +304,21 @@ stopped, the pin within 0.1 mV over its last 100 ns): tpin = slope x v(node) + s
 to 0.9976, shift 1.08 V (ff_hot) to 1.21 V (ss_cold), deviation from the line at most 0.026 mV over
 +-0.225 V a side. A 1.5 us read is a dwell of 30 clocks; shorter dwells are not characterised.
 
-Over a long hold with the clock running (run (r), long_hold bench, 5 us hold at input common mode
+Over a long hold with the clock running (run (g), long_hold bench, 5 us hold at input common mode
 0.55 V, +0.2 V held): the top plates' common mode drifts with the OTA input pair's net gate current,
 mostly tunnelling, so fastest at ff_cold, and the OTA tail's margin at the end of the controller's
 longest hold, 34042 clocks (1.70 ms), is projected linearly from the 5 us run:
 
 | corner | top plates' drift (mV/ms) | tail margin, end of 5 us (mV) | tail margin, 34042 clocks (mV) | output common mode from vcm (mV) | differential droop (mV/ms) | CMFB kick on the held value (mV) |
 |---|---|---|---|---|---|---|
-| tt | 14.54 | 46.32 | 21.65 | 2.85 | -0.045 | 6.89 |
-| ss_hot | 6.23 | 51.10 | 40.53 | 2.20 | 0.009 | 6.05 |
-| ss_cold | 5.67 | 41.79 | 32.16 | 3.09 | 0.041 | 6.49 |
-| ff_cold | 20.10 | 42.78 | 8.67 | 3.80 | -0.106 | 7.42 |
-| ff_hot | 8.91 | 47.35 | 32.23 | 4.50 | -0.356 | 7.08 |
+| tt | 14.76 | 46.31 | 21.27 | 2.88 | -0.056 | 6.87 |
+| ss_hot | 6.55 | 51.10 | 39.99 | 2.23 | 0.009 | 6.03 |
+| ss_cold | 5.70 | 41.78 | 32.10 | 3.11 | 0.027 | 6.47 |
+| ff_cold | 20.23 | 42.78 | 8.45 | 3.83 | -0.106 | 7.40 |
+| ff_hot | 8.98 | 47.36 | 32.12 | 4.63 | -0.354 | 7.06 |
 
-With the 16-bit count's longest hold, 66810 clocks, ff_cold's margin would be -24.3 mV (the same
-run); this is why count is 15 bits.
+With the 16-bit count's longest hold, 66810 clocks, ff_cold's margin would be -24.3 mV (run (r),
+on the tree before R34); this is why count is 15 bits.
 
 The controller with its 15-bit count, run (r): 167 cells after synthesis (26 flip-flops), 236
 placed with the clock tree and repair buffers, 3202 um2; worst slack 0.3674 ns at the slow Liberty
@@ -348,25 +354,29 @@ Its self-check (R24): the model's own static error at +-0.45 V (the fitted 1/A, 
 sample is) must lie within 20 % of the hold block's, else the model is refused with failing figures.
 
 Against the transistors (the sfdr command bench: the sfdr deck at its 25 ps step and the model at
-the same corner, 64 points), run (f):
+the same corner, 64 points), run (g), the next stage joining in track (R34):
 
 | corner | model SFDR (dB) | transistors (dB) | gap (dB, <= 3) | static miss, model against block (%) | kick at mid-swing (uV/V) | OTA gain least / mid (dB) |
 |---|---|---|---|---|---|---|
-| tt | 112.75 | 107.31 | 5.44 (missed) | 11.6 | 0.04 | 73.11 / 73.61 |
-| ss_hot | 83.30 | 84.30 | 1.00 (met) | 11.5 | 225.1 | 68.06 / 71.26 |
-| ss_cold | 81.62 | 83.96 | 2.34 (met) | 0.6 | 267.5 | 72.55 / 73.54 |
-| ff_cold | 116.34 | 108.42 | 7.92 (missed) | 13.0 | 0.21 | 74.60 / 74.93 |
-| ff_hot | 106.68 | 100.52 | 6.16 (missed) | 11.8 | 0.28 | 71.23 / 72.16 |
+| tt | 112.21 | 110.61 | 1.59 (met) | 9.8 | -1.98 | 73.11 / 73.61 |
+| ss_hot | 99.78 | 103.14 | 3.37 (missed) | 2.1 | -7.16 | 68.06 / 71.26 |
+| ss_cold | 105.87 | 97.94 | 7.93 (missed) | 13.7 | 3.26 | 72.55 / 73.54 |
+| ff_cold | 116.85 | 105.69 | 11.16 (missed) | 12.2 | -0.58 | 74.60 / 74.93 |
+| ff_hot | 108.53 | 104.45 | 4.08 (missed) | 10.9 | -12.52 | 71.23 / 72.16 |
 
-The model's 4096-point spectrum (1983 cycles, 9.683 MHz, with its noise) at tt: 91.02 dB SFDR (the
-stretch row, >= 70 dB). What the model shows: at the slow corners the spur is the next stage's kick,
-the open part of R13, and the model agrees within 3 dB. At tt and the fast corners it does not: the
-model's track block holds the continuous track's third harmonic (the gate's lag times the current),
-but not the per-clock track start's, which scratch ablations at tt trace to each bootstrap's gate
-drive (its op amp and replica loop) recovering after every track start (-107.9 dBc clocked against
--114.9 continuous on the capacitors' charge, reltol 1e-5); and the transistors' figures there
-(100-108 dB) stand on the sfdr deck's numeric floor (they move up to 2 dB between steps of 50, 25,
-12.5 and 6.25 ps). signoff/pending, model_agreement; docs/design-notes.md has each finding. In run (e),
+The model's 4096-point spectrum (1983 cycles, 9.683 MHz, with its noise) at tt: 91.04 dB SFDR (the
+stretch row, >= 70 dB). What the model shows: with the next stage joining in track its kick is a few
+uV per volt at every corner (in run (f), joining 0.475 ns after clk's fall, 225 and 268 uV/V at
+ss_hot and ss_cold, which set the slow corners' spur, about 84 dB, where the model agreed within 3
+dB). What is left at the slow and fast corners is a third harmonic the model does not hold: its
+track block holds the continuous track's third harmonic (the gate's lag times the current) but not
+the per-clock track start's, which scratch ablations at tt (a clocked block of the track side, no
+OTA, no next stage) trace to each bootstrap's gate drive recovering after every track start; that
+this is what is left at the other corners is not shown. The transistors' figures (98-111 dB) also
+stand on the sfdr deck's numeric floor (they move up to 2 dB between steps at tt). signoff/pending,
+model_agreement; docs/design-notes.md has each finding. Run (f), the former join: the model 112.75,
+83.30, 81.62, 116.34, 106.68 dB against the transistors' 107.31, 84.30, 83.96, 108.42, 100.52 dB (tt,
+ss_hot, ss_cold, ff_cold, ff_hot). In run (e),
 before the track block, the gaps were 8.49, 1.99, 2.28, 7.79 and 8.65 dB.
 
 ## Curves
@@ -374,23 +384,23 @@ before the track block, the gaps were 8.49, 1.99, 2.28, 7.79 and 8.65 dB.
 ![64-point spectrum at tt, transistors and model](plots/spectrum64_tt.png)
 
 64-point coherent spectrum of the held output, 9.6875 MHz, 0.9 Vpp differential, at tt: the
-transistors and the error and noise model. Made by docs/plots/plots.py from run (f), run (p).
+transistors and the error and noise model. Made by docs/plots/plots.py from run (g), run (p).
 
 ![4096-point spectrum of the model at tt](plots/spectrum4096_model_tt.png)
 
-4096-point coherent spectrum of the error and noise model at tt. Made by docs/plots/plots.py from run (f), run (p).
+4096-point coherent spectrum of the error and noise model at tt. Made by docs/plots/plots.py from run (g), run (p).
 
 ![Hold settling at tt](plots/settling_tt.png)
 
-Hold settling of the 0.9 V differential step at tt. Made by docs/plots/plots.py from run (f), run (p).
+Hold settling of the 0.9 V differential step at tt. Made by docs/plots/plots.py from run (g), run (p).
 
 ![Ms's on-resistance against input at tt](plots/ron_tt.png)
 
-The sampling switch Ms's on-resistance against the input level at tt. Made by docs/plots/plots.py from run (f), run (p).
+The sampling switch Ms's on-resistance against the input level at tt. Made by docs/plots/plots.py from run (g), run (p).
 
 ![Output noise density at tt](plots/noise_tt.png)
 
-Differential output noise density at tt. Made by docs/plots/plots.py from run (f), run (p).
+Differential output noise density at tt. Made by docs/plots/plots.py from run (g), run (p).
 
 ## Layout
 
@@ -417,30 +427,34 @@ picture has no make target.
 
 ## Limitations
 
-From the pending list (signoff/pending), as of run (f):
+From the pending list (signoff/pending), as of run (g):
 
-- The model's agreement with the transistors (within 3 dB) is missed at tt, ff_cold and ff_hot,
-  where the transistors' figures sit on the sfdr deck's numeric floor and part of their third
-  harmonic comes from the bootstraps' gate drive recovering after each track start, which the
-  model's track block does not hold; met at ss_hot and ss_cold, where the spur is the next stage's kick.
-- The sfdr deck's 25 ps step resolves the slow corners' figures to 0.13 dB; at tt and the fast
-  corners (100-107 dB) the figures scatter by up to 2 dB between steps, and the ideal S/H's floor
-  through the same deck (100.2 dB at 25 ps) does not stand 10 dB above them. Every such figure is
-  more than 28 dB above its row.
-- The next stage's memory (R13) at the slow corners: the held value at 22 ns moves with the ADC
-  plate's start (settle's held error at 22 ns 18.6 uV at ss_hot and 34.7 uV at ss_cold for a plate start of -0.45 V, against 4.7 uV at tt, runs (e) and (f)), which sets the SFDR there (about
-  84 dB, met with margin), with the next stage joining 0.475 ns after clk's fall. R34 found that
-  join before the sampling instant at the slow corners; the datasheet now puts the join at least 2.2 ns before
-  clk's fall (Pins, the next stage's join), where the move is 0.6-11 uV/V at every corner; the
-  figures of the other rows above are from runs with the former join time, except where stated.
+- The model's agreement with the transistors (within 3 dB) is met at tt (1.59 dB) and missed at
+  ss_hot (3.37), ss_cold (7.93), ff_cold (11.16) and ff_hot (4.08 dB): with the next stage joining in
+  track the spur at every corner is a third harmonic of 98-111 dB that the model's track block does
+  not hold (the bootstraps' gate drive recovering after each track start, traced at tt in a clocked
+  block of the track side); the transistors' figures also stand on the sfdr deck's numeric floor.
+- The sfdr deck's 25 ps step was shown to hold 0.13 dB at the slow corners with the former join,
+  where their figures were 82-84 dB; with the join in track (98-103 dB there) it has not been halved
+  again; at tt and the fast corners the figures scatter by up to 2 dB between steps, and the ideal
+  S/H's floor through the same deck (95.9 dB at 25 ps) does not stand 10 dB above them. Every such
+  figure is more than 28 dB above its row.
+- The next stage must close its sampling switch at least 2.2 ns before clk's fall (Pins, the next
+  stage's join), which takes about 2 ns from its amplification phase; a join after clk's fall puts
+  its plate's start into the sample (R34).
+- The replica Mrep's drain-source voltage reaches 3.14 V at vddh 3.6 V (Device stress), under the
+  kit's 3.3 V but not by the review's 1 V (R23).
+- The controller's count is 15 bits (at most 32767 clocks between the pedestal and droop reads,
+  34042 clocks in all): over a longer hold the top plates' drift would take the OTA's tail out of
+  saturation at ff_cold (R33). The tail margin is the 5 us drift projected linearly, not simulated
+  over the whole hold; its least is 8.45 mV at ff_cold (run (g)).
 - Only one side's bootstrap is drawn; the sampling network, OTA, bias and clock generators, test
-  path and the other bootstrap's placement are schematics with estimated wire loads.
-- CI's time: run (f)'s make check took 103.2 minutes and 10.93 CPU-hours on 8 cores, against the architecture's 45 minutes and 6 CPU-hours. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra).
-- In the test mode the held differential value moves at most 12.1 uV over the hold (hold_move_uv,
-  test_mode at tt, run (r)); ten's rise no longer moves the biases (R22: the output common mode 22 ns into the
-  hold's first clock 1.854 mV above vcm, 1.864 mV in the clock before; it dipped about 13 mV
-  before). A tester that reads the pin sets dwell to tens of clocks (the pin slews at about 2 V/us
-  into 20 pF).
+  path and the other bootstrap's placement are schematics with estimated wire loads. Two finds of
+  the drawn core are not measured: boot_bias's vcn dummies carry Magic's lumped junction on vcn, and
+  the op amp pair's NWell capacitance on tail is not extracted.
+- CI's time: run (g)'s make check took 54.9 minutes and 5.95 CPU-hours on 8 cores, over the architecture's 45 minutes. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra); the
+  mismatch samples were not run again on the final tree.
+- In the test mode the held differential value moves at most 11.76 uV over the hold (hold_move_uv,
+  test_mode at tt, run (g)); ten's rise no longer moves the biases (R22). A tester that reads the
+  pin sets dwell to tens of clocks (the pin slews at about 2 V/us into 20 pF).
 - Noise is an estimate from .noise, as the specification asks.
-- The long hold's tail margin is the 5 us drift projected linearly to the controller's longest hold
-  (34042 clocks), not simulated over it; its least, 8.67 mV at ff_cold, sets the count's limit (R33).

@@ -453,3 +453,8 @@ Fix: none; the transistors' figures at 25 ps are not the ideal's (ss_hot 84.2998
 Failed (R13, open since 2026-12-20): the next stage's memory reached the sample at the slow corners: settle's held error at 22 ns for plate starts of -450 / +450 mV read 18.58 / -18.55 uV at ss_hot and 34.74 / -34.70 uV at ss_cold in run (f), and the slow corners' spur (84 dB) was the next stage's kick.    Run: run (g), bash .ci/run on a clean clone of 9d1a929 (settle, join and sfdr at every corner)
 Cause: the plate joined 0.475 ns after clk's fall, before p1e at the slow corners, where its charge reached the top plates through the fold nodes (the R34 note).
 Fix: R34's join in track (the next stage's switch closes at least 2.2 ns before clk's fall; Srd across the outputs): the held value moves 0.61 (tt), 5.68 (ss_hot), 3.67 (ss_cold), 0.60 (ff_cold) and 11.06 uV (ff_hot) per volt of the plate's start (join bench); the slow corners' SFDR 103.14 dB at ss_hot and 97.94 at ss_cold (84.30 and 83.96 in run (f)). Settle's err22 now holds the step's own settling only, the plate starting at vcm after the track's reset: 7.48 / -7.47 uV at ss_hot, 19.45 / -19.56 uV at ss_cold, 2.44 / -2.47 uV at tt, inside the 450 uV band (hold settling 15.95 ns at worst, ss_cold). R13-fix leaves signoff/pending.
+
+## 2026-12-21 CI time in run (g): within 60 minutes, over 45
+Failed: ci-budget, in part: make check took 3293 s of wall time (54.9 minutes) and 21423 s of user time (5.95 CPU-hours), within the evidence issue's 60 minutes and the architecture's 6 CPU-hours but over its 45 minutes.    Run: run (g), bash .ci/run on a clean clone of 9d1a929 (8 cores, nothing else running); each run's wall time from its run folder's files, the first written to the last
+Cause: the specification check took 2520 s and the faults 726 s, one after the other. Wall seconds summed over each bench's runs, with eight on the cores: sfdr 7115 (5 runs, 1423-1463 s each, all started at once), long_hold 3065 (5, started after the sfdr runs, 1456-2262 s), offset 2808 (30), testpath 1454 (5), model 1270 (5), settle 988 (9), power_up 850 (5), test_mode 541, overrange 453 (2), join 430 (5), clock_order 311 (5), power 219, ota_gain 117 (9), test_ctrl_flow 84, and under 40 each for booster_loop, noise, tpin_off, cmfb_loop, ota_loop, boot_loop and test_ctrl; the last run ended at 2518 s. The faults ran side by side: the model's own (its five model runs) 722 s, p2's interlock 217, the noise bench 20, the controller 2. Against run (f) (6191 s, 39332 s) every run took about half as long (an sfdr bench 1423-1463 s against 2867-3091 s); KLU (6-10 %) and the offset's 12 clocks (14 % of its runs) are a part of it, the rest is not measured (this session's machine is another of the same kind).
+Fix: none further here; what would reach 45 minutes: the model beside the deck inside the sfdr bench (the specification check's critical path is an sfdr bench, about 24 minutes, then a long hold, about 13), and the faults' model runs shorter.

@@ -75,14 +75,14 @@ repairs issue's (the section below).
 
 Runs named here: "tt" or a named corner is `signoff sim signoff/ledsam.toml BENCH --corner C --samples 0`
 on the tree of the fix named; (b) `signoff run signoff/bootstrap.toml -j 2` on the tree of the fix;
-the whole sign-off of the final tree is the next CI run (README.md names it and its figures).
+(g) `bash .ci/run` on a clean clone of 9d1a929, the final tree but for documents (its figures in README.md).
 
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
-| R22 | ten switched a sink that shares the mirror gates of every bias | a scratch deck of biasgen and the test path with ten stepped, every corner (a worker's run folder, not kept); test_mode at tt; tpin_off at every corner; power and testpath at tt (07de973) | xs3's gate at vdd, as xs1 and xs2; the test path's own cut keeps the pin off: ib_ota1 within 0.0045 % across both of ten's edges at every corner (-8.9 % before at tt), nb 0.001 mV, iref at most 0.034 mV; test_mode at tt: no common-mode dip (1.854 mV above vcm 22 ns into the first held clock, 1.864 mV the clock before; -12.9 mV before), hold_move_uv 12.08 uV (met); tpin_off 0.0074-0.0553 nA (met); power 4.808 mW at tt (met; 20 uA more from vddh with ten = 0); testpath 0.01811 mV at tt |
+| R22 | ten switched a sink that shares the mirror gates of every bias | a scratch deck of biasgen and the test path with ten stepped, every corner (a worker's run folder, not kept); test_mode at tt; tpin_off at every corner; power and testpath at tt (07de973) | xs3's gate at vdd, as xs1 and xs2; the test path's own cut keeps the pin off: ib_ota1 within 0.0045 % across both of ten's edges at every corner (-8.9 % before at tt), nb 0.001 mV, iref at most 0.034 mV; test_mode at tt: no common-mode dip (1.854 mV above vcm 22 ns into the first held clock, 1.864 mV the clock before; -12.9 mV before), hold_move_uv 12.08 uV (met; run (g) 11.76 uV); tpin_off 0.0074-0.0553 nA (met); power 4.808 mW at tt (met; 20 uA more from vddh with ten = 0); testpath 0.01811 mV at tt |
 | R23 | the replica conducted at the hv device's drain-source limit | the boot_loop deck's DC sweep of the input 0.2-0.9 V at ff_hot and ss_cold (a worker's scratch copy); boot_loop at every corner; (b) (951184b) | XRD (rhigh 0.5u x 2u) from vddh: Mrep's Vds at most 3.136 V (ff_hot, vin 0.2 V; 3.404 V before), 1.564 V against Vdsat 0.423 V at ss_cold, vin 0.9 V; R_on spread 0.449 / 0.296 / 0.520 % (tt / ss_hot / ff_cold, (b)), 0.819 % at ss_cold; boot_loop PM 60.14-71.34 deg; the stress stated in the datasheet (Device stress). Partly: 0.28-0.54 V off, not the review's 1 V (an ideal 1 V drop: 1.50 % spread at ss_cold, 1.16 % at ss_hot); open in signoff/pending |
 | R28 | the replica was not among Ms's fingers | layout/bootstrap.py's SA/SB print; (b) (951184b) | one diffusion of 125 gates, an off finger (gate at vss) on each side of Mrep: SA = SB = 51.80 um (1.17 um before), stress term 0.0384 /um against Ms's interior fingers' 0.0385 (1.434 against 0.077 before); DRC clean, LVS match, the layout fault caught, SIGNOFF PASS |
 | R30 | Magic's lumped junction stayed on two dummies | make extracted; (b) (85a94ec) | the op amp's out dummy is an off finger (XDO): as 0.76 um2, ps 4.38 um (18.16 um2, 147.12 um before; taking its Metal1 to Metal2 alone left 17.86 um2); boot_switch's vs dummy gone with R28 (its off finger XOFS 0.19 um2, 1.38 um); the op amp's tail dummies keep a lumped junction from tail to a body at tail, which loads nothing (boot_loop identical with it removed, 074cbbe); two finds left in signoff/pending (boot_bias's vcn dummies, the pair's NWell) |
-| R32 | no bench started the S/H from zero | the power-up bench (benches/power_up.sp, the project row power_up_clocks <= 12 at every corner), at each corner on 4f8e3ea and ff_hot on 8b7bc2e | from zero supplies, every node at 0 V, no .ic: 8 clocks at ff_cold, 9 at tt, ss_hot, ss_cold, ff_hot (0.40-0.45 us); the datasheet's wake-up (12 clocks, 0.6 us, the row's limit) |
-| R33 | the long-hold rows ran only hot, and the tail left saturation at ff_cold | long_hold at every corner (aef7fad) | the controller's count a 15-bit word (longest hold 34042 clocks, 1.70 ms) and the projection goes there: tail margin 21.65 tt, 40.53 ss_hot, 32.16 ss_cold, 8.67 ff_cold, 32.23 ff_hot mV, output common mode 2.20-4.50 mV from vcm, all met; the rows at every corner; before, at 65535 clocks: -23.75 mV at ff_cold, -1.29 mV at tt. Not bounded in the circuit: a keeper on the top plates strong enough would turn the OTA's offset into droop (docs/design-notes.md) |
-| R34 | the S/H's SFDR collapsed when the next stage's sampling switch closed at the clock's edge | benches/join.sp and the project row join_kick_uv_per_v (<= 50 uV/V) at every corner (`signoff sim signoff/ledsam.toml join --samples 0`, 058b697); the deck's diagnostic first form at tt and ss_hot with the join at -0.05, +0.20, +0.45 ns (a worker's run folder); sfdr at tt and ss_hot | found: a join before p1e's fall moved the fold nodes (-23.6 mV at the sampling instant for a 0.45 V residue, Sr's 1 ns tail) and the input pair's gate-drain charge left 1.08 % of that on the floating top plates (565 uV/V at tt for an edge join; inferred from the ratio and sign, that capacitance not ablated); a join after p1's fall moved the hold's start, which the slow corners do not settle by 22 ns; the windows between p1e's and p1's falls share no time over the corners. Fix: Srd (cells/sampler.spice, 40u/0.45u across the outputs on p1: 565 -> 60 uV/V for an edge join at tt); the next stage's switch closes at least 2.2 ns before clk's fall, in track (the datasheet, Pins), and benches/lib/adc_load.spice joins 2 ns before the clock source's fall in every deck: 0.60 / 5.66 / 3.64 / 0.59 / 11.05 uV/V (tt / ss_hot / ss_cold / ff_cold / ff_hot); sfdr 112.19 dB at tt (107.31 in run (f)), 99.22 dB at ss_hot (84.30), model gaps 0.44 and 0.77 dB; every corner in the next CI run |
+| R32 | no bench started the S/H from zero | the power-up bench (benches/power_up.sp, the project row power_up_clocks <= 12 at every corner), at each corner on 4f8e3ea and ff_hot on 8b7bc2e | from zero supplies, every node at 0 V, no .ic: 8 clocks at ff_cold, 9 at tt, ss_hot, ss_cold, ff_hot (0.40-0.45 us); the datasheet's wake-up (12 clocks, 0.6 us, the row's limit); run (g): 9, 10, 9, 8, 9 clocks (tt, ss_hot, ss_cold, ff_cold, ff_hot) |
+| R33 | the long-hold rows ran only hot, and the tail left saturation at ff_cold | long_hold at every corner (aef7fad) | the controller's count a 15-bit word (longest hold 34042 clocks, 1.70 ms) and the projection goes there: tail margin 21.65 tt, 40.53 ss_hot, 32.16 ss_cold, 8.67 ff_cold, 32.23 ff_hot mV, output common mode 2.20-4.50 mV from vcm, all met; the rows at every corner; before, at 65535 clocks: -23.75 mV at ff_cold, -1.29 mV at tt. run (g): 21.27, 39.99, 32.10, 8.45, 32.12 mV, common mode 2.23-4.63 mV. Not bounded in the circuit: a keeper on the top plates strong enough would turn the OTA's offset into droop (docs/design-notes.md) |
+| R34 | the S/H's SFDR collapsed when the next stage's sampling switch closed at the clock's edge | benches/join.sp and the project row join_kick_uv_per_v (<= 50 uV/V) at every corner (`signoff sim signoff/ledsam.toml join --samples 0`, 058b697); the deck's diagnostic first form at tt and ss_hot with the join at -0.05, +0.20, +0.45 ns (a worker's run folder); sfdr at tt and ss_hot | found: a join before p1e's fall moved the fold nodes (-23.6 mV at the sampling instant for a 0.45 V residue, Sr's 1 ns tail) and the input pair's gate-drain charge left 1.08 % of that on the floating top plates (565 uV/V at tt for an edge join; inferred from the ratio and sign, that capacitance not ablated); a join after p1's fall moved the hold's start, which the slow corners do not settle by 22 ns; the windows between p1e's and p1's falls share no time over the corners. Fix: Srd (cells/sampler.spice, 40u/0.45u across the outputs on p1: 565 -> 60 uV/V for an edge join at tt); the next stage's switch closes at least 2.2 ns before clk's fall, in track (the datasheet, Pins), and benches/lib/adc_load.spice joins 2 ns before the clock source's fall in every deck: 0.60 / 5.66 / 3.64 / 0.59 / 11.05 uV/V (tt / ss_hot / ss_cold / ff_cold / ff_hot); sfdr 112.19 dB at tt (107.31 in run (f)), 99.22 dB at ss_hot (84.30), model gaps 0.44 and 0.77 dB; run (g): 0.61 / 5.68 / 3.67 / 0.60 / 11.06 uV/V, SFDR 110.61 / 103.14 / 97.94 / 105.69 / 104.45 dB (tt / ss_hot / ss_cold / ff_cold / ff_hot) |
