@@ -90,7 +90,8 @@ The project's own rows (R numbers: the design reviews' findings):
 <!-- spec-table end -->
 
 Run (g) is `bash .ci/run` on a clean clone of commit 9d1a929 with an empty HOME (2026-12-21), the
-repairs issue's final tree but for documents: `signoff run signoff/bootstrap.toml` SIGNOFF PASS (the
+repairs issue's final tree but for documents (runs (f) and (e) are the same on ed96410 and a14b194,
+the evidence issue's trees): `signoff run signoff/bootstrap.toml` SIGNOFF PASS (the
 drawn core alone: DRC, LVS for boot_switch, boot_bias and boot_opamp, its rows and its layout fault),
 and `signoff run signoff/ledsam.toml` SIGNOFF OPEN: every row above met but model_agreement at ss_hot,
 ss_cold, ff_cold and ff_hot (signoff/pending), and the four planted faults caught (faults: 4 of 4, 726 s: the noise
