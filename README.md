@@ -197,6 +197,5 @@ corner while designing:
 signoff/pending lists every figure not met yet and every part of the specification not built yet:
 the model's agreement with the transistors at ss_hot, ss_cold, ff_cold and ff_hot (model_agreement:
 a third harmonic that the model's track block does not hold; three recorded attempts) and the sfdr
-deck's numeric floor (sfdr-step, sfdr-floor, R25, three recorded attempts each); the replica's drain
-stress, reduced but not by the review's 1 V (R23); two finds of the layout work not measured yet
+deck's numeric floor (sfdr-step, sfdr-floor, R25, three recorded attempts each); two finds of the layout work not measured yet
 (boot-bias-vcn-dummy, nwell-cap-tail); and CI's time budget where it is missed (ci-budget).

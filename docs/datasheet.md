@@ -153,16 +153,25 @@ sample a duty-cycled receive window may use is the 13th after the supplies start
 tree before R22, R23 and R34: 8-9 clocks). The held output's common mode sits
 1.2 to 2.7 mV above vcm once settled (the SC CMFB's static error), the same in every bench.
 
-## Device stress
+## Absolute ratings and device stress
+
+| parameter | limit | unit | reason |
+|---|---|---|---|
+| vddh, at most | 3.6 | V | the replica Mrep's drain-source voltage reaches 3.14 V there (below), against the kit's 3.3 V |
+| vinp, vinn, at least | 0.2 | V | the same stress at the input's low end (a 1.5x over-range reaches 0.26 V a side) |
+
+Only these two are set by the S/H's own devices; the kit's device ratings were not otherwise
+tabulated here.
 
 Every device stays within the kit's ratings at the operating conditions above. The one close to its
 rating is the replica Mrep, an sg13_hv nMOS that conducts 60 uA continuously with its drain near
-vddh: an rhigh resistor of 0.5 um x 2 um (XRD) from vddh takes 0.28 V (ff_hot) to 0.54 V (ss_cold) off its
-drain, so its drain-source voltage is at most 3.14 V (vddh 3.6 V, ff_hot, input 0.2 V a side)
-against the kit's 3.3 V; an input below 0.2 V a side (beyond a 1.5x over-range) or vddh above 3.6 V
-takes it nearer the rating. A larger drop was not taken: Mrep's Vgs follows its Vds, and a 1 V drop
-widens Ms's on-resistance spread to 1.5 % at ss_cold, over the bootstrap's 1 % budget
-(docs/design-notes.md, R23).
+vddh, so a hot-carrier shift there moves Ms's on-resistance directly: an rhigh resistor of 0.5 um x
+2 um (XRD) from vddh takes 0.28 V (ff_hot) to 0.54 V (ss_cold) off its drain, so its drain-source
+voltage is at most 3.14 V (vddh 3.6 V, ff_hot, input 0.2 V a side; 3.40 V without it) against the
+kit's 3.3 V. An input below 0.2 V a side or vddh above 3.6 V takes it to the rating. The review's
+larger drop (about 1 V) was not taken: Mrep's Vgs follows its Vds, and a 1 V drop widens Ms's
+on-resistance spread to 1.5 % at ss_cold, over the bootstrap's 1 % budget (docs/design-notes.md,
+R23).
 
 ## Specification
 
@@ -427,7 +436,7 @@ picture has no make target.
 
 ## Limitations
 
-From the pending list (signoff/pending), as of run (g):
+From the pending list (signoff/pending) and the absolute ratings, as of run (g):
 
 - The model's agreement with the transistors (within 3 dB) is met at tt (1.59 dB) and missed at
   ss_hot (3.37), ss_cold (7.93), ff_cold (11.16) and ff_hot (4.08 dB): with the next stage joining in
@@ -442,8 +451,9 @@ From the pending list (signoff/pending), as of run (g):
 - The next stage must close its sampling switch at least 2.2 ns before clk's fall (Pins, the next
   stage's join), which takes about 2 ns from its amplification phase; a join after clk's fall puts
   its plate's start into the sample (R34).
-- The replica Mrep's drain-source voltage reaches 3.14 V at vddh 3.6 V (Device stress), under the
-  kit's 3.3 V but not by the review's 1 V (R23).
+- The replica Mrep's drain-source voltage reaches 3.14 V at vddh 3.6 V, under the kit's 3.3 V by
+  0.16 V, not by the review's 1 V; the absolute ratings hold vddh to 3.6 V and the input to 0.2 V a
+  side for it (Absolute ratings and device stress, R23).
 - The controller's count is 15 bits (at most 32767 clocks between the pedestal and droop reads,
   34042 clocks in all): over a longer hold the top plates' drift would take the OTA's tail out of
   saturation at ff_cold (R33). The tail margin is the 5 us drift projected linearly, not simulated

@@ -80,7 +80,7 @@ on the tree of the fix named; (b) `signoff run signoff/bootstrap.toml -j 2` on t
 | id | finding | the run that shows it | result now |
 |---|---|---|---|
 | R22 | ten switched a sink that shares the mirror gates of every bias | a scratch deck of biasgen and the test path with ten stepped, every corner (a worker's run folder, not kept); test_mode at tt; tpin_off at every corner; power and testpath at tt (07de973) | xs3's gate at vdd, as xs1 and xs2; the test path's own cut keeps the pin off: ib_ota1 within 0.0045 % across both of ten's edges at every corner (-8.9 % before at tt), nb 0.001 mV, iref at most 0.034 mV; test_mode at tt: no common-mode dip (1.854 mV above vcm 22 ns into the first held clock, 1.864 mV the clock before; -12.9 mV before), hold_move_uv 12.08 uV (met; run (g) 11.76 uV); tpin_off 0.0074-0.0553 nA (met); power 4.808 mW at tt (met; 20 uA more from vddh with ten = 0); testpath 0.01811 mV at tt |
-| R23 | the replica conducted at the hv device's drain-source limit | the boot_loop deck's DC sweep of the input 0.2-0.9 V at ff_hot and ss_cold (a worker's scratch copy); boot_loop at every corner; (b) (951184b) | XRD (rhigh 0.5u x 2u) from vddh: Mrep's Vds at most 3.136 V (ff_hot, vin 0.2 V; 3.404 V before), 1.564 V against Vdsat 0.423 V at ss_cold, vin 0.9 V; R_on spread 0.449 / 0.296 / 0.520 % (tt / ss_hot / ff_cold, (b)), 0.819 % at ss_cold; boot_loop PM 60.14-71.34 deg; the stress stated in the datasheet (Device stress). Partly: 0.28-0.54 V off, not the review's 1 V (an ideal 1 V drop: 1.50 % spread at ss_cold, 1.16 % at ss_hot); open in signoff/pending |
+| R23 | the replica conducted at the hv device's drain-source limit | the boot_loop deck's DC sweep of the input 0.2-0.9 V at ff_hot and ss_cold (a worker's scratch copy); boot_loop at every corner; (b) (951184b) | XRD (rhigh 0.5u x 2u) from vddh: Mrep's Vds at most 3.136 V (ff_hot, vin 0.2 V; 3.404 V before), 1.564 V against Vdsat 0.423 V at ss_cold, vin 0.9 V; R_on spread 0.449 / 0.296 / 0.520 % (tt / ss_hot / ff_cold, (b)), 0.819 % at ss_cold; boot_loop PM 60.14-71.34 deg; the stress stated with its reason in the datasheet's absolute ratings (vddh at most 3.6 V, the input at least 0.2 V a side), the issue's alternative: 0.28-0.54 V off, not the review's 1 V, which widens the R_on spread over its budget (an ideal 1 V drop: 1.50 % at ss_cold, 1.16 % at ss_hot) |
 | R28 | the replica was not among Ms's fingers | layout/bootstrap.py's SA/SB print; (b) (951184b) | one diffusion of 125 gates, an off finger (gate at vss) on each side of Mrep: SA = SB = 51.80 um (1.17 um before), stress term 0.0384 /um against Ms's interior fingers' 0.0385 (1.434 against 0.077 before); DRC clean, LVS match, the layout fault caught, SIGNOFF PASS |
 | R30 | Magic's lumped junction stayed on two dummies | make extracted; (b) (85a94ec) | the op amp's out dummy is an off finger (XDO): as 0.76 um2, ps 4.38 um (18.16 um2, 147.12 um before; taking its Metal1 to Metal2 alone left 17.86 um2); boot_switch's vs dummy gone with R28 (its off finger XOFS 0.19 um2, 1.38 um); the op amp's tail dummies keep a lumped junction from tail to a body at tail, which loads nothing (boot_loop identical with it removed, 074cbbe); two finds left in signoff/pending (boot_bias's vcn dummies, the pair's NWell) |
 | R32 | no bench started the S/H from zero | the power-up bench (benches/power_up.sp, the project row power_up_clocks <= 12 at every corner), at each corner on 4f8e3ea and ff_hot on 8b7bc2e | from zero supplies, every node at 0 V, no .ic: 8 clocks at ff_cold, 9 at tt, ss_hot, ss_cold, ff_hot (0.40-0.45 us); the datasheet's wake-up (12 clocks, 0.6 us, the row's limit); run (g): 9, 10, 9, 8, 9 clocks (tt, ss_hot, ss_cold, ff_cold, ff_hot) |
