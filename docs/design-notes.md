@@ -458,4 +458,8 @@ Fix: R34's join in track (the next stage's switch closes at least 2.2 ns before 
 Failed: ci-budget, in part: make check took 3293 s of wall time (54.9 minutes) and 21423 s of user time (5.95 CPU-hours), within the evidence issue's 60 minutes and the architecture's 6 CPU-hours but over its 45 minutes.    Run: run (g), bash .ci/run on a clean clone of 9d1a929 (8 cores, nothing else running); each run's wall time from its run folder's files, the first written to the last
 Cause: the specification check took 2520 s and the faults 726 s, one after the other. Wall seconds summed over each bench's runs, with eight on the cores: sfdr 7115 (5 runs, 1423-1463 s each, all started at once), long_hold 3065 (5, started after the sfdr runs, 1456-2262 s), offset 2808 (30), testpath 1454 (5), model 1270 (5), settle 988 (9), power_up 850 (5), test_mode 541, overrange 453 (2), join 430 (5), clock_order 311 (5), power 219, ota_gain 117 (9), test_ctrl_flow 84, and under 40 each for booster_loop, noise, tpin_off, cmfb_loop, ota_loop, boot_loop and test_ctrl; the last run ended at 2518 s. The faults ran side by side: the model's own (its five model runs) 722 s, p2's interlock 217, the noise bench 20, the controller 2. Against run (f) (6191 s, 39332 s) every run took about half as long (an sfdr bench 1423-1463 s against 2867-3091 s); KLU (6-10 %) and the offset's 12 clocks (14 % of its runs) are a part of it, the rest is not measured (this session's machine is another of the same kind).
 Fix: none further here; what would reach 45 minutes: the model beside the deck inside the sfdr bench (the specification check's critical path is an sfdr bench, about 24 minutes, then a long hold, about 13), and the faults' model runs shorter.
-R23 follow-up (2026-12-21): the stress is stated with its reason in the datasheet's absolute ratings (vddh at most 3.6 V, the input at least 0.2 V a side), the repairs issue's alternative to the 1 V drop, so R23 leaves signoff/pending; a drain that follows vin (Mrep's Vds constant) stays the way to a larger drop, not tried.
+
+## 2026-12-21 The replica's drain stress: stated in the absolute ratings (R23)
+Failed: the review's 1 V off Mrep's drain, which widens Ms's R_on spread over its 1 % budget (the note on R23 above); XRD takes 0.28-0.54 V.    Run: the R23 note's runs
+Cause: Mrep's Vgs follows its Vds (the R23 note).
+Fix: the stress is stated with its reason in the datasheet's absolute ratings (vddh at most 3.6 V, the input at least 0.2 V a side: Mrep's Vds at most 3.14 V against the kit's 3.3 V), the repairs issue's alternative to the 1 V drop, so R23 leaves signoff/pending; a drain that follows vin (Mrep's Vds constant) stays the way to a larger drop, not tried.
