@@ -198,4 +198,6 @@ signoff/pending lists every figure not met yet and every part of the specificati
 the model's agreement with the transistors at ss_hot, ss_cold, ff_cold and ff_hot (model_agreement:
 a third harmonic that the model's track block does not hold; three recorded attempts) and the sfdr
 deck's numeric floor (sfdr-step, sfdr-floor, R25, three recorded attempts each); two finds of the layout work not measured yet
-(boot-bias-vcn-dummy, nwell-cap-tail); and CI's time budget where it is missed (ci-budget).
+(boot-bias-vcn-dummy, nwell-cap-tail); three places where the architecture, which the project does
+not edit, no longer says what the design does (architecture-count, architecture-join,
+architecture-ten-current); and CI's time budget where it is missed (ci-budget).
