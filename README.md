@@ -115,12 +115,12 @@ controller's longest hold, 34042 clocks (long_hold, every corner); the test mode
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of
 benches/sfdr_extra.toml, run by `make sfdr-extra` outside CI (CI's time holds one transistor sfdr
-run a corner). The input common mode's ends on 9e5762f (the final tree's cells and decks; the final
-tree adds only the OTA gain bench's retry, which the sfdr deck does not use), `signoff sim
-benches/sfdr_extra.toml sfdr --corner C --samples 0 -j 2` at ss_cold and ff_hot: 98.68 / 98.12 dB at
-0.55 / 0.65 V at ss_cold, 100.73 / 105.41 dB at ff_hot, all met (>= 66). The four mismatch samples
-were not run again on this tree; their last run, on 273007c with the former join: 105.52 to 107.51
-dB at tt, met.
+run a corner). Their runs on the final tree's cells and decks (those of 9d1a929; the input common
+mode's ends on 9e5762f, which differs only in the OTA gain bench's retry, which the sfdr deck does not
+use), `signoff sim benches/sfdr_extra.toml sfdr --corner C --samples 0 -j 2` at ss_cold and ff_hot and
+`signoff sim benches/sfdr_extra.toml sfdr --corner tt -j 4`: 98.68 / 98.12 dB at 0.55 / 0.65 V at
+ss_cold, 100.73 / 105.41 dB at ff_hot (105.74 / 114.08 dB at tt), and 111.02 to 114.44 dB over the
+four mismatch samples at tt (114.44, 111.02, 111.86, 113.45), all met (>= 66).
 
 CI time, run (g) on this machine (8 cores, nothing else running): make check took 3293 s of wall
 time (54.9 minutes) and 21423 s of user time (5.95 CPU-hours): within the evidence issue's 60 minutes

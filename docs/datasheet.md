@@ -228,7 +228,7 @@ The project's own rows (R numbers: the design reviews' findings):
 
 R11's SFDR at the input common mode's ends and the SFDR with mismatch are rows of a configuration
 of their own (benches/sfdr_extra.toml, `make sfdr-extra`), outside CI, since
-CI's time holds one transistor sfdr run a corner. Their run: `make sfdr-extra` on 273007c (the cells and the sfdr deck of a14b194 and of the final tree; the eight runs split in two, `signoff sim benches/sfdr_extra.toml sfdr -j 2` for the input common mode's ends and the mismatch row alone beside it, 2026-12-21): 83.20 / 84.64 dB at 0.55 / 0.65 V at ss_cold, 96.89 / 102.52 dB at ff_hot, 105.52 to 107.51 dB over the 4 mismatch samples at tt (107.11, 107.17, 107.51, 105.52), all met (>= 66).
+CI's time holds one transistor sfdr run a corner. Their runs on the final tree's cells and decks (those of 9d1a929; the input common mode's ends on 9e5762f, which differs only in the OTA gain bench's retry), `signoff sim benches/sfdr_extra.toml sfdr --corner C --samples 0 -j 2` at ss_cold and ff_hot and `signoff sim benches/sfdr_extra.toml sfdr --corner tt -j 4` (2026-12-21): 98.68 / 98.12 dB at 0.55 / 0.65 V at ss_cold, 100.73 / 105.41 dB at ff_hot, 111.02 to 114.44 dB over the 4 mismatch samples at tt (114.44, 111.02, 111.86, 113.45), all met (>= 66).
 
 Power by supply, run (a), power bench at tt (0.9 Vpp sine, 20 MS/s, ten = 0; the pin drivers are
 fed apart and not counted): vdd 1.60 mW, vddh 3.15 mW, total 4.75 mW. Since R22 biasgen's
@@ -462,8 +462,8 @@ From the pending list (signoff/pending) and the absolute ratings, as of run (g):
   path and the other bootstrap's placement are schematics with estimated wire loads. Two finds of
   the drawn core are not measured: boot_bias's vcn dummies carry Magic's lumped junction on vcn, and
   the op amp pair's NWell capacitance on tail is not extracted.
-- CI's time: run (g)'s make check took 54.9 minutes and 5.95 CPU-hours on 8 cores, over the architecture's 45 minutes. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra); the
-  mismatch samples were not run again on the final tree.
+- CI's time: run (g)'s make check took 54.9 minutes and 5.95 CPU-hours on 8 cores, over the architecture's 45 minutes. R11's SFDR and the SFDR with mismatch run outside CI (make sfdr-extra), on the
+  final tree's cells.
 - In the test mode the held differential value moves at most 11.76 uV over the hold (hold_move_uv,
   test_mode at tt, run (g)); ten's rise no longer moves the biases (R22). A tester that reads the
   pin sets dwell to tens of clocks (the pin slews at about 2 V/us into 20 pF).

@@ -21,7 +21,7 @@ What is open stands in signoff/pending too.
 | R8 | a long test-mode hold froze the SC CMFB | benches/long_hold.sp: hold = 1 with the clock running for 5.02 us at ss_hot and ff_hot, input common mode 0.55 V; rows long_hold_cm_mv (<= 5) and long_hold_tail_margin_mv (>= 0) | c1, c2 are never gated by hold. The kick was the CMFB's own switches: at c2's fall S4p/S4n released about 8.5 fC onto cmg, which the CM loop turns into Q/(2 Cc) = 28 mV of output common mode for the clk-high half, and at c1's rise S2p/S2n drew their channel from vbref (10 mV more). Fix: one hv nMOS dummy on cmg (gate c2b) and one on vbref (gate c1b), each as wide as the two switches it cancels, with c1b and c2b made by two small hv inverters in ota_cmfb (the OTA gains a vddh port); a dummy on c1 itself cancelled 4.5 ns late (24 mV). Sign-off run: 2.77 mV ss_hot, 2.36 mV ff_hot, met (29.8 mV at ff_hot before); droop 0.13 and -0.04 mV/ms, CMFB refresh kick on the held differential output 2.8 and 3.0 mV (long_hold's printed figures) |
 | R9 | the AC and noise decks had no DC operating point | the decks' printed checks; the planted fault tests/faults/noise_no_cmfb_dc_path.patch ([[fault]] in signoff/ledsam.toml), which removes the CMFB's DC equivalent | noise, ota_loop, cmfb_loop, booster_loop and ota_gain give the top plates and the CMFB DC paths through 1 TH and print their operating point (common mode, beta, saturation, tail). The noise deck now holds the phases by sources, as the loop decks do: with the clock generator's latches in it, the track operating point was found or not by chance of corner (docs/design-notes.md). Transients power up from .ic with no DC solution and take no sample before the output common mode has settled within 1 mV. The fault, on a patched copy (signoff sim ... noise, every corner): output common mode 480-720 mV off vcm, vn_uv 1e6 at all five; the sign-off run's faults check |
 | R10 | the settle and FFT windows could pass a broken circuit | tests/test_waveform.py, tests/test_spectrum.py | no crossing gives the window length; a held step off 0.9 V by more than 2 % fails; samples follow clk's edges found in the waveform; a fundamental more than 5 % off fails: all pass |
-| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (the same ends) in benches/sfdr_extra.toml, `make sfdr-extra`, outside CI since the model issue (its runs took that time) | the bootstrap is built for 0.3-0.9 V. SFDR at 0.55 / 0.65 V, make sfdr-extra on 273007c (the final tree's cells and deck): 83.20 / 84.64 dB ss_cold, 96.89 / 102.52 dB ff_hot (72af41b's former cells: 82.55 / 83.10, 100.03 / 105.81). Sign-off run of 72af41b (bash .ci/run): settling 15.91 / 16.48 ns ss_cold, 12.18 / 12.47 ns ff_hot; over-range: the first in-range samples 86.2 uV off the run without it at ss_cold, 5.4 uV at ff_hot (<= 450) |
+| R11 | the ends of the input common-mode range and over-range were not benched | project rows settle_input_cm (vcmin 0.55 and 0.65 V at ss_cold and ff_hot) and overrange_recovery (benches/overrange.sp, <= 450 uV at ss_cold and ff_hot) in the sign-off; sfdr_input_cm (the same ends) in benches/sfdr_extra.toml, `make sfdr-extra`, outside CI since the model issue (its runs took that time) | the bootstrap is built for 0.3-0.9 V. SFDR at 0.55 / 0.65 V on the repairs issue's final cells and deck (signoff sim benches/sfdr_extra.toml sfdr --corner C, 9e5762f): 98.68 / 98.12 dB ss_cold, 100.73 / 105.41 dB ff_hot; before R34, make sfdr-extra on 273007c: 83.20 / 84.64 dB ss_cold, 96.89 / 102.52 dB ff_hot (72af41b's former cells: 82.55 / 83.10, 100.03 / 105.81). Sign-off run of 72af41b (bash .ci/run): settling 15.91 / 16.48 ns ss_cold, 12.18 / 12.47 ns ff_hot; over-range: the first in-range samples 86.2 uV off the run without it at ss_cold, 5.4 uV at ff_hot (<= 450) |
 | R12 | the CMFB loop's stability was never measured | the locked row cmfb_phase_margin on benches/cmfb_loop.sp (>= 45 deg, every corner); each gain booster's loop, project rows booster_nmos_pm and booster_pmos_pm (>= 45 deg) on benches/booster_loop.sp | sign-off run: CMFB loop PM 102.8 deg tt, 101.0 ss_hot, 103.0 ss_cold, 104.2 ff_cold, 101.8 ff_hot; boosters nMOS/pMOS 71.6/58.6 deg tt, 66.5/56.2 ff_cold (least), each booster's loop above the hold loop since R13's fix |
 
 ## Second review of the plan
