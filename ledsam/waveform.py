@@ -37,6 +37,12 @@ def held_instants(t, clk, level, delay):
     return inst[inst <= t[-1]]
 
 
+def stays_from(ok):
+    """First index from which every later sample is within its limit (ok); len(ok) if the last is not."""
+    bad = np.nonzero(~np.asarray(ok, dtype=bool))[0]
+    return 0 if len(bad) == 0 else int(bad[-1]) + 1
+
+
 def cm_settled_from(cm, tol=1e-3):
     """First index from which every held common-mode sample stays within tol of the last one.
 
@@ -45,10 +51,7 @@ def cm_settled_from(cm, tol=1e-3):
     cm = np.asarray(cm, dtype=float)
     if len(cm) < 2:
         raise MeasurementError("too few held samples to judge the common mode")
-    dev = np.abs(cm - cm[-1]) > tol
-    if not dev.any():
-        return 0
-    k = int(np.nonzero(dev)[0][-1]) + 1
+    k = stays_from(np.abs(cm - cm[-1]) <= tol)
     if k >= len(cm) - 1:
         raise MeasurementError(f"the output common mode has not settled within {tol * 1e3:g} mV by the end")
     return k

@@ -34,7 +34,7 @@ def measure():
     if np.max(np.abs(held - HELD)) > 0.02 * HELD:
         raise MeasurementError(f"held values {held} V, not {HELD} V within 2 %")
     # the join: the stage's switch's rise (0.5 of its 0/1 V control) after clk's fall, each judged hold
-    joins = [crossings(t, ps, 0.5, "rise") for _ in (0,)][0]
+    joins = crossings(t, ps, 0.5, "rise")
     join = np.array([joins[(joins > f - 5e-9) & (joins < f + 5e-9)][0] - f for f in tf[3:]])
     slope = (held[0] - held[-1]) / (STARTS[0] - STARTS[-1])
     bow = held[1] - 0.5 * (held[0] + held[-1])

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from ledsam import MeasurementError  # noqa: E402
 from ledsam.post import load, run  # noqa: E402
-from ledsam.waveform import held_instants, sample_at  # noqa: E402
+from ledsam.waveform import held_instants, sample_at, stays_from  # noqa: E402
 
 VCM, HELD = 0.6, 0.4  # vcm; the held differential value (input 0.4 V)
 DELAY = 22e-9  # the instant the settling row guarantees
@@ -15,12 +15,6 @@ CM_TOL = 1e-3  # the output common mode within 1 mV of the settled circuit's
 BAND = 450e-6  # the settle band, 0.05 % of 0.9 V
 NLAST = 4  # the settled circuit's value: the mean of the last four held samples
 PER = 50e-9
-
-
-def stays_from(ok):
-    """First index from which every later sample is within its limit; len(ok) if the last is not."""
-    bad = np.nonzero(~np.asarray(ok))[0]
-    return 0 if len(bad) == 0 else int(bad[-1]) + 1
 
 
 def measure():
