@@ -52,8 +52,7 @@ XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 led
 Vr r 0 pwl(0n 0 476n 0 477n 0.45 526n 0.45 527n 0 576n 0 577n -0.45)
 Brp rp 0 V = V(vcm) + 0.5*V(r)
 Brn rn 0 V = V(vcm) - 0.5*V(r)
-Vps ps 0 pulse(0 1 {per+tjoin+25p} 50p 50p {per/2-0.6n-tjoin} {per})
-Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
+Xph ps pr adc_phases per={per}
 Ssp voutp cp ps 0 swjoin
 Ssn voutn cn ps 0 swjoin
 Srp cp rp pr 0 swjoin

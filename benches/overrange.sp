@@ -49,8 +49,7 @@ Rsn sn vinn 50
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
 * loads: the ADC's first stage with its memory, its phases from the chip's clock; the tester pin
-Vps ps 0 pulse(0 1 {per+tjoin+25p} 50p 50p {per/2-0.6n-tjoin} {per})
-Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
+Xph ps pr adc_phases per={per}
 Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg

@@ -40,8 +40,7 @@ Rsn sn vinn 50
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
 * the ADC's first stage with its memory (R13), its phases from the chip's clock
-Vps ps 0 pulse(0 1 {1/fs+tjoin+25p} 50p 50p {0.5/fs-0.6n-tjoin} {1/fs})
-Vpr pr 0 pulse(0 1 {0.5/fs+0.5n} 50p 50p {0.5/fs-1.1n+min(tjoin,0)} {1/fs})
+Xph ps pr adc_phases per={1/fs}
 Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg

@@ -51,10 +51,9 @@ Rsn sn vinn 50
 
 XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 ledsam
 
-* the ADC's first stage with its memory (R13), its phases from the chip's clock; its plates start
-* at 0 V like every other node
-Vps ps 0 pulse(0 1 0.5n 50p 50p {per/2-1.1n} {per})
-Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n} {per})
+* the ADC's first stage with its memory (R13), its phases from the chip's clock (joining tjoin
+* before clk's fall, as every deck); its plates start at 0 V like every other node
+Xph ps pr adc_phases per={per}
 Xadc voutp voutn vcm ps pr adc_load
 Ctp tpin 0 20p
 Rtp tpin 0 100meg

@@ -15,9 +15,15 @@
 *   pin's fall, a little later than the datasheet's latest join (2.2 ns; Pins, the next stage's
 *   join; R34), so the benches judge the harder case: the plate joins in the S/H's track phase, where Sr and Srd
 *   take its charge to vcm before the sampling instant; a join after clk's fall moves the sample.
-*   Each bench's ps rises at {per+tjoin+25p} (its first join one clock late) and its pr ends
-*   0.4 ns before ps rises.
+*   adc_phases below makes ps and pr for a free-running clock of period per: ps rises at
+*   {per+tjoin+25p} (its first join one clock late), pr ends 0.4 ns before ps rises.
 .param tjoin=-2.0n
+* Ports: ps pr. The stage's phases (0/1 V) from the bench's clock source, period per, for every deck
+* whose clock runs free (settle gates its own).
+.subckt adc_phases ps pr params: per=50n
+Vps ps 0 pulse(0 1 {per+tjoin+25p} 50p 50p {per/2-0.6n-tjoin} {per})
+Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
+.ends adc_phases
 .subckt adc_load outp outn vcm ps pr
 * the sampling switches and the residue switches (100 ohm: the stage's switch, its amplifier's output)
 Ssp outp cp ps 0 swadc

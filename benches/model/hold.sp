@@ -20,7 +20,7 @@ Ledsam model block: the hold phase of the whole S/H, its offset, slew and the ne
 .include cells/bootstrap.spice
 .include cells/ledsam.spice
 .include benches/lib/drive.spice
-* for tjoin, the next stage's join time (its switches are the bench's own, below)
+* for the next stage's phases (adc_phases, its join time tjoin); its switches are the bench's own, below
 .include benches/lib/adc_load.spice
 
 .options method=gear reltol=1e-4 klu
@@ -56,8 +56,7 @@ XDUT vinp vinn voutp voutn clk hold ten tsel1 tsel0 tpin iref vcm vdd vddh 0 led
 Vr r 0 pwl(0n 0 526n 0 527n 0.45 576n 0.45 577n 0 626n 0 627n -0.45 676n -0.45 677n 0 726n 0 727n 0.45 776n 0.45 777n 0 826n 0 827n -0.45 876n -0.45 877n 0)
 Brp rp 0 V = V(vcm) + 0.5*V(r)
 Brn rn 0 V = V(vcm) - 0.5*V(r)
-Vps ps 0 pulse(0 1 {per+tjoin+25p} 50p 50p {per/2-0.6n-tjoin} {per})
-Vpr pr 0 pulse(0 1 {per/2+0.5n} 50p 50p {per/2-1.1n+min(tjoin,0)} {per})
+Xph ps pr adc_phases per={per}
 Ssp voutp cp ps 0 swadc
 Ssn voutn cn ps 0 swadc
 Srp cp rp pr 0 swadc

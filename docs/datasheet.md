@@ -146,11 +146,14 @@ every node of the S/H and its load at 0 V (no preset state), a static 0.4 V diff
 | held output common mode within 1 mV of its settled level | 9 | 10 | 9 | 8 | 9 | clocks |
 | held differential value within the settle band (450 uV) of the settled circuit's | 4 | 4 | 4 | 3 | 3 | clocks |
 | wake-up (the larger) | 0.45 | 0.50 | 0.45 | 0.40 | 0.45 | us |
-| settled held output common mode, above vcm | 1.86 | 1.18 | 2.27 | 2.70 | 2.46 | mV |
+| settled held output common mode, above vcm | 1.90 | 1.20 | 2.29 | 2.73 | 2.50 | mV |
 
 The project's row power_up_clocks holds the wake-up to 12 clocks (0.6 us) at every corner: the first
 sample a duty-cycled receive window may use is the 13th after the supplies start (run (w), on the
-tree before R22, R23 and R34: 8-9 clocks). The held output's common mode sits
+tree before R22, R23 and R34: 8-9 clocks). In run (g) the power-up deck's next stage still joined
+0.5 ns after clk's fall, the one deck the new join had missed; with it joining in track (the final
+tree, `signoff sim signoff/ledsam.toml power_up --samples 0 -j 5`) the clocks are the same and the
+settled common mode is the row above (run (g): 1.86, 1.18, 2.27, 2.70, 2.46 mV). The held output's common mode sits
 1.2 to 2.7 mV above vcm once settled (the SC CMFB's static error), the same in every bench.
 
 ## Absolute ratings and device stress

@@ -463,3 +463,8 @@ Fix: none further here; what would reach 45 minutes: the model beside the deck i
 Failed: the review's 1 V off Mrep's drain, which widens Ms's R_on spread over its 1 % budget (the note on R23 above); XRD takes 0.28-0.54 V.    Run: the R23 note's runs
 Cause: Mrep's Vgs follows its Vds (the R23 note).
 Fix: the stress is stated with its reason in the datasheet's absolute ratings (vddh at most 3.6 V, the input at least 0.2 V a side: Mrep's Vds at most 3.14 V against the kit's 3.3 V), the repairs issue's alternative to the 1 V drop, so R23 leaves signoff/pending; a drain that follows vin (Mrep's Vds constant) stays the way to a larger drop, not tried.
+
+## 2026-12-21 The power-up deck kept the former join (found on reading the change)
+Failed: benches/power_up.sp, written before R34 merged, kept the next stage joining 0.5 ns after clk's fall, while every other deck with the next stage joined 2 ns before it; run (g)'s power_up figures are on that join.    Run: reading the diff of this issue against 0ec8261
+Cause: each deck wrote out the stage's two phase sources itself (seven copies), so R34's change of the join time had to be made in each, and the deck added beside it was missed.
+Fix: the phases are one subcircuit, adc_phases in benches/lib/adc_load.spice beside tjoin, which every free-running deck instantiates (settle gates its own). The decks that had the new join read the same figures through it at tt (join 0.611041 uV/V, power 4.82286 mW, model_sfdr64 112.206 dB, as run (g); the ideal S/H through the sfdr deck 95.9115 dB, as before); power_up on the final tree, every corner: 9, 10, 9, 8, 9 clocks as in run (g), settled common mode 1.90, 1.20, 2.29, 2.73, 2.50 mV above vcm (1.86-2.70 in run (g)).    Run: signoff sim signoff/ledsam.toml join power model --corner tt --samples 0; signoff sim signoff/ledsam.toml power_up --samples 0 -j 5
