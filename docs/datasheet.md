@@ -75,7 +75,7 @@ whole-circuit row; the other blocks are schematics with estimated wire loads.
 | hold | in | 1.2 V CMOS; 1 stops sampling; change only while clk is low | the test-mode controller |
 | ten | in | 1.2 V CMOS; 1 enables the test path (mux and follower) | the test-mode controller |
 | tsel1, tsel0 | in | 1.2 V CMOS; mux select 00 voutp, 01 voutn, 10 vcm, 11 vss | the test-mode controller |
-| tpin | analog out | follower output, the selected node plus 1.08 to 1.21 V (Test mode); high impedance with ten = 0 | tester pin, 20 pF |
+| tpin | analog out | follower output, the selected node plus 1.08 to 1.21 V (Test mode); high impedance with ten = 0, so the first read after ten rises starts from the level the pin kept | tester pin, 20 pF |
 | iref | current in | 10 uA into a diode-connected nMOS | the chip's reference |
 | vcm | reference in | 0.6 V | the ADC's reference; decoupled inside by >= 4 pF |
 | vdd | supply | 1.08 to 1.32 V | the 1.2 V domain: OTA, test mux, the logic inputs' level |
@@ -312,9 +312,16 @@ end of step 1, over count + 2 x dwell clocks (voutn: step 5 less step 2). Step 6
 the same follower, the reference for the follower's shift.
 
 The pin against the held node, run (a), testpath bench (each read 1.5 us long with the clock
-stopped, the pin within 0.1 mV over its last 100 ns): tpin = slope x v(node) + shift, slope 0.9971
-to 0.9976, shift 1.08 V (ff_hot) to 1.21 V (ss_cold), deviation from the line at most 0.026 mV over
-+-0.225 V a side. A 1.5 us read is a dwell of 30 clocks; shorter dwells are not characterised.
+stopped, starting with ten already high and the pin near its level, the pin within 0.1 mV over its
+last 100 ns): tpin = slope x v(node) + shift, slope 0.9971 to 0.9976, shift 1.08 V (ff_hot) to
+1.21 V (ss_cold), deviation from the line at most 0.026 mV over +-0.225 V a side. A 1.5 us read is a
+dwell of 30 clocks; shorter dwells are not characterised. Those reads are the ones that follow
+another read with ten high (steps 2 to 6); the first read of a test hold (step 1) is not: with
+ten = 0 the pin is high impedance and keeps whatever level the tester and leakage left it at, and
+when ten rises with hold the follower's pull-up slews the 20 pF pin from that level. From a
+discharged pin (0 V) a dwell of 30 clocks does not bring the pin within 0.1 mV of its level, so
+step 1's pedestal of voutp, and the droop taken against it (step 4 less step 1), carry that error. A
+tester that starts from a discharged pin sets a longer dwell.
 
 Over a long hold with the clock running (run (g), long_hold bench, 5 us hold at input common mode
 0.55 V, +0.2 V held): the top plates' common mode drifts with the OTA input pair's net gate current,

@@ -53,6 +53,7 @@ What is open stands in signoff/pending too.
 | M3 | the issue's bootstrap slip (the replica's body on its source) cannot fail the model's row here | the track block at ss_cold on a hand-edited copy of the sign-off netlist (design notes) | Ron spread 0.65 % -> 22 %, the model's track part 122.8 -> 107.8 dB: far above 66. The planted model fault is the OTA's cascode-bias diode at L = 5u (tests/faults/ota_cascode_bias_l.patch, release-only: signoff/pending model-fault): on a patched copy at ss_cold the model reads 61.81 dB, under its row, while the transistors' sfdr run there reads 67.12 dB (signoff sim signoff/ledsam.toml model --corner ss_cold --samples 0) |
 | M4 | a logic slip must fail the controller's bench | tests/faults/test_ctrl_release_clk_high.patch ([[fault]], fails spec:logic_bench) | on a patched copy: failures = 849 (signoff sim signoff/ledsam.toml test_ctrl --corner tt); caught by the sign-off's faults check in CI |
 | M5 | the test mode had not been run on the transistors with the controller driving it | benches/test_mode.sp: rtl/test_ctrl.sv in d_cosim (Icarus) driving hold, ten, tsel through the pin drivers; row test_mode_hold_move_uv <= 450 uV at tt | met: 14.90 uV (count 16, dwell 4; pedestal -0.071 mV, droop over the count -6.8 uV); count 200 (make test-mode-long): 14.90 uV, droop -9.94 uV. Found: ten's rise dips the output common mode 12.9 mV (signoff/pending test-mode-cm-kick), and the pin needs tens of clocks of dwell to settle (2 V/us into 20 pF) |
+| M6 | the datasheet called dwell 30 characterised; the testpath bench starts each read with ten high and the pin near its level | none: documents only | the datasheet's Test mode and Pins (tpin): step 1 from a discharged pin needs a longer dwell |
 
 ## Review of the landed design (the evidence issue: R24-R27, R29, R31)
 
