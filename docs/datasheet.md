@@ -315,11 +315,11 @@ The pin against the held node, run (a), testpath bench (each read 1.5 us long wi
 stopped, starting with ten already high and the pin near its level, the pin within 0.1 mV over its
 last 100 ns): tpin = slope x v(node) + shift, slope 0.9971 to 0.9976, shift 1.08 V (ff_hot) to
 1.21 V (ss_cold), deviation from the line at most 0.026 mV over +-0.225 V a side. A 1.5 us read is a
-dwell of 30 clocks; shorter dwells are not characterised. Those reads are the ones that follow
-another read with ten high (steps 2 to 6); the first read of a test hold (step 1) is not: with
-ten = 0 the pin is high impedance and keeps whatever level the tester and leakage left it at, and
-when ten rises with hold the follower's pull-up slews the 20 pF pin from that level. From a
-discharged pin (0 V) a dwell of 30 clocks does not bring the pin within 0.1 mV of its level, so
+dwell of 30 clocks; shorter dwells are not characterised. The bench's reads stand for the reads that
+follow another read with ten high (steps 2 to 6); the first read of a test hold (step 1) is not such
+a read: with ten = 0 the pin is high impedance and keeps whatever level the tester and leakage left
+it at, and when ten rises with hold the follower's pull-up slews the 20 pF pin from that level. From
+a discharged pin (0 V) a dwell of 30 clocks does not bring the pin within 0.1 mV of its level, so
 step 1's pedestal of voutp, and the droop taken against it (step 4 less step 1), carry that error. A
 tester that starts from a discharged pin sets a longer dwell.
 
